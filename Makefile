@@ -1,0 +1,53 @@
+# Velqa LNA build and sign-off
+
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
+RECORD := runs
+
+.PHONY: all signoff test tests pending sim record-wake record-pd clean
+
+all: signoff
+
+# Run every configuration whole, then show what is still open
+signoff:
+	@mkdir -p build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+test: tests signoff
+
+tests:
+	tclsh tests/run.tcl
+
+# One bench at one corner while designing: make sim BENCH=ac CORNER=tt
+sim:
+	$(SIGNOFF) sim signoff/velqa.toml $(BENCH) --corner $(CORNER)
+
+# Recorded wake-up and power-down cases
+record-wake:
+	@mkdir -p $(RECORD)
+	for bench in wakeup wake_iref_edge wake_iref_late wake_pd_glitch; do \
+	  $(SIGNOFF) sim signoff/velqa.toml $$bench --corner tt,slow_cold,fast_hot; \
+	done 2>&1 | tee $(RECORD)/wake_cases.txt
+
+record-pd:
+	@mkdir -p $(RECORD)
+	for bench in pd pd_both_low; do \
+	  $(SIGNOFF) sim signoff/velqa.toml $$bench --corner fast_hot,tt; \
+	done 2>&1 | tee $(RECORD)/pd_cases.txt
+
+clean:
+	rm -rf build

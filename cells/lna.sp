@@ -1,0 +1,35 @@
+* Velqa LNA top level
+.include lna_core.sp
+.include lna_bias.sp
+.include lna_follower.sp
+.include inductor.sp
+
+.subckt lna rfin outp outn pd iref vdd vss
+
+* quasi-differential core
+Xcore in g1 vb1 s0 s1 d0 d1 nbias vcas fc vdd vss lna_core
+Xbias iref pd nbias vcas fc vfg vbf vdd vss lna_bias
+
+* followers to the mixer
+Xfoln d0 outn vfg vbf vdd vss lna_follower
+Xfolp d1 outp vfg vbf vdd vss lna_follower
+
+* off-core inductors
+XLg rfin in inductor l=LG_NH q=15
+XLg1 g1 vb1 inductor l=LG1_NH q=15
+XLs0 s0 vss inductor l=LS_NH q=10
+XLs1 s1 vss inductor l=LS_NH q=10
+XLd0 vdd d0 inductor l=LD_NH q=10
+XLd1 vdd d1 inductor l=LD_NH q=10
+
+* estimated wire loads
+Cw_rfin rfin vss 40f
+Cw_in in vss 15f
+Cw_g1 g1 vss 10f
+Cw_s0 s0 vss 10f
+Cw_s1 s1 vss 10f
+Cw_d0 d0 vss 20f
+Cw_d1 d1 vss 20f
+Cw_outn outn vss 25f
+Cw_outp outp vss 25f
+.ends lna
