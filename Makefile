@@ -1,12 +1,14 @@
 # Velqa LNA build and sign-off
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 RECORD := runs
 
-.PHONY: all signoff test tests pending sim record-wake record-pd clean
+.PHONY: all signoff test tests pending sim record record-wake record-pd record-two-tone crossings plots clean
 
 all: signoff
 
@@ -36,6 +38,9 @@ tests:
 sim:
 	$(SIGNOFF) sim signoff/velqa.toml $(BENCH) --corner $(CORNER)
 
+# Recorded runs outside CI
+record: record-wake record-pd record-two-tone crossings
+
 # Recorded wake-up and power-down cases
 record-wake:
 	@mkdir -p $(RECORD)
@@ -49,5 +54,20 @@ record-pd:
 	  $(SIGNOFF) sim signoff/velqa.toml $$bench --corner fast_hot,tt; \
 	done 2>&1 | tee $(RECORD)/pd_cases.txt
 
+# Transistor two-tone intercept on the schematic at tt and slow_cold
+record-two-tone:
+	@mkdir -p $(RECORD)
+	$(SIGNOFF) sim signoff/velqa.toml two_tone --corner tt,slow_cold 2>&1 | tee $(RECORD)/two_tone.txt
+
+# Every row's bench at the crossed corners
+crossings:
+	@mkdir -p $(RECORD)
+	$(SIGNOFF) sim runs/crossings.toml ac noise pd wakeup stability whole \
+	  --corner fast_hot_low,ss_bcs_cold,ff_wcs_hot,ss_bcs_hot,ff_wcs_cold --samples 0 2>&1 | tee $(RECORD)/crossings.txt
+
 clean:
 	rm -rf build
+
+# Datasheet plots, outside CI
+plots:
+	tclsh scripts/plots.tcl

@@ -9,6 +9,7 @@ Rs emf rfin 50
 * power-down released at 0
 Vpd pdd 0 PWL(0 {vdd} 0.2n 0)
 
-.tran 2p 1.2302u 0 4p
+.options method=trap
+.tran 10p 1.2302u
 .include measure/fundamental_gain.sp
 .end

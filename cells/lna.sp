@@ -15,12 +15,12 @@ Xfoln d0 outn vfg vbf vdd vss lna_follower
 Xfolp d1 outp vfg vbf vdd vss lna_follower
 
 * off-core inductors
-XLg rfin in inductor l=LG_NH q=15
-XLg1 g1 vb1 inductor l=LG1_NH q=15
-XLs0 s0 vss inductor l=LS_NH q=10
-XLs1 s1 vss inductor l=LS_NH q=10
-XLd0 vdd d0 inductor l=LD_NH q=10
-XLd1 vdd d1 inductor l=LD_NH q=10
+XLg rfin in inductor l=9n q=15
+XLg1 g1 vb1 inductor l=6.2n q=15
+XLs0 s0 vss inductor l=1.1n q=10
+XLs1 s1 vss inductor l=1.5n q=10
+XLd0 vdd d0 inductor l=27n q=10
+XLd1 vdd d1 inductor l=27n q=10
 
 * estimated wire loads
 Cw_rfin rfin vss 40f

@@ -36,9 +36,10 @@ it now. Where the run is not built yet, the case stands in the pending list.
      - Input Q near 1 set with Cex0, M0 and M1 at gm/Id of 8 to 10 per V,
        cascodes out of weak inversion with gm close to gm1, and x0 above the
        saturation voltage of M0 at the top of the fitting sweep.
-     - First-cut sizing only. The iip3 row, the core sweeps at slow_hot and
-       fast_cold and the transistor two-tone runs come with the model and are
-       pending.
+     - Transistor two-tone runs on the schematic, ``make record-two-tone``
+       (-3.8 dBm at tt, -5.9 dBm at slow_cold). The iip3 row, the core sweeps
+       at slow_hot and fast_cold and the extracted two-tone run come with the
+       model and the layout and are pending.
    * - R3
      - An input Q of 2 needs Lg near 13 nH, whose loss adds 0.39 to the noise
        factor at slow_hot. NF reached about 4.9 dB against the 5.0 dB row.
@@ -54,8 +55,9 @@ it now. Where the run is not built yet, the case stands in the pending list.
      - high
      - Cxd has both plates on x1, in Cx's orientation, so it adds only plate
        parasitics, which act in the extracted core.
-     - Row balance at every corner with 30 mismatch samples. A planted fault
-       that ties Cxd's top plate to vss is pending with the faults.
+     - Rows balance and balance_all_corners with 30 mismatch samples. A
+       planted fault that ties Cxd's top plate to vss is pending with the
+       faults.
    * - R5
      - Plain capacitive coupling from x0 to g1 gave a branch ratio of 0.36 to
        0.46, and resonating Lg1 with g1 gave 45 to 57 degrees of phase error.
@@ -63,8 +65,9 @@ it now. Where the run is not built yet, the case stands in the pending list.
      - gm1 is brought close to gm2 so that x0 to g1 needs a gain near 1, and
        Lg1 is detuned from the g1 resonance to give the lead. The hand sizing
        and its sensitivities are in the design notes.
-     - Row balance at every corner with 30 samples. The runs of transistors
-       against passives at crossed corners are pending.
+     - Row balance with 30 samples at tt, and the project's row
+       balance_all_corners with 30 samples at every corner. Every row's bench
+       at the crossed corners of transistors and passives, ``make crossings``.
    * - R6
      - Fast-charge could not reach g0 or vb1, and a timed charging current
        overshoots at one corner and stops short at another. vb1 alone needed

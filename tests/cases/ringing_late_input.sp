@@ -1,14 +1,17 @@
-Known answer for the ringing ratio, worst after the input kick on outp
-* expect ring_ratio 0.05 0.0005
+Known answer for the ringing ratio, worst after the input kick
+* expect ring_ratio 0.02 0.0005
+* Written by ringing_cases.tcl.
 
-* outp: 4 mV early and 0.2 mV late after the input kick, quiet after the supply kick
-Vp outp 0 PWL(0 0 201n 0 202n 4m 203n 0 216n 0 217n 0.2m 218n 0
-+ 301n 0 302n 10m 303n 0 316n 0 317n 0.1m 318n 0)
+* cosines centred on each window, on a 50 mV/us ramp
+Vae_p ae_p 0 PWL(0 0 200.5n 0 200.6n 4m 203.4n 4m 203.5n 0 300.5n 0 300.6n 10m 303.4n 10m 303.5n 0)
+Val_p al_p 0 PWL(0 0 214.5n 0 214.6n 0.2m 220.4n 0.2m 220.5n 0 314.5n 0 314.6n 0.1m 320.4n 0.1m 320.5n 0)
+Bp outp 0 V = 0.4 + 5e4*time + v(ae_p)*cos(6.283185307*2.5e9*(time - 202e-9)) + v(al_p)*cos(6.283185307*2.4e9*(time - 217.5e-9))
+Rload_p outp 0 1k
+Vae_n ae_n 0 PWL(0 0 200.5n 0 200.6n 10m 203.4n 10m 203.5n 0 300.5n 0 300.6n 10m 303.4n 10m 303.5n 0)
+Val_n al_n 0 PWL(0 0 214.5n 0 214.6n 0.1m 220.4n 0.1m 220.5n 0 314.5n 0 314.6n 0.1m 320.4n 0.1m 320.5n 0)
+Bn outn 0 V = 0.4 + 5e4*time + v(ae_n)*cos(6.283185307*2.5e9*(time - 202e-9)) + v(al_n)*cos(6.283185307*2.4e9*(time - 217.5e-9))
+Rload_n outn 0 1k
 
-* outn: ratio 0.01 after both kicks
-Vn outn 0 PWL(0 0 201n 0 202n 10m 203n 0 216n 0 217n 0.1m 218n 0
-+ 301n 0 302n 10m 303n 0 316n 0 317n 0.1m 318n 0)
-
-.tran 20p 330n 150n 20p
+.tran 5p 330n 150n 5p
 .include ../../benches/measure/ringing.sp
 .end

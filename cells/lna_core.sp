@@ -1,0 +1,50 @@
+* Quasi-differential LNA core
+
+.subckt lna_core in g1 vb1 s0 s1 d0 d1 nbias vcas fc vdd vss
+
+* input device and cascode
+XCin g0 in cap_cmim w=52u l=52u $ 4.1 pF, large against Cgs
+XM0 x0 g0 s0 vss sg13_lv_nmos w=96u l=0.13u ng=32 rfmode=1 $ 2.5 mA at gm/Id 9.5
+XM2 d0 vcas x0 vss sg13_lv_nmos w=96u l=0.13u ng=32 rfmode=1 $ gm2 within 3% of gm1
+XCex0 g0 s0 cap_cmim w=14u l=14u $ 0.29 pF, input Q near 1.4
+
+* cross-coupled device and cascode
+XCx g1 x0 cap_cmim w=20u l=20u $ 0.6 pF, with Lg1 gives vg1/x0 near gm2/gm1 and the lead
+XM1 x1 g1 s1 vss sg13_lv_nmos w=96u l=0.13u ng=32 rfmode=1 $ as M0
+XM3 d1 vcas x1 vss sg13_lv_nmos w=96u l=0.13u ng=32 rfmode=1 $ as M2
+XCex1 g1 s1 cap_cmim w=18u l=18u $ 0.49 pF, sets the magnitude of vgs1
+
+* Cxd has both plates on x1, in the orientation of Cx. It is inert in the
+* schematic and matches the plate parasitics of Cx once the core is extracted.
+XCxd x1 x1 cap_cmim w=20u l=20u $ Cx dummy
+
+* drain loads
+XRD0 vdd d0 vss rsil w=2u l=45u $ 161 ohm de-Q, sets the gain near 19 dB
+XRD1 vdd d1 vss rsil w=2u l=45u $ as RD0
+
+* bias diode on the symmetry axis
+* The ratio is 32 and not 25 because M0 sits at a vds near 0.3 V against
+* 0.64 V in MB, and at 0.13 um the lower vds costs M0 a fifth of its current.
+XMB nbias nbias vss vss sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1 $ one M0 finger
+
+* bias feeds
+XRB0 nbias g0 vss rsil w=0.5u l=72u b=9 $ 10 kohm, 0.03 of noise factor
+XRB1 nbias vb1 vss rsil w=0.5u l=28u b=9 $ 3.9 kohm, vb1 settles at slow corners
+
+* fast-charge switches, closed while fc is high
+* At slow_cold the gates see only about 0.36 V over nbias, so MF1 is wide.
+XMF0 g0 fc nbias vss sg13_lv_nmos w=10u l=0.13u ng=2 $ g0 with Cin
+XMF1 vb1 fc nbias vss sg13_lv_nmos w=20u l=0.13u ng=4 $ vb1 with its 15 pF
+
+* bypass and decoupling
+XCvb1 vb1 vss cap_cmim w=100u l=100u $ 15 pF, 4.3 ohm at 2.44 GHz
+XCvcas vcas vss cap_cmim w=45u l=45u $ 3 pF cascode gate bypass
+XCdec vdd vss cap_cmim w=82u l=82u $ 10 pF supply decoupling
+
+* estimated wire loads of the drawn core
+Cw_g0 g0 vss 8f
+Cw_x0 x0 vss 8f
+Cw_x1 x1 vss 8f
+Cw_g1c g1 vss 5f
+
+.ends lna_core
