@@ -55,9 +55,9 @@ it now. Where the run is not built yet, the case stands in the pending list.
      - high
      - Cxd has both plates on x1, in Cx's orientation, so it adds only plate
        parasitics, which act in the extracted core.
-     - Rows balance and balance_all_corners with 30 mismatch samples. A
-       planted fault that ties Cxd's top plate to vss is pending with the
-       faults.
+     - Rows balance and balance_all_corners with 30 mismatch samples, and the
+       planted fault cxd_top_plate_to_vss, which fails balance_all_corners
+       (-17.9 dB at slow_cold).
    * - R5
      - Plain capacitive coupling from x0 to g1 gave a branch ratio of 0.36 to
        0.46, and resonating Lg1 with g1 gave 45 to 57 degrees of phase error.

@@ -87,4 +87,4 @@ These make targets run outside CI and write their output to runs/.
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it. In this release these are the Verilog-A model with its rows (iip3 and model_gain), the drawn core with its extracted configuration and its own rule scripts, the recorded transistor two-tone run on the extracted core, and the planted faults.
+signoff/pending lists what is not met or not built yet, and CI prints it. In this release these are the Verilog-A model with its rows (iip3 and model_gain), the drawn core with its extracted configuration and its own rule scripts, the recorded transistor two-tone run on the extracted core, and the planted faults in the model and the layout. One planted circuit fault (tests/faults/cxd_top_plate_to_vss.patch) is in place and must fail the balance_all_corners row.
