@@ -15,15 +15,15 @@ Xfoln d0 outn vfg vbf vdd vss lna_follower
 Xfolp d1 outp vfg vbf vdd vss lna_follower
 
 * off-core inductors
-XLg rfin in inductor l=9n q=15
-XLg1 g1 vb1 inductor l=6.2n q=15
-XLs0 s0 vss inductor l=1.1n q=10
-XLs1 s1 vss inductor l=1.5n q=10
-XLd0 vdd d0 inductor l=27n q=10
-XLd1 vdd d1 inductor l=27n q=10
+XLg rfin in inductor l=9n q=15 $ with Ls0 resonates 0.29 pF plus Cgs, Cin absorbed
+XLg1 g1 vb1 inductor l=6.2n q=15 $ detuned from g1, gives the lead for balance
+XLs0 s0 vss inductor l=1.1n q=10 $ real part of 50 ohm at the input
+XLs1 s1 vss inductor l=1.5n q=10 $ set with the balance network
+XLd0 vdd d0 inductor l=27n q=10 $ resonates about 0.14 pF on d0
+XLd1 vdd d1 inductor l=27n q=10 $ as Ld0
 
 * estimated wire loads
-Cw_rfin rfin vss 40f
+Cw_rfin rfin vss 40f $ pad route to Lg
 Cw_in in vss 15f
 Cw_g1 g1 vss 10f
 Cw_s0 s0 vss 10f

@@ -8,6 +8,8 @@ M0 to M3 are 96 um / 0.13 um with 32 fingers of 3 um and the kit's RF model (rfm
 
 The input network has Cex0 at 0.34 pF, Lg at 9 nH and Ls0 at 1.1 nH, which puts the input Q near 1.35. Cin (4.1 pF) adds about 16 ohm of reactance, which Lg absorbs.
 
+The drain loads are set by the 161 ohm rsil de-Q resistors, which give about 19 dB of gain from the pin at tt. Ld (27 nH) only resonates the 0.14 pF on each drain node, and the tank Q is near 0.3, so the gain is flat over the band and across corners. A 15 nH Ld costs about 0.5 dB of gain and leaves balance unchanged (core block testbench).
+
 ### Balance network
 
 Balance needs gm1 vgs1 = -gm0 vgs0. Because x0 is about -vgs0 gm0/gm2, the drive from x0 through Cx to g1 must give vg1/x0 of about gm2/gm1, which is 0.92 after the Cex1 divider, with a lead of about 40 degrees to cancel the lag of Ls1 and of the x0 and x1 poles. With the g1 branch (Cex1, Cgs1 and Ls1) at about 50 - j77 ohm, the hand sizing gave Cx = 0.55 pF and Lg1 = 6.2 nH, with Lg1 well away from the g1 resonance. A sweep of Cx, Lg1 and Cex1 on the core block testbench (ideal 100 uA bias, vcas 0.95 V, 60 fF on each drain) placed the minimum at Cx = 0.60 pF, Lg1 = 6.2 nH and Cex1 = 0.49 pF. The vb1 bypass is 15 pF, which is 4.3 ohm at 2.44 GHz and is absorbed in Lg1.
@@ -84,6 +86,10 @@ The first vcas resistor was written with its whole length and b = 19, and vcas c
 ### Ringing after a supply kick
 
 The first stability run printed a late over early ratio of 1.67. vfg was a shared, unbypassed node of several kohm, so the follower gates pumped charge into it through their feeds after each kick, and the PMOS mirror gates did not follow a supply step. A 4.9 kohm gate feed with 1.35 pF also recovered with a 7 ns time constant that still showed 15 ns later. The fix adds 1.9 pF on vfg, ties the PMOS gates pg and pc to vdd with 0.6 pF each, and cuts the follower feed to 1.45 kohm (2 ns). The bench also takes the ringing about the straight line that best fits each window, because a monotonic recovery of a bias node is settling and not ringing. The ratio is now 0.013 at its worst (fast_cold).
+
+### Two-tone products that grew linearly
+
+The first two-tone run on the core block printed third-order products that grew one to one with the input, so it measured numerical leakage and not distortion. The two_tone bench now takes the products over 50 ns, a whole number of cycles of every tone and product, with a 1 ps step. Its products grow by 18.3 dB for 6 dB more input at tt, and the intercept agrees within 0.2 dB at -30 and -24 dBm per tone.
 
 ### Whole-circuit gain with coarse time steps
 
