@@ -89,7 +89,7 @@ The first stability run printed a late over early ratio of 1.67. vfg was a share
 
 ### Two-tone products that grew linearly
 
-The first two-tone run on the core block printed third-order products that grew one to one with the input, so it measured numerical leakage and not distortion. The two_tone bench now takes the products over 50 ns, a whole number of cycles of every tone and product, with a 1 ps step. Its products grow by 18.3 dB for 6 dB more input at tt, and the intercept agrees within 0.2 dB at -30 and -24 dBm per tone.
+The first two-tone run on the core block printed third-order products that grew one to one with the input, so it measured numerical leakage and not distortion. The two_tone bench now takes the products over 50 ns, a whole number of cycles of every tone and product, with a 1 ps step. On the first integrated LNA at tt its products grew by 18.3 dB for 6 dB more input, and the intercept agreed within 0.2 dB at -30 and -24 dBm per tone.
 
 ### Whole-circuit gain with coarse time steps
 
