@@ -36,7 +36,7 @@ lna_bias takes the 50 uA reference in an NMOS diode that stays connected in powe
 
 vcas is a replica of MB at its current density plus a 14.5 kohm rsil drop of 0.29 V, so that x0 keeps a similar margin over the saturation voltage of M0 at every corner. vfg is a replica of the follower at its current density on a triode device, so the follower output sits at 0.40 V at tt (0.29 V at slow_cold, 0.51 V at fast_hot).
 
-The one-shot charges a 1.35 pF cap_cmim from a 2 uA copy of the reference. A long, narrow inverter detects the threshold, and fc is high while pd is high or the capacitor has not tripped. The pulse lasts 324 to 397 ns over the five corners, against the 250 ns minimum at slow_cold.
+The one-shot charges a 1.35 pF cap_cmim from a 2 uA copy of the reference. A long, narrow inverter detects the threshold, and fc is high while pd is high or the capacitor has not tripped. In the whole LNA the pulse lasts 342 ns (fast_cold) to 425 ns (slow_cold) after the pd edge, against the 250 ns minimum at slow_cold (plot_wake bench of runs/plots.toml, schematic).
 
 Each follower is AC-coupled through Cc (1.35 pF) with a 1.45 kohm rsil gate feed from vfg. The NMOS follower is 60 um / 0.13 um, and the sink is 60 fingers of 1 um at L = 0.5 um, which mirrors the 1 um / 0.5 um diode at 60 to 1 (1.2 mA). Its gain into the mixer pair is 0.78, limited by body effect and output conductance.
 
