@@ -79,7 +79,7 @@ These make targets run outside CI and write their output to runs/.
 
 | target | what it runs |
 |---|---|
-| record-wake | wake-up with iref on, iref at the pd edge, iref 200 ns late, and pd asserted again mid-pulse, at tt, slow_cold and fast_hot |
+| record-wake | wake-up with iref on, iref at the pd edge, iref 200 ns late, and pd asserted again 200 ns into the fast-charge pulse, at tt, slow_cold and fast_hot |
 | record-pd | power-down current with the LO-high switch on and with both switch gates at vss, at fast_hot and tt |
 | record-two-tone | transistor two-tone intercept at tt and slow_cold |
 | crossings | every row's bench at the crossed corners of transistors, passives, supply and temperature |

@@ -72,7 +72,7 @@ Supply current after power-down release (schematic, `make plots`):
 
 When pd is high, the bias block cuts every mirror output and pulls the bias nodes, the cascode gates and the follower gates to vss. The reference current keeps flowing to vss through its input diode. Each RF branch then has two off devices in series and each follower is off, whatever the LO does.
 
-When pd falls, the mirror charges the bias nodes while the fast-charge switches hold the RF gate and vb1 on the bias diode for 342 to 425 ns over the five corners (plot_wake bench of runs/plots.toml, schematic). No current is boosted, so a longer pulse causes no overshoot. The supply current settles within 2% in at most 504 ns and the output common mode within 10 mV in at most 436 ns. With the reference current arriving 200 ns after the pd edge, the settle times from the edge grow by 200 ns (705 ns at slow_cold). Asserting pd again halfway through the pulse restarts it cleanly (runs/wake_cases.txt).
+When pd falls, the mirror charges the bias nodes while the fast-charge switches hold the RF gate and vb1 on the bias diode for 342 to 425 ns over the five corners (plot_wake bench of runs/plots.toml, schematic). No current is boosted, so a longer pulse causes no overshoot. The supply current settles within 2% in at most 504 ns and the output common mode within 10 mV in at most 436 ns. With the reference current arriving 200 ns after the pd edge, the settle times from the edge grow by 200 ns (705 ns at slow_cold). Asserting pd again 200 ns into the pulse for 100 ns resets the one-shot, and the settle times from the last release match those of a first release (runs/wake_cases.txt).
 
 ## Area
 
