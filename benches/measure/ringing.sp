@@ -10,7 +10,6 @@ let kicks = vector(2)
 let kicks[0] = 200n
 let kicks[1] = 300n
 let ratios = vector(2)
-let ringing = vector(2)
 let k = 0
 while k < 2
   let early = vector(2)
