@@ -19,8 +19,8 @@ XLg rfin in inductor l=9n q=15 $ with Ls0 resonates 0.29 pF plus Cgs, Cin absorb
 XLg1 g1 vb1 inductor l=6.2n q=15 $ detuned from g1, gives the lead for balance
 XLs0 s0 vss inductor l=1.1n q=10 $ real part of 50 ohm at the input
 XLs1 s1 vss inductor l=1.5n q=10 $ set with the balance network
-XLd0 vdd d0 inductor l=27n q=10 $ resonates about 0.14 pF on d0
-XLd1 vdd d1 inductor l=27n q=10 $ as Ld0
+XLd0 vdd d0 inductor l=15n q=10 $ largest that a Q-10 spiral gives in the band; RD0 sets the gain
+XLd1 vdd d1 inductor l=15n q=10 $ as Ld0
 
 * estimated wire loads
 Cw_rfin rfin vss 40f $ pad route to Lg

@@ -37,9 +37,15 @@ XMF0 g0 fc nbias vss sg13_lv_nmos w=10u l=0.13u ng=2 $ g0 with Cin
 XMF1 vb1 fc nbias vss sg13_lv_nmos w=20u l=0.13u ng=4 $ vb1 with its 15 pF
 
 * bypass and decoupling
-XCvb1 vb1 vss cap_cmim w=100u l=100u $ 15 pF, 4.3 ohm at 2.44 GHz
+* One MIM device holds at most 5,625 um2 (MIM.g), so the large capacitors are
+* split into equal devices here as in the layout.
+XCvb1a vb1 vss cap_cmim w=50u l=50u $ four make 15 pF, 4.3 ohm at 2.44 GHz
+XCvb1b vb1 vss cap_cmim w=50u l=50u $ as Cvb1a
+XCvb1c vb1 vss cap_cmim w=50u l=50u $ as Cvb1a
+XCvb1d vb1 vss cap_cmim w=50u l=50u $ as Cvb1a
 XCvcas vcas vss cap_cmim w=45u l=45u $ 3 pF cascode gate bypass
-XCdec vdd vss cap_cmim w=82u l=82u $ 10 pF supply decoupling
+XCdeca vdd vss cap_cmim w=58u l=58u $ two make 10 pF supply decoupling
+XCdecb vdd vss cap_cmim w=58u l=58u $ as Cdeca
 
 * estimated wire loads of the drawn core
 Cw_g0 g0 vss 8f
