@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 RECORD := runs
 
-.PHONY: all signoff test tests pending sim record record-wake record-pd record-two-tone crossings plots clean
+.PHONY: all signoff test tests pending sim layout record record-wake record-pd record-two-tone crossings plots clean
 
 all: signoff
 
@@ -33,6 +33,14 @@ test: tests signoff
 
 tests:
 	tclsh tests/run.tcl
+
+# Drawn core, built from its script into build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null 2>&1 | tee lna_core.log
+	@test -s build/layout/lna_core.gds && test -s build/layout/lna_core.cif
 
 # One bench at one corner while designing: make sim BENCH=ac CORNER=tt
 sim:
