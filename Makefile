@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 RECORD := runs
 
-.PHONY: all signoff test tests pending sim layout record record-wake record-pd record-two-tone crossings plots clean
+.PHONY: all signoff test tests pending sim layout record record-wake record-pd record-two-tone crossings sensitivity plots clean
 
 all: signoff
 
@@ -72,6 +72,11 @@ crossings:
 	@mkdir -p $(RECORD)
 	$(SIGNOFF) sim runs/crossings.toml ac noise pd wakeup stability whole \
 	  --corner fast_hot_low,ss_bcs_cold,ff_wcs_hot,ss_bcs_hot,ff_wcs_cold --samples 0 2>&1 | tee $(RECORD)/crossings.txt
+
+# Balance of the whole LNA at tt, one step of the balance network at a time
+sensitivity:
+	@mkdir -p $(RECORD)
+	$(SIGNOFF) sim runs/sensitivity.toml sensitivity --corner tt --samples 0 2>&1 | tee $(RECORD)/sensitivity.txt
 
 clean:
 	rm -rf build

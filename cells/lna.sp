@@ -32,4 +32,10 @@ Cw_d0 d0 vss 20f
 Cw_d1 d1 vss 20f
 Cw_outn outn vss 25f
 Cw_outp outp vss 25f
+Cw_nbias nbias vss 20f $ bias block to the core's diode
+Cw_vcas vcas vss 20f
+Cw_fc fc vss 15f
+Cw_vb1 vb1 vss 10f $ core edge to Lg1
+Cw_vfg vfg vss 30f $ shared by both followers
+Cw_vbf vbf vss 30f $ shared by both followers
 .ends lna

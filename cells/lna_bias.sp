@@ -88,4 +88,25 @@ XMfc_n2 fcn tch vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked pair
 XMfc_p1 fc pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives core switch gates
 XMfc_p2 fc tch vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives core switch gates
 
+* estimated wire loads
+* pg and pc run from the reference to every mirror output and the gate caps,
+* pdb and pdi to switches spread over the whole block.
+Cw_pg pg vss 25f
+Cw_pc pc vss 20f
+Cw_pdb pdb vss 15f
+Cw_pdi pdi vss 15f
+Cw_nref0 nref0 vss 2f
+Cw_nsink_p nsink_p vss 2f
+Cw_nsink_c nsink_c vss 2f
+Cw_pref1 pref1 vss 2f
+Cw_nb1 nb1 vss 4f $ across the 50 um pair
+Cw_bf1 bf1 vss 2f
+Cw_cs1 cs1 vss 3f
+Cw_fg1 fg1 vss 2f
+Cw_os1 os1 vss 2f
+Cw_tc tc vss 5f
+Cw_tcb tcb vss 3f
+Cw_tch tch vss 3f
+Cw_fcn fcn vss 2f
+
 .ends lna_bias

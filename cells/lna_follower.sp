@@ -16,4 +16,10 @@ XMs out vbf vss vss sg13_lv_nmos w=60u l=0.5u ng=60 $ 60 x the 20 uA diode
 * sink gate bypass
 * Cb holds vbf still against the sink's drain-gate coupling, which otherwise costs 5% of gain.
 XCb vbf vss cap_cmim w=30u l=30u $ 1.35 pF, well above the sink's Cgd
+
+* estimated wire loads
+* Cw_out is the wiring inside the block, along the 60 sink fingers to the
+* follower source. The route on to the pin is loaded in lna.
+Cw_gf gf vss 15f $ Cc plate to the 12 follower gates
+Cw_out out vss 20f
 .ends lna_follower

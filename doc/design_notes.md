@@ -1,6 +1,6 @@
 # Velqa design notes
 
-These notes record the sizing of each block and every design failure met on the way, with its cause and its fix. Figures come from the schematic (transistors, kit models, estimated wire loads) unless a note says otherwise, and each names the bench and corner that made it. Block-level figures come from the block testbenches used during the first cut, with ideal stand-ins for the neighbouring blocks; those testbenches are not kept in the repository.
+These notes record the sizing of each block and every design failure met on the way, with its cause and its fix. Figures come from the schematic of the whole LNA (transistors, kit models, estimated wire loads) simulated through signoff, unless a note says otherwise, and each names the bench or make target and the corner that made it. The figures that 'Design failures' gives for earlier cuts describe circuits that have since changed, and the runs that made them, some on block testbenches, are not kept.
 
 ## Core sizing
 
@@ -8,27 +8,30 @@ M0 to M3 are 96 um / 0.13 um with 32 fingers of 3 um and the kit's RF model (rfm
 
 The input network has Cex0 at 0.34 pF, Lg at 9 nH and Ls0 at 1.1 nH, which puts the input Q near 1.35. Cin (4.1 pF) adds about 16 ohm of reactance, which Lg absorbs.
 
-The drain loads are set by the 161 ohm rsil de-Q resistors, which give about 19 dB of gain from the pin at tt. Ld (27 nH) only resonates the 0.14 pF on each drain node, and the tank Q is near 0.3, so the gain is flat over the band and across corners. A 15 nH Ld costs about 0.5 dB of gain and leaves balance unchanged (core block testbench).
+The drain loads are set by the 161 ohm rsil de-Q resistors. Ld0 and Ld1 are 15 nH with Q of 10, the largest value that a spiral of that Q gives in the band. They no longer resonate the 0.14 pF on each drain node but leave about 450 ohm of inductive reactance in parallel with the resistor, so the gain stays flat over the band and across corners. The ac and noise benches, run with `signoff sim signoff/velqa.toml` at all five corners after the wire loads of lna_bias and lna_follower were added, give a lowest gain of 18.6 dB at tt and 16.5 dB at fast_cold, an NF of 4.46 dB at slow_hot, and a worst balance of -26.1 dB at slow_cold over 30 mismatch samples a corner. With 27 nH the sign-off run gave 19.2 dB, 16.8 dB, 4.38 dB and -26.6 dB. A 0.14 pF tuning capacitor on each drain, which brings the tank back to resonance in the band, recovered only 0.3 dB of gain and 0.03 dB of NF and was not kept.
 
 ### Balance network
 
-Balance needs gm1 vgs1 = -gm0 vgs0. Because x0 is about -vgs0 gm0/gm2, the drive from x0 through Cx to g1 must give vg1/x0 of about gm2/gm1, which is 0.92 after the Cex1 divider, with a lead of about 40 degrees to cancel the lag of Ls1 and of the x0 and x1 poles. With the g1 branch (Cex1, Cgs1 and Ls1) at about 50 - j77 ohm, the hand sizing gave Cx = 0.55 pF and Lg1 = 6.2 nH, with Lg1 well away from the g1 resonance. A sweep of Cx, Lg1 and Cex1 on the core block testbench (ideal 100 uA bias, vcas 0.95 V, 60 fF on each drain) placed the minimum at Cx = 0.60 pF, Lg1 = 6.2 nH and Cex1 = 0.49 pF. The vb1 bypass is 15 pF, which is 4.3 ohm at 2.44 GHz and is absorbed in Lg1.
+Balance needs gm1 vgs1 = -gm0 vgs0. Because x0 is about -vgs0 gm0/gm2, the drive from x0 through Cx to g1 must give vg1/x0 of about gm2/gm1, which is 0.92 after the Cex1 divider, with a lead of about 40 degrees to cancel the lag of Ls1 and of the x0 and x1 poles. With the g1 branch (Cex1, Cgs1 and Ls1) at about 50 - j77 ohm, the hand sizing gave Cx = 0.55 pF and Lg1 = 6.2 nH, with Lg1 well away from the g1 resonance. The cells carry Cx = 0.60 pF, Lg1 = 6.2 nH and Cex1 = 0.49 pF. The vb1 bypass is 15 pF, which is 4.3 ohm at 2.44 GHz and is absorbed in Lg1.
 
-Sensitivities from the same block testbench at tt, where the nominal was -37.1 dB:
+The sensitivity run steps one element at a time from the nominal on the whole LNA at tt, with no mismatch (`make sensitivity`, recorded in runs/sensitivity.txt). Core steps are extra capacitors between the core's labelled nets and ports (a negative one for a decrease), Lg1 and Ls1 are altered with their series loss so that Q stays 15 and 10, and vcas is moved by a current forced into its net.
 
-| change | balance (dB) |
-|---|---|
-| Cx -5% / +5% | -35.2 / -33.7 |
-| Cex1 -5.5% | -32.7 |
-| Lg1 -1.6% / -3.2% | -35.1 / -32.4 |
-| Ls1 -0.1 nH / +0.1 nH | -37.8 / -36.2 |
-| 20 fF / 40 fF more on x1 | -35.6 / -34.3 |
-| 40 fF more on x0 | -37.1 |
-| vcas 0.85 V / 1.05 V | -31.5 / -34.4 |
-| ss devices with bcs MIM, -40 C, 1.08 V | -29.6 |
-| ff devices with wcs MIM, 85 C, 1.32 V | -31.9 |
+| step | balance (dB) | lowest gain (dB) |
+|---|---|---|
+| nominal | -35.9 | 18.6 |
+| Cx -5% / +5% | -34.9 / -34.4 | 18.6 / 18.6 |
+| Cex1 -5.5% | -36.0 | 18.7 |
+| Lg1 -1.6% / -3.2% | -37.2 / -34.3 | 18.6 / 18.6 |
+| Ls1 -0.1 nH / +0.1 nH | -36.5 / -35.3 | 18.7 / 18.5 |
+| vcas 0.87 V / 1.06 V, from 0.97 V | -31.0 / -36.8 | 18.2 / 18.8 |
+| 20 fF / 40 fF more on x1 | -35.3 / -34.5 | 18.6 / 18.6 |
+| 40 fF more on x0 | -35.9 | 18.6 |
 
-Balance depends only on the transfer from x0 onwards, because x0 drives both d0 (through M2) and d1 (through Cx, M1 and M3). Capacitance on x1 must stay matched by Cxd after extraction. The corner spread comes from the MIM tolerance and the device speed in about equal parts.
+Cx sits at the minimum. 1.6% less Lg1 gains 1.3 dB, so the minimum over Lg1 lies a little below 6.2 nH. Cex1 and Ls1 move balance by less than 1 dB. vcas moves it most, because 0.1 V less brings M0 and M1 close to the edge of saturation, where their output conductance rises.
+
+Balance depends only on the transfer from x0 onwards, because x0 drives both d0 (through M2) and d1 (through Cx, M1 and M3), and 40 fF more on x0 leaves it unchanged. Capacitance on x1 must stay matched by Cxd after extraction, and the extracted wiring on x1 beyond that on x0 is judged against the x1 steps. The steps reach the core only through x0, x1 and its ports, so `make sensitivity` runs unchanged on the extracted core. A net missing from the extraction leaves its step element with no DC path, and the run then fails at the operating point.
+
+The crossings of transistors against MIM are in the crossed-corners run (`make crossings`, recorded in runs/crossings.txt with 27 nH drain inductors). Balance was -34.3 dB with ss transistors and bcs MIM at -40 C and 1.08 V, and -33.3 dB with ff transistors and wcs MIM at 85 C and 1.32 V.
 
 ## Bias, followers and power-down
 
