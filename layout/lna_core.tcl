@@ -1,0 +1,485 @@
+# Velqa LNA core layout
+
+drc off
+units microns
+load lna_core
+
+# Snap to the 5 nm grid
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+# Paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+# Paint a rectangle and its mirror image about the axis
+proc pair {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
+}
+
+set metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+set cuts {via1 via2 via3 via4 via5 via6}
+
+# Metal drawn around a cut area, below and above the cut
+# TopMetal1 needs 0.42 um around TopVia1, more than Magic's contact gives.
+array set cut_margin {
+    via1 {0.06 0.06} via2 {0.06 0.06} via3 {0.06 0.06} via4 {0.06 0.06}
+    via5 {0.05 0.45} via6 {0.05 0.05}
+}
+
+# Stack vias from metal LOW up to metal HIGH over one area
+proc stack {low high x1 y1 x2 y2} {
+    global metals cuts cut_margin
+    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
+    lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
+    for {set level $low} {$level < $high} {incr level} {
+        set cut [lindex $cuts [expr {$level - 1}]]
+        lassign $cut_margin($cut) below above
+        set lower [lindex $metals [expr {$level - 1}]]
+        set upper [lindex $metals $level]
+        rect $lower [expr {$x1 - $below}] [expr {$y1 - $below}] [expr {$x2 + $below}] [expr {$y2 + $below}]
+        rect $upper [expr {$x1 - $above}] [expr {$y1 - $above}] [expr {$x2 + $above}] [expr {$y2 + $above}]
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        rect [lindex $cuts [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    }
+}
+
+# Stack vias on both sides of the axis
+proc pair_stack {low high x1 y1 x2 y2} {
+    stack $low $high $x1 $y1 $x2 $y2
+    stack $low $high [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+# Label a port on a metal shape of the top cell
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Name a net that benches probe, without making it a port
+proc probe {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# Move an instance by dx, dy
+proc shift {inst dx dy} {
+    select cell $inst
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    select cell $inst
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    select clear
+}
+
+# Place a generated device with its bounding box centred on cx, cy
+proc place {inst device cx cy args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $inst {*}$args
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    shift $inst [snap [expr {$cx - ($x1 + $x2) / 2.0}]] [snap [expr {$cy - ($y1 + $y2) / 2.0}]]
+}
+
+# Place a generated device with its lower left corner on x, y
+proc place_corner {inst device x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $inst {*}$args
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    shift $inst [snap [expr {$x - $x1}]] [snap [expr {$y - $y1}]]
+}
+
+# Find a stripe or the guard ring of a generated MOS with l = 0.13 um
+proc mos_stripe_x {fingers k} {
+    return [expr {-$fingers * 0.255 + 0.51 * $k}]
+}
+
+proc mos_ring_x {fingers} {
+    return [expr {$fingers * 0.255 + 0.51}]
+}
+
+proc mos_ring_y {width} {
+    return [expr {$width / 2.0 + 0.59}]
+}
+
+# Strap the top and bottom gate contacts and join them on one side
+# Each finger has its own contact at both ends, and the generator's metal1
+# pads sit closer than the metal1 space, so a full bar merges them.
+proc mos_gates {cx cy fingers width side} {
+    set gate_y [expr {$width / 2.0 + 0.22}]
+    set first [expr {-$fingers * 0.255 + 0.255}]
+    set last [expr {-$first}]
+    set rail_near [expr {[mos_ring_x $fingers] + 0.5}]
+    set rail_far [expr {$rail_near + 0.5}]
+    foreach sign {1 -1} {
+        set y [expr {$cy + $sign * $gate_y}]
+        rect metal1 [expr {$cx + $first - 0.215}] [expr {$y - 0.105}] [expr {$cx + $last + 0.215}] [expr {$y + 0.105}]
+        if {$side < 0} {
+            rect metal2 [expr {$cx - $rail_far}] [expr {$y - 0.145}] [expr {$cx + $last + 0.1}] [expr {$y + 0.145}]
+        } else {
+            rect metal2 [expr {$cx + $first - 0.1}] [expr {$y - 0.145}] [expr {$cx + $rail_far}] [expr {$y + 0.145}]
+        }
+    }
+    set reach [expr {$gate_y + 0.145}]
+    if {$side < 0} {
+        rect metal2 [expr {$cx - $rail_far}] [expr {$cy - $reach}] [expr {$cx - $rail_near}] [expr {$cy + $reach}]
+    } else {
+        rect metal2 [expr {$cx + $rail_near}] [expr {$cy - $reach}] [expr {$cx + $rail_far}] [expr {$cy + $reach}]
+    }
+}
+
+# Strap drain stripes (even) or source stripes (odd) with a metal3 bar
+# Drains take the upper half of the device and sources the lower half. The
+# vias stop at reach from the centre, inside the generator's metal2.
+proc mos_bar {cx cy fingers width which x_from x_to {reach 0}} {
+    set half [expr {$width / 2.0 - 0.135}]
+    set limit [expr {$reach > 0 ? $reach : $half - 0.065}]
+    if {$which eq "drain"} {
+        set start 0
+        set y1 [expr {$cy + 0.15}]
+        set y2 [expr {$cy + $half - 0.05}]
+        set v1 [expr {$cy + 0.2}]
+        set v2 [expr {$cy + $limit}]
+    } else {
+        set start 1
+        set y1 [expr {$cy - $half + 0.05}]
+        set y2 [expr {$cy - 0.15}]
+        set v1 [expr {$cy - $limit}]
+        set v2 [expr {$cy - 0.2}]
+    }
+    rect metal3 $x_from $y1 $x_to $y2
+    for {set k $start} {$k <= $fingers} {incr k 2} {
+        set x [expr {$cx + [mos_stripe_x $fingers $k]}]
+        rect via2 [expr {$x - 0.1}] $v1 [expr {$x + 0.1}] $v2
+    }
+}
+
+if {[catch {
+
+# Set the outline and the RF rows
+set edge_x 95.0
+set edge_top 76.0
+set edge_bottom -129.0
+set rf_width 3
+set rf_fingers 32
+set rf_vias {viadrn -45 viasrc +45}
+set rf_reach 1.15
+set branch_x 35.25
+set row_gap 6.2
+set ring_x [mos_ring_x $rf_fingers]
+set rail_far [expr {$branch_x + $ring_x + 1.0}]
+set rail_near [expr {$rail_far - 0.5}]
+set bar_end [expr {-[mos_stripe_x $rf_fingers 0] + 0.1}]
+
+# Place the input pair and the cascodes
+# Drain and source vias cover only the half of each stripe that meets its
+# bar, which lowers the drain-source capacitance between the stripes.
+puts "lna_core: placing the RF devices"
+place XM0 sg13_lv_nmos [expr {-$branch_x}] 0 w $rf_width l 0.13 nf $rf_fingers guard 1 {*}$rf_vias
+place XM1 sg13_lv_nmos $branch_x 0 w $rf_width l 0.13 nf $rf_fingers guard 1 {*}$rf_vias
+place XM2 sg13_lv_nmos [expr {-$branch_x}] $row_gap w $rf_width l 0.13 nf $rf_fingers guard 1 {*}$rf_vias
+place XM3 sg13_lv_nmos $branch_x $row_gap w $rf_width l 0.13 nf $rf_fingers guard 1 {*}$rf_vias
+
+# Strap the gates, joined on the outer side
+foreach sign {-1 1} {
+    set cx [expr {$sign * $branch_x}]
+    mos_gates $cx 0 $rf_fingers $rf_width $sign
+    mos_gates $cx $row_gap $rf_fingers $rf_width $sign
+}
+
+# Link the cascode nodes x0 and x1
+# The drain bar of M0 (M1) and the source bar of M2 (M3) leave on the inner
+# side and meet in a short metal3 link, which climbs to the plate of Cx (Cxd).
+set link_far [expr {$branch_x - $ring_x - 1.1}]
+set link_near [expr {$link_far - 1.5}]
+set ring_edge [expr {$branch_x + $ring_x - 0.1}]
+mos_bar [expr {-$branch_x}] 0 $rf_fingers $rf_width drain [expr {-$ring_edge}] [expr {-$link_near}] $rf_reach
+mos_bar [expr {-$branch_x}] $row_gap $rf_fingers $rf_width source [expr {-$ring_edge}] [expr {-$link_near}] $rf_reach
+mos_bar $branch_x 0 $rf_fingers $rf_width drain $ring_edge $link_near $rf_reach
+mos_bar $branch_x $row_gap $rf_fingers $rf_width source $ring_edge $link_near $rf_reach
+rect metal3 [expr {-$link_far}] 0.15 [expr {-$link_near}] [expr {$row_gap - 0.15}]
+rect metal3 $link_far 0.15 $link_near [expr {$row_gap - 0.15}]
+stack 3 5 [expr {-$link_far + 0.2}] 0.6 [expr {-$link_near - 0.2}] [expr {$row_gap - 0.6}]
+stack 3 5 [expr {$link_far - 0.2}] 0.6 [expr {$link_near + 0.2}] [expr {$row_gap - 0.6}]
+
+# Place Cx and its dummy Cxd as mirror images with the bottom plate on x0, x1
+# The cap_cmim generator clamps each side to 30 um unless wmax and lmax are
+# given, which is not a kit rule, so every capacitor sets them to 75 um.
+puts "lna_core: placing the capacitors"
+set cx_size 20
+set cx_gap 2.5
+set cx_bottom -12
+set plate_edge [expr {$cx_gap + $cx_size + 1.2}]
+place_corner XCx cap_cmim [expr {-$plate_edge}] $cx_bottom w $cx_size l $cx_size wmax 75 lmax 75
+place_corner XCxd cap_cmim $cx_gap $cx_bottom w $cx_size l $cx_size wmax 75 lmax 75
+pair metal5 [expr {-$link_far}] 0.4 [expr {-$plate_edge + 0.3}] [expr {$row_gap - 0.4}]
+probe x0 metal3 [expr {-$link_far}] 2.0 [expr {-$link_near}] 3.0
+probe x1 metal3 $link_far 2.0 $link_near 3.0
+
+# Strap the top plate of Cxd to x1
+rect metal6 [expr {$plate_edge - 1.2}] 0.55 [expr {$link_far + 0.3}] [expr {$row_gap - 0.55}]
+stack 5 6 [expr {$link_near + 0.1}] 1.0 [expr {$link_far - 0.2}] [expr {$row_gap - 1.0}]
+
+# Route g1 from the top plate of Cx under Cxd and M1 to Cex1
+set g1_low -17.0
+set g1_high -15.0
+rect metal6 -15.0 $g1_low -10.0 [expr {$cx_bottom + 1.0}]
+rect metal6 -15.0 $g1_low 55.0 $g1_high
+rect metal6 50.0 $g1_low 55.0 -12.0
+
+# Place the gate-source capacitors beside the input pair
+set cex_top 5.2
+set cex_near 48.3
+place_corner XCex0 cap_cmim [expr {-$cex_near - 15.2}] [expr {$cex_top - 15.2}] w 14 l 14 wmax 75 lmax 75
+place_corner XCex1 cap_cmim $cex_near [expr {$cex_top - 19.2}] w 18 l 18 wmax 75 lmax 75
+
+# Widen the sources s0 and s1 with metal4 along the device
+foreach sign {-1 1} {
+    set cx [expr {$sign * $branch_x}]
+    set far [expr {$sign * ($cex_near + 0.7)}]
+    set near [expr {$cx - $sign * $bar_end}]
+    mos_bar $cx 0 $rf_fingers $rf_width source $far $near $rf_reach
+    rect metal4 $far [expr {-$rf_width / 2.0 + 0.185}] $near -0.15
+    rect via3 [expr {$cx - 8.2}] [expr {-$rf_width / 2.0 + 0.25}] [expr {$cx + 8.2}] -0.21
+}
+
+# Drop the sources to the bottom plates of Cex0 and Cex1
+pair metal3 [expr {-$cex_near - 0.7}] -4.5 [expr {-$rail_far - 0.3}] -0.15
+pair metal4 [expr {-$cex_near - 0.7}] -4.5 [expr {-$rail_far - 0.3}] -0.15
+pair_stack 3 5 [expr {-$cex_near - 0.4}] -4.2 [expr {-$rail_far - 0.6}] -0.5
+pair metal5 [expr {-$cex_near - 0.7}] -4.5 [expr {-$rail_far - 0.3}] -0.4
+
+# Lift the gates of M0 and M1 to the top plates of Cex0 and Cex1
+pair metal2 [expr {-$rail_far - 2.1}] 0.25 [expr {-$rail_near}] [expr {$rf_width / 2.0 + 0.365}]
+pair_stack 2 6 [expr {-$rail_far - 2.0}] 0.35 [expr {-$rail_far - 0.4}] 1.95
+probe g0 metal6 [expr {-$cex_near - 1.2}] -0.1 [expr {-$rail_far - 0.1}] 2.4
+rect metal6 [expr {$cex_near + 1.2}] -0.1 [expr {$rail_far + 0.1}] 2.4
+
+# Run the cascode drains d0 and d1 out to the edge
+foreach sign {-1 1} {
+    set cx [expr {$sign * $branch_x}]
+    mos_bar $cx $row_gap $rf_fingers $rf_width drain [expr {$sign * ($rail_far + 0.3)}] [expr {$cx - $sign * $bar_end}] $rf_reach
+}
+pair metal3 [expr {-$edge_x}] 6.35 [expr {-$rail_far - 0.3}] 8.35
+pin d0 metal3 [expr {-$edge_x}] 6.35 [expr {-$edge_x + 1.0}] 8.35
+pin d1 metal3 $edge_x 6.35 [expr {$edge_x - 1.0}] 8.35
+
+# Place the drain resistors with d0, d1 at the bottom and vdd at the top
+# Every rsil takes bar 0, because the kit's deck refuses bar contacts (CntB.h1).
+puts "lna_core: placing the resistors"
+set rd_x 68.0
+set rd_bottom 9.2
+set rd_top [expr {$rd_bottom + 45.7}]
+place_corner XRD0 rsil [expr {-$rd_x - 1.0}] $rd_bottom w 2 l 45 bar 0 guard 0
+place_corner XRD1 rsil [expr {$rd_x - 1.0}] $rd_bottom w 2 l 45 bar 0 guard 0
+pair_stack 2 3 [expr {-$rd_x - 0.8}] $rd_bottom [expr {-$rd_x + 0.8}] [expr {$rd_bottom + 0.4}]
+pair metal3 [expr {-$rd_x - 1.0}] 8.0 [expr {-$rd_x + 1.0}] [expr {$rd_bottom + 0.46}]
+pair_stack 2 7 [expr {-$rd_x - 0.95}] [expr {$rd_top - 0.8}] [expr {-$rd_x + 0.95}] [expr {$rd_top + 1.2}]
+
+# Run the cascode gate bus vcas
+set vcas_low 12.4
+set vcas_high 13.2
+pair metal2 [expr {-$rail_far}] [expr {$row_gap + 1.8}] [expr {-$rail_near}] $vcas_high
+pair_stack 2 4 [expr {-$rail_far + 0.02}] [expr {$vcas_low + 0.1}] [expr {-$rail_near - 0.02}] [expr {$vcas_high - 0.1}]
+rect metal4 [expr {-$rail_far - 0.1}] $vcas_low $edge_x $vcas_high
+pin vcas metal4 [expr {$edge_x - 1.0}] $vcas_low $edge_x $vcas_high
+
+# Place the bias diode MB on the axis
+set mb_y 4.0
+place XMB sg13_lv_nmos 0 $mb_y w 3 l 0.13 nf 1 guard 1
+mos_gates 0 $mb_y 1 3 1
+mos_bar 0 $mb_y 1 3 drain -0.4 1.765
+stack 2 3 1.315 [expr {$mb_y + 0.25}] 1.715 [expr {$mb_y + 1.2}]
+rect metal1 0.3 [expr {$mb_y - 0.5}] 0.75 [expr {$mb_y + 0.5}]
+
+# Run the bias bus nbias from MB to both sides
+set nbias_low 10.4
+set nbias_high 11.0
+set rb_outer 93.0
+rect metal2 1.265 [expr {$mb_y + 1.8}] 1.765 $nbias_high
+stack 2 3 1.315 [expr {$nbias_low + 0.05}] 1.715 [expr {$nbias_high - 0.05}]
+rect metal3 [expr {-$edge_x}] $nbias_low $rb_outer $nbias_high
+pin nbias metal3 [expr {-$edge_x}] $nbias_low [expr {-$edge_x + 1.0}] $nbias_high
+
+# Place the fast-charge switches and run their gate bus fc
+set mf_x 73.0
+set mf_y 2.0
+set fc_low 14.2
+set fc_high 14.8
+place XMF0 sg13_lv_nmos [expr {-$mf_x}] $mf_y w 5 l 0.13 nf 2 guard 1
+place XMF1 sg13_lv_nmos $mf_x $mf_y w 5 l 0.13 nf 4 guard 1
+mos_gates [expr {-$mf_x}] $mf_y 2 5 -1
+mos_gates $mf_x $mf_y 4 5 1
+rect metal2 [expr {-$mf_x - 2.02}] [expr {$mf_y + 2.5}] [expr {-$mf_x - 1.52}] $fc_high
+rect metal2 [expr {$mf_x + 2.03}] [expr {$mf_y + 2.5}] [expr {$mf_x + 2.53}] $fc_high
+rect metal2 [expr {-$edge_x}] $fc_low [expr {$mf_x + 2.53}] $fc_high
+pin fc metal2 [expr {-$edge_x}] $fc_low [expr {-$edge_x + 1.0}] $fc_high
+
+# Tie MF0 to g0 on the top plate of Cex0 and to nbias
+mos_bar [expr {-$mf_x}] $mf_y 2 5 drain [expr {-$mf_x - 0.61}] -66.0
+stack 3 6 -68.0 [expr {$mf_y + 0.25}] -66.2 [expr {$mf_y + 2.2}]
+rect metal6 -68.4 [expr {$mf_y - 0.2}] [expr {-$cex_near - 14.0}] [expr {$mf_y + 2.65}]
+mos_bar [expr {-$mf_x}] $mf_y 2 5 source [expr {-$rb_outer}] [expr {-$mf_x + 0.1}]
+
+# Tie MF1 to vb1 and to nbias
+mos_bar $mf_x $mf_y 4 5 drain [expr {$mf_x - 1.12}] 89.9
+stack 3 7 86.2 [expr {$mf_y + 0.25}] 89.8 [expr {$mf_y + 2.2}]
+mos_bar $mf_x $mf_y 4 5 source [expr {$mf_x - 0.61}] $rb_outer
+
+# Draw RB0 and RB1 as ten straight segments in series
+# The kit's rsil model takes l as one segment when b is set, and Magic does
+# not extract the generator's snake, so the segments are drawn apart.
+set rb_top -11.5
+set rb_pitch 0.8
+foreach {name length sign} {RB0 72 -1 RB1 28 1} {
+    set height [expr {$length + 0.7}]
+    for {set i 0} {$i < 10} {incr i} {
+        set left [expr {$sign < 0 ? -$rb_outer + $rb_pitch * $i : $rb_outer - 0.5 - $rb_pitch * $i}]
+        place_corner X${name}_$i rsil $left [expr {$rb_top - $height}] w 0.5 l $length bar 0 guard 0 vias 0
+    }
+    for {set i 0} {$i < 9} {incr i} {
+        set left [expr {$sign < 0 ? -$rb_outer + $rb_pitch * $i : $rb_outer - 0.5 - $rb_pitch * ($i + 1)}]
+        if {$i % 2 == 0} {
+            set y [expr {$rb_top - $height + 0.15}]
+        } else {
+            set y [expr {$rb_top - 0.15}]
+        }
+        rect metal1 [expr {$left + 0.02}] [expr {$y - 0.105}] [expr {$left + $rb_pitch + 0.48}] [expr {$y + 0.105}]
+    }
+}
+
+# Tie the outer resistor ends to nbias and MF0, MF1
+set rb_end [expr {$rb_outer - $rb_pitch * 9}]
+set drop [expr {$rb_outer - 0.05}]
+pair_stack 1 2 -$drop [expr {$rb_top - 0.25}] [expr {-$drop + 0.4}] [expr {$rb_top - 0.05}]
+pair metal2 -$rb_outer [expr {$rb_top - 0.4}] [expr {-$rb_outer + 0.5}] $nbias_high
+pair_stack 2 3 -$drop [expr {$nbias_low + 0.05}] [expr {-$drop + 0.4}] [expr {$nbias_high - 0.05}]
+pair_stack 2 3 -$drop [expr {$mf_y - 0.2}] [expr {-$drop + 0.4}] [expr {$mf_y + 1.7}]
+
+# Tie the inner resistor ends to g0 and vb1
+pair metal1 [expr {-$rb_end + 0.02}] [expr {$rb_top - 0.255}] [expr {-$rb_end + 1.6}] [expr {$rb_top - 0.045}]
+pair_stack 1 6 [expr {-$rb_end + 0.6}] [expr {$rb_top - 0.25}] [expr {-$rb_end + 1.6}] [expr {$rb_top + 0.75}]
+rect metal6 [expr {-$rb_end + 0.15}] [expr {$rb_top - 1.6}] -80.0 [expr {$rb_top + 1.2}]
+rect metal6 [expr {-$rb_end + 0.15}] [expr {$rb_top - 1.6}] [expr {-$cex_near - 8.0}] [expr {$rb_top + 0.5}]
+rect metal6 [expr {-$cex_near - 13.0}] [expr {$rb_top - 1.6}] [expr {-$cex_near - 8.0}] [expr {$cex_top - 13.0}]
+rect metal6 [expr {$rb_end - 0.15}] [expr {$rb_top - 1.6}] 90.0 [expr {$rb_top + 1.2}]
+stack 6 7 86.2 [expr {$rb_top - 1.5}] 89.8 [expr {$rb_top + 0.7}]
+
+# Place the large capacitors in two bands below the devices
+set band1_top -20.0
+set band2_top -75.6
+place_corner XCin cap_cmim -81.2 [expr {$band1_top - 53.2}] w 52 l 52 wmax 75 lmax 75
+place_corner XCvb1a cap_cmim -25.6 [expr {$band1_top - 51.2}] w 50 l 50 wmax 75 lmax 75
+place_corner XCvcas cap_cmim 28.0 [expr {$band1_top - 46.2}] w 45 l 45 wmax 75 lmax 75
+place_corner XCvb1b cap_cmim -79.2 [expr {$band2_top - 51.2}] w 50 l 50 wmax 75 lmax 75
+place_corner XCvb1c cap_cmim -25.6 [expr {$band2_top - 51.2}] w 50 l 50 wmax 75 lmax 75
+place_corner XCvb1d cap_cmim 28.0 [expr {$band2_top - 51.2}] w 50 l 50 wmax 75 lmax 75
+
+# Tie g0 to the top plate of Cin
+rect metal6 -68.0 [expr {$band1_top - 1.5}] -62.0 [expr {$rb_top + 0.5}]
+
+# Run in, s0, s1 and g1 out to the edges
+puts "lna_core: routing the ports"
+rect metal5 [expr {-$edge_x}] -50.0 -80.0 -40.0
+pin in metal5 [expr {-$edge_x}] -50.0 [expr {-$edge_x + 1.0}] -40.0
+pair metal5 [expr {-$edge_x}] -8.0 [expr {-$cex_near - 15.0}] -2.0
+pin s0 metal5 [expr {-$edge_x}] -8.0 [expr {-$edge_x + 1.0}] -2.0
+pin s1 metal5 $edge_x -8.0 [expr {$edge_x - 1.0}] -2.0
+rect metal6 [expr {$cex_near + 18.0}] -2.0 $edge_x 0.0
+pin g1 metal6 [expr {$edge_x - 2.0}] -2.0 $edge_x 0.0
+
+# Run vb1 from MF1 and RB1 down to the bypass capacitors
+rect metal7 86.0 [expr {$band2_top - 11.0}] 90.0 [expr {$mf_y + 2.45}]
+rect metal7 70.0 [expr {$band2_top - 11.0}] 90.0 [expr {$band2_top - 6.0}]
+stack 6 7 70.8 [expr {$band2_top - 10.5}] 77.0 [expr {$band2_top - 6.5}]
+rect metal7 88.0 -30.0 $edge_x -26.0
+pin vb1 metal7 [expr {$edge_x - 2.0}] -30.0 $edge_x -26.0
+
+# Join the vb1 top plates across and between the bands
+rect metal6 24.0 -110.0 29.6 -90.0
+rect metal6 -29.6 -110.0 -24.0 -90.0
+rect metal6 5.0 [expr {$band2_top - 1.6}] 15.0 [expr {$band1_top - 50.4}]
+
+# Run vcas down to Cvcas
+stack 4 7 78.2 [expr {$vcas_low - 0.6}] 80.8 [expr {$vcas_high + 0.6}]
+rect metal7 78.0 -32.0 81.0 [expr {$vcas_high + 0.6}]
+rect metal6 72.0 -32.0 81.0 -28.0
+stack 6 7 78.5 -31.5 80.5 -28.5
+
+# Place the supply decoupling under the vdd bus along the top edge
+set band0_bottom 16.5
+set vdd_low 71.5
+place_corner XCdeca cap_cmim -61.7 $band0_bottom w 58 l 58 wmax 75 lmax 75
+place_corner XCdecb cap_cmim 2.5 $band0_bottom w 58 l 58 wmax 75 lmax 75
+pair metal7 [expr {-$rd_x - 1.5}] [expr {$rd_top - 1.5}] [expr {-$rd_x + 1.5}] $edge_top
+rect metal7 [expr {-$edge_x}] $vdd_low $edge_x [expr {$edge_top - 0.5}]
+pair_stack 6 7 -60.4 [expr {$vdd_low + 0.6}] -3.8 [expr {$edge_top - 1.1}]
+pin vdd metal7 -4.0 $vdd_low 4.0 [expr {$edge_top - 0.5}]
+
+# Run the vss bus under the devices
+set vss_low -19.0
+set vss_high -17.5
+set vss_x 80.0
+rect metal1 -$vss_x $vss_low $vss_x $vss_high
+rect metal2 -$vss_x $vss_low $vss_x $vss_high
+stack 1 2 [expr {-$vss_x + 0.5}] [expr {$vss_low + 0.2}] [expr {$vss_x - 0.5}] [expr {$vss_high - 0.2}]
+
+# Tie the guard rings to vss at their sides
+# A strap along a ring's top or bottom row would make it a wide line within
+# 0.2 um of the gate bar (M1.e), so the straps leave from the sides.
+foreach sign {-1 1} {
+    set cx [expr {$sign * $branch_x}]
+    foreach side {-1 1} {
+        set x [expr {$cx + $side * $ring_x}]
+        rect metal1 [expr {$x - $side * 0.08}] $vss_high [expr {$x + $side * 0.6}] [expr {$row_gap + [mos_ring_y $rf_width]}]
+    }
+    set mx [expr {$sign * $mf_x}]
+    set ring [expr {$sign < 0 ? [mos_ring_x 2] : [mos_ring_x 4]}]
+    foreach side {-1 1} {
+        set x [expr {$mx + $side * $ring}]
+        rect metal1 [expr {$x - $side * 0.08}] $vss_high [expr {$x + $side * 0.6}] $mf_y
+    }
+}
+rect metal1 -1.4 $vss_high -0.7 [expr {$band0_bottom + 3.0}]
+
+# Tie the vss bottom plates to the bus
+stack 1 5 -0.8 [expr {$band0_bottom + 1.0}] 0.8 [expr {$band0_bottom + 3.0}]
+rect metal5 -3.0 [expr {$band0_bottom + 0.5}] 3.0 [expr {$band0_bottom + 12.0}]
+stack 1 5 -8.0 [expr {$vss_low + 0.3}] 8.0 [expr {$vss_high - 0.3}]
+rect metal5 -8.0 [expr {$band1_top - 0.5}] 8.0 $vss_high
+rect metal5 25.0 -60.0 28.6 -30.0
+rect metal5 24.0 -120.0 29.6 -82.0
+rect metal5 -29.6 -120.0 -24.0 -82.0
+rect metal5 -20.0 [expr {$band2_top - 0.5}] -12.0 [expr {$band1_top - 50.7}]
+rect metal5 -5.0 $edge_bottom 5.0 [expr {$band2_top - 50.7}]
+pin vss metal5 -5.0 $edge_bottom 5.0 [expr {$edge_bottom + 1.0}]
+
+} problem]} {
+    puts stderr "lna_core: $problem"
+    exit 1
+}
+
+# Write the core and a flattened copy for the rule measurement
+if {[catch {
+    puts "lna_core: writing lna_core.gds and lna_core.cif"
+    load lna_core
+    select top cell
+    gds write lna_core.gds
+    flatten lna_core_flat
+    load lna_core_flat
+    cif write lna_core
+} problem]} {
+    puts stderr "lna_core: $problem"
+    exit 1
+}
+quit -noprompt
