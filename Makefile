@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 RECORD := runs
 
-.PHONY: all signoff test tests pending sim layout record record-wake record-pd record-two-tone crossings sensitivity plots clean
+.PHONY: all signoff test tests pending sim layout record record-wake record-pd record-two-tone crossings sensitivity noise-split plots clean
 
 all: signoff
 
@@ -77,6 +77,11 @@ crossings:
 sensitivity:
 	@mkdir -p $(RECORD)
 	$(SIGNOFF) sim runs/sensitivity.toml sensitivity --corner tt --samples 0 2>&1 | tee $(RECORD)/sensitivity.txt
+
+# Noise factor of each device group at 2.44 GHz and slow_hot, referred to the source
+noise-split:
+	@mkdir -p $(RECORD)
+	$(SIGNOFF) sim runs/noise_split.toml noise_split --corner slow_hot --samples 0 2>&1 | tee $(RECORD)/noise_split.txt
 
 clean:
 	rm -rf build

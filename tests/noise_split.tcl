@@ -1,0 +1,172 @@
+#!/usr/bin/env tclsh
+# Noise split tests
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set script [file join $root scripts noise_split.tcl]
+set cases [lsort [glob -nocomplain -type d -directory [file join $here cases] noise_split_*]]
+set work [file join $root build tests noise_split]
+
+# Read the list of known misses
+set misses [dict create]
+set missfile [file join $here misses]
+if {[file exists $missfile]} {
+    set handle [open $missfile]
+    foreach line [split [read $handle] \n] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        dict set misses [lindex $line 0] [lrange $line 1 end]
+    }
+    close $handle
+}
+
+file delete -force $work
+file mkdir $work
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc occurrences {part text} {
+    set count 0
+    set at [string first $part $text]
+    while {$part ne "" && $at >= 0} {
+        incr count
+        set at [string first $part $text [expr {$at + 1}]]
+    }
+    return $count
+}
+
+# Build a case's input folder from its base, its own files, drops and replacements
+proc prepare {folder target} {
+    global here
+    set steps {}
+    set wanted {}
+    foreach line [split [read_file [file join $folder expect]] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        switch [lindex $line 0] {
+            base - drop - replace { lappend steps $line }
+            exit - figure - absent - silent { lappend wanted $line }
+            default { error "unread expectation: $line" }
+        }
+    }
+    file mkdir $target
+    foreach step $steps {
+        switch [lindex $step 0] {
+            base {
+                foreach path [glob -nocomplain -type f -directory [file join $here cases [lindex $step 1]] *] {
+                    if {[file tail $path] ne "expect"} { file copy -force $path $target }
+                }
+            }
+        }
+    }
+    foreach path [glob -nocomplain -type f -directory $folder *] {
+        if {[file tail $path] ne "expect"} { file copy -force $path $target }
+    }
+    foreach step $steps {
+        lassign $step kind file old new
+        set path [file join $target $file]
+        switch $kind {
+            drop {
+                if {![file exists $path]} { error "drop: $file is not in the case" }
+                file delete $path
+            }
+            replace {
+                set text [read_file $path]
+                set count [occurrences $old $text]
+                if {$count != 1} { error "replace: '$old' occurs $count times in $file" }
+                write_file $path [string map [list $old $new] $text]
+            }
+        }
+    }
+    if {[llength $wanted] == 0} { error "the case states no expectation" }
+    return $wanted
+}
+
+proc run_script {folder} {
+    global script
+    set status [catch {exec [info nameofexecutable] $script $folder 2>@1} output options]
+    if {$status == 0} {
+        set code 0
+    } elseif {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set code [lindex [dict get $options -errorcode] 2]
+    } else {
+        set code "none ([dict get $options -errorcode])"
+    }
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
+    }
+    return [list $code $values $output]
+}
+
+# Run every case
+set passed 0
+set failed 0
+set listed 0
+foreach folder $cases {
+    set name [file tail $folder]
+    set target [file join $work $name]
+    if {[catch {prepare $folder $target} wanted]} {
+        puts "FAIL $name: $wanted"
+        incr failed
+        continue
+    }
+    lassign [run_script $target] code values output
+    set problems {}
+    foreach item $wanted {
+        switch [lindex $item 0] {
+            exit {
+                set expected [lindex $item 1]
+                if {$expected eq "fail" && ![string is integer -strict $code]} {
+                    lappend problems "the script did not run: $code"
+                } elseif {$expected eq "fail" && $code == 0} {
+                    lappend problems "exit 0 where it must fail"
+                } elseif {$expected ne "fail" && $code ne $expected} {
+                    lappend problems "exit $code where $expected is expected"
+                }
+            }
+            figure {
+                lassign $item - figure expected tolerance
+                if {![dict exists $values $figure]} {
+                    lappend problems "$figure not printed"
+                } elseif {![string is double -strict [dict get $values $figure]]} {
+                    lappend problems "$figure printed as [dict get $values $figure]"
+                } elseif {abs([dict get $values $figure] - $expected) > $tolerance} {
+                    lappend problems "$figure = [dict get $values $figure], expected $expected within $tolerance"
+                }
+            }
+            absent {
+                set figure [lindex $item 1]
+                if {[dict exists $values $figure]} { lappend problems "$figure printed as [dict get $values $figure]" }
+            }
+            silent {
+                if {[dict size $values] > 0} { lappend problems "printed [join [dict keys $values] {, }]" }
+            }
+        }
+    }
+    if {[llength $problems] == 0} {
+        if {[dict exists $misses $name]} { puts "pass $name (listed as a miss, now passes)" } else { puts "pass $name" }
+        incr passed
+    } elseif {[dict exists $misses $name]} {
+        puts "miss $name: [join $problems {; }] (listed: [dict get $misses $name])"
+        incr listed
+    } else {
+        puts "FAIL $name: [join $problems {; }]"
+        foreach line [split $output \n] { puts "    $line" }
+        incr failed
+    }
+}
+
+puts "$listed listed misses"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
