@@ -1,0 +1,134 @@
+#!/usr/bin/env tclsh
+# Layout rule tests
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set script [file join $root scripts layout_rules.tcl]
+set cases [lsort [glob -directory [file join $here cases] rules_*.cif]]
+set work [file join $root build tests rules]
+set tolerance 0.002
+
+# Read the list of known misses
+set misses [dict create]
+set missfile [file join $here misses]
+if {[file exists $missfile]} {
+    set handle [open $missfile]
+    foreach line [split [read $handle] \n] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        dict set misses [lindex $line 0] [lrange $line 1 end]
+    }
+    close $handle
+}
+
+file delete -force $work
+file mkdir $work
+
+# Collect the expectations and the input that a case file states
+proc read_case {path} {
+    set found {}
+    set input ""
+    set handle [open $path]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\(expect-exit\s+(\d+)\);$} $line -> code]} {
+            lappend found [list exit $code]
+        } elseif {[regexp {^\(expect\s+(\w+)\s+(\S+)\);$} $line -> figure value]} {
+            lappend found [list figure $figure $value]
+        } elseif {[regexp {^\(input\s+(\w+)\);$} $line -> input]} {
+        } elseif {[regexp {^\((expect|input)} $line]} {
+            lappend found [list unread $line]
+        }
+    }
+    close $handle
+    return [list $found $input]
+}
+
+proc run_script {path} {
+    global script
+    set status [catch {exec [info nameofexecutable] $script $path 2>@1} output options]
+    if {$status == 0} {
+        set code 0
+    } elseif {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set code [lindex [dict get $options -errorcode] 2]
+    } else {
+        set code "none ([dict get $options -errorcode])"
+    }
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return [list $code $values $output]
+}
+
+# Run every case
+set passed 0
+set failed 0
+set listed 0
+foreach path $cases {
+    set name [file rootname [file tail $path]]
+    lassign [read_case $path] wanted input
+    if {[llength $wanted] == 0} {
+        puts "FAIL $name: the case states no expectation"
+        incr failed
+        continue
+    }
+
+    # Point a broken-input case at its own missing or empty file
+    switch $input {
+        "" { set target $path }
+        missing { set target [file join $work $name.absent.cif] }
+        empty {
+            set target [file join $work $name.cif]
+            close [open $target w]
+        }
+        default {
+            puts "FAIL $name: unknown input kind $input"
+            incr failed
+            continue
+        }
+    }
+
+    lassign [run_script $target] code values output
+    set problems {}
+    foreach item $wanted {
+        switch [lindex $item 0] {
+            exit {
+                if {$code ne [lindex $item 1]} { lappend problems "exit $code, expected [lindex $item 1]" }
+            }
+            unread {
+                lappend problems "cannot read the directive [lindex $item 1]"
+            }
+            figure {
+                lassign $item - figure expected
+                set printed [expr {[dict exists $values $figure] ? [dict get $values $figure] : ""}]
+                if {$expected eq "absent"} {
+                    if {$printed ne ""} { lappend problems "$figure printed as $printed" }
+                } elseif {$printed eq ""} {
+                    lappend problems "$figure not printed"
+                } elseif {$expected eq "none"} {
+                    if {$printed ne "none"} { lappend problems "$figure = $printed, expected none" }
+                } elseif {![string is double -strict $printed]} {
+                    lappend problems "$figure = $printed, expected $expected"
+                } elseif {abs($printed - $expected) > $tolerance} {
+                    lappend problems "$figure = $printed, expected $expected within $tolerance"
+                }
+            }
+        }
+    }
+    if {[llength $problems] == 0} {
+        if {[dict exists $misses $name]} { puts "pass $name (listed as a miss, now passes)" } else { puts "pass $name" }
+        incr passed
+    } elseif {[dict exists $misses $name]} {
+        puts "miss $name: [join $problems {; }] (listed: [dict get $misses $name])"
+        incr listed
+    } else {
+        puts "FAIL $name: [join $problems {; }]"
+        foreach line [lrange [split [string trimright $output \n] \n] end-5 end] { puts "    $line" }
+        incr failed
+    }
+}
+
+puts "$listed listed misses"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
