@@ -8,12 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 RECORD := runs
 
-.PHONY: all signoff test tests pending sim layout record record-wake record-pd record-two-tone crossings sensitivity noise-split plots clean
+.PHONY: all signoff test tests pending sim layout extract rules record record-wake record-pd record-two-tone crossings sensitivity noise-split plots clean
 
 all: signoff
 
-# Run every configuration whole, then show what is still open
-signoff:
+# Build the core, then run every configuration whole and show what is still open
+signoff: layout extract rules
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -33,6 +33,9 @@ test: tests signoff
 
 tests:
 	tclsh tests/run.tcl
+	tclsh tests/rules.tcl
+	tclsh tests/merge_fingers.tcl
+	tclsh tests/noise_split.tcl
 
 # Drawn core, built from its script into build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -41,6 +44,16 @@ layout:
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null 2>&1 | tee lna_core.log
 	@test -s build/layout/lna_core.gds && test -s build/layout/lna_core.cif
+
+# Extracted core with its RF fingers merged back into the schematic's devices
+extract:
+	@rm -rf build/extracted build/extracted_rf && mkdir -p build/extracted_rf
+	$(SIGNOFF) extract layout/extract.toml lna_core
+	tclsh scripts/merge_fingers.tcl build/extracted/lna_core.spice cells/lna_core.sp build/extracted_rf/lna_core.spice
+
+# Own measurement of LU.b and the wide-metal spacing on the built core
+rules:
+	tclsh scripts/layout_rules.tcl build/layout/lna_core.cif | tee build/layout/rules.txt
 
 # One bench at one corner while designing: make sim BENCH=ac CORNER=tt
 sim:

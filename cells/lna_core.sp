@@ -47,10 +47,4 @@ XCvcas vcas vss cap_cmim w=45u l=45u $ 3 pF cascode gate bypass
 XCdeca vdd vss cap_cmim w=58u l=58u $ two make 10 pF supply decoupling
 XCdecb vdd vss cap_cmim w=58u l=58u $ as Cdeca
 
-* estimated wire loads of the drawn core
-Cw_g0 g0 vss 8f
-Cw_x0 x0 vss 8f
-Cw_x1 x1 vss 8f
-Cw_g1c g1 vss 5f
-
 .ends lna_core

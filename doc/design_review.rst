@@ -124,3 +124,123 @@ it now. Where the run is not built yet, the case stands in the pending list.
        devices with wire loads, and the worse figure is held to the limit.
      - Pending with the drawn core. Until then the nf row runs on the
        schematic with rfmode=1.
+
+Review of the first transistor cut
+==================================
+
+The landed schematic was read as a designer reads it at a design review:
+the cell netlists, every bench, the pending list and the recorded runs,
+with fresh runs of the operating point, the bias nodes after release, the
+gain with the mixer LO running, strong tones, 150 fF of pad load at rfin,
+and tt at 1.08 V and 85 C. Every row held in those runs. The cases below are
+repairs that the drawn core needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Cvb1 (10,000 um2) and Cdec (6,724 um2) were single MIM devices,
+       larger than the 5,625 um2 that MIM.g allows. The drawn core could
+       not pass DRC with them, and a split drawn only in the layout would
+       fail LVS.
+     - high
+     - Cvb1 is four devices of 50 um by 50 um and Cdec two of 58 um by
+       58 um, in the schematic and in the layout alike.
+     - DRC and LVS of the drawn core (``signoff run signoff/velqa_core.toml``).
+   * - D2
+     - Ld0 and Ld1 were 27 nH at Q of 10. A spiral of that value is several
+       hundred micrometres across, with turn and substrate capacitance that
+       the lumped model leaves out, so the integrator could not draw it at
+       that Q.
+     - medium
+     - Ld0 and Ld1 are 15 nH. The de-Q resistors still set the gain, which
+       drops by about 0.5 dB. The datasheet lists the inductors with value
+       and Q.
+     - Rows gain, nf and balance at every corner in the sign-off run.
+   * - D3
+     - The balance sensitivities in the design notes came from block
+       testbenches that were not kept, so they could not be rerun against
+       the extracted core.
+     - medium
+     - The sensitivity sweep is a recorded make target on the whole LNA,
+       and the table in the design notes is taken from it.
+     - ``make sensitivity`` (runs/sensitivity.txt).
+   * - D4
+     - NF at slow_hot was 4.38 dB, the thinnest margin of the design. M0's
+       gate resistance alone is 0.18 of noise factor, and an extraction
+       without rfmode=1 would drop it from the figure (case C3).
+     - high
+     - M0 to M3 are drawn with 3 um fingers contacted at both ends, the
+       extracted devices keep rfmode=1, and the noise split at slow_hot on
+       the extracted core is recorded.
+     - Row nf on the extracted core, and the noise split in the design
+       notes.
+   * - D5
+     - At slow_cold M0 sits at a drain-source voltage of 0.24 V while M2
+       has 0.77 V, and the branch current moves 1.5 mA per volt of vcas.
+       The x0 headroom rule of case R2 is met by a small margin.
+     - medium
+     - No change to the circuit. The model bench is to print the lowest
+       drain-source voltage of M0 at the top of its sweep at every corner.
+     - Pending with the model bench.
+
+Review of the plan for the drawn core and the model
+===================================================
+
+The plan for the drawn core and the model was read against the specification,
+the cases above, the landed project and the sign-off command's help. Each case
+was checked against the files it cites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Once lna_core is simulated from its extraction, a patch to
+       cells/lna_core.sp no longer reaches the netlist, so the planted Cxd
+       fault would stop moving balance and the faults check would fail.
+     - high
+     - Circuit faults go in cells that stay schematic. The planted circuit
+       fault gives Lg1 the value of Lg in cells/lna.sp. The Cxd slip
+       becomes the layout fault.
+     - Faults check of both configurations.
+   * - P2
+     - Layout slips that LVS cannot see (Cxd turned over, an open guard
+       ring) escape every check, and a patch to the layout script without a
+       build step leaves the old layout in build/.
+     - high
+     - The layout fault straps Cxd's top plate to vss, which LVS compares,
+       and its entry rebuilds the core with ``make layout``.
+     - Faults check of the drawn core's configuration.
+   * - P3
+     - Extracted devices are renumbered, and RF devices are simulated finger
+       by finger, so a bench cannot probe M0 by name on the extraction.
+     - medium
+     - Benches probe labelled nets only (x0, x1, g0 and the ports), and the
+       model bench is to take M0's drain-source voltage from x0 and s0.
+     - Pending with the model bench.
+   * - P4
+     - The specification asks for scripts in Tcl, and a layout measurement
+       in another language would ease that.
+     - medium
+     - The rule measurement reads the flattened core as CIF in plain Tcl.
+     - The measurement's own tests (tests/rules.tcl).
+   * - P5
+     - lna_bias and lna_follower stay schematic but had no estimated wire
+       loads, and rows on a mix of extracted core and schematic cells would
+       be called extracted.
+     - medium
+     - Both cells carry estimated wire loads, and these figures are called
+       the extracted core with schematic bias and followers.
+     - Every row of the sign-off run.

@@ -1,0 +1,98 @@
+#!/usr/bin/env tclsh
+# RF finger merge tests
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases merge_fingers]
+set script [file join $root scripts merge_fingers.tcl]
+set work [file join $root build tests merge_fingers]
+file mkdir $work
+
+# Read the list of known misses
+set misses [dict create]
+set missfile [file join $here misses]
+if {[file exists $missfile]} {
+    set handle [open $missfile]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        dict set misses [lindex $line 0] [lrange $line 1 end]
+    }
+    close $handle
+}
+
+# Run the merge on one extracted netlist, giving its exit code and output
+proc merge {name input} {
+    global cases script work
+    set output [file join $work $name.spice]
+    file delete -force $output
+    set status [catch {exec tclsh $script $input [file join $cases schematic.sp] $output 2>@1} log]
+    set code 0
+    if {$status} {
+        set code 1
+        if {[lindex $::errorCode 0] eq "CHILDSTATUS"} { set code [lindex $::errorCode 2] }
+    }
+    set text ""
+    if {[file exists $output]} {
+        set handle [open $output]
+        set text [read $handle]
+        close $handle
+    }
+    return [list $code $text $log]
+}
+
+set passed 0
+set failed 0
+set listed 0
+proc verdict {name problems} {
+    global passed failed listed misses
+    if {[llength $problems] == 0} {
+        incr passed
+        if {[dict exists $misses $name]} { puts "pass $name (listed as a miss, now passes)" } else { puts "pass $name" }
+    } elseif {[dict exists $misses $name]} {
+        incr listed
+        puts "miss $name: [join $problems {; }] (listed: [dict get $misses $name])"
+    } else {
+        incr failed
+        puts "FAIL $name: [join $problems {; }]"
+    }
+}
+
+# Merge fingers in both orientations, summing areas by net
+puts "case renumbered"
+lassign [merge renumbered [file join $cases renumbered.spice]] code text log
+set problems {}
+if {$code != 0} { lappend problems "exit $code: $log" }
+set expected "XM0 x0 in s0 vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=8p as=7p pd=24u ps=22u rfmode=1"
+set lines [split $text \n]
+if {[lsearch -exact $lines $expected] < 0} { lappend problems "no line '$expected'" }
+if {[llength [lsearch -all $lines *rfmode=1*]] != 1} { lappend problems "RF fingers left unmerged" }
+foreach kept {
+    "X2 x0 vss in vss sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=1u l=0.13u pre_layout=0"
+    "X5 in vss cap_cmim l=5u w=5u"
+    "Cw0 x0 vss 1.5e-15"
+} {
+    if {[lsearch -exact $lines $kept] < 0} { lappend problems "lost the line '$kept'" }
+}
+verdict renumbered $problems
+
+# Refuse netlists that do not hold the schematic's devices
+foreach {name file} {
+    three_fingers three_fingers.spice
+    foreign_gate foreign_gate.spice
+    wide_finger wide_finger.spice
+    garbled garbled.spice
+    empty empty.spice
+    missing no_such_file.spice
+} {
+    puts "case $name"
+    lassign [merge $name [file join $cases $file]] code text log
+    set problems {}
+    if {$code == 0} { lappend problems "exit 0 where a failure was expected" }
+    if {$text ne ""} { lappend problems "wrote a netlist" }
+    verdict $name $problems
+}
+
+puts "$listed listed misses"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
