@@ -36,10 +36,10 @@ it now. Where the run is not built yet, the case stands in the pending list.
      - Input Q near 1 set with Cex0, M0 and M1 at gm/Id of 8 to 10 per V,
        cascodes out of weak inversion with gm close to gm1, and x0 above the
        saturation voltage of M0 at the top of the fitting sweep.
-     - Transistor two-tone runs on the schematic, ``make record-two-tone``
-       (-3.8 dBm at tt, -5.9 dBm at slow_cold). The iip3 row, the core sweeps
-       at slow_hot and fast_cold and the extracted two-tone run come with the
-       model and the layout and are pending.
+     - Transistor two-tone runs on the extracted core, ``make
+       record-two-tone`` (-3.2 dBm at tt, -5.4 dBm at slow_cold). The iip3
+       row and the core sweeps at slow_hot and fast_cold come with the model
+       and are pending.
    * - R3
      - An input Q of 2 needs Lg near 13 nH, whose loss adds 0.39 to the noise
        factor at slow_hot. NF reached about 4.9 dB against the 5.0 dB row.
@@ -55,9 +55,9 @@ it now. Where the run is not built yet, the case stands in the pending list.
      - high
      - Cxd has both plates on x1, in Cx's orientation, so it adds only plate
        parasitics, which act in the extracted core.
-     - Rows balance and balance_all_corners with 30 mismatch samples, and the
-       planted fault cxd_top_plate_to_vss, which fails balance_all_corners
-       (-17.9 dB at slow_cold).
+     - Rows balance and balance_all_corners with 30 mismatch samples on the
+       extracted core, and the balance row of the drawn core's configuration.
+       The extraction puts 54.4 fF on x0 and 55.9 fF on x1.
    * - R5
      - Plain capacitive coupling from x0 to g1 gave a branch ratio of 0.36 to
        0.46, and resonating Lg1 with g1 gave 45 to 57 degrees of phase error.
@@ -68,6 +68,7 @@ it now. Where the run is not built yet, the case stands in the pending list.
      - Row balance with 30 samples at tt, and the project's row
        balance_all_corners with 30 samples at every corner. Every row's bench
        at the crossed corners of transistors and passives, ``make crossings``.
+       The planted fault lg1_takes_lg_value fails balance_all_corners.
    * - R6
      - Fast-charge could not reach g0 or vb1, and a timed charging current
        overshoots at one corner and stops short at another. vb1 alone needed
@@ -119,11 +120,13 @@ it now. Where the run is not built yet, the case stands in the pending list.
        slow_hot 5 ohm adds 0.12 to the noise factor, and 4.9 dB extracted is
        5.07 dB real.
      - high
-     - The extracted core must keep rfmode=1 and the finger count on M0 and
-       M1. If it cannot, the noise row is also run on the schematic RF
-       devices with wire loads, and the worse figure is held to the limit.
-     - Pending with the drawn core. Until then the nf row runs on the
-       schematic with rfmode=1.
+     - Magic extracts each finger as its own instance, which keeps rfmode=1
+       but drops most of the gate resistance. ``make extract`` merges the
+       fingers back into the schematic's devices with ng=32 and rfmode=1,
+       and both configurations simulate that netlist.
+     - Row nf on the extracted core (4.72 dB at slow_hot, against 4.46 dB on
+       the schematic), the merge's own tests (tests/merge_fingers.tcl), and
+       the noise split, ``make noise-split``.
 
 Review of the first transistor cut
 ==================================
@@ -162,7 +165,8 @@ repairs that the drawn core needed.
      - Ld0 and Ld1 are 15 nH. The de-Q resistors still set the gain, which
        drops by about 0.5 dB. The datasheet lists the inductors with value
        and Q.
-     - Rows gain, nf and balance at every corner in the sign-off run.
+     - Rows gain, nf and balance at every corner in the sign-off run (16.8 dB,
+       4.72 dB and -26.3 dB at the worst corners on the extracted core).
    * - D3
      - The balance sensitivities in the design notes came from block
        testbenches that were not kept, so they could not be rerun against
@@ -179,8 +183,9 @@ repairs that the drawn core needed.
      - M0 to M3 are drawn with 3 um fingers contacted at both ends, the
        extracted devices keep rfmode=1, and the noise split at slow_hot on
        the extracted core is recorded.
-     - Row nf on the extracted core, and the noise split in the design
-       notes.
+     - Row nf on the extracted core, and ``make noise-split``
+       (runs/noise_split.txt), with M0's gate resistance at 0.22 of noise
+       factor at slow_hot.
    * - D5
      - At slow_cold M0 sits at a drain-source voltage of 0.24 V while M2
        has 0.77 V, and the branch current moves 1.5 mA per volt of vcas.
@@ -220,15 +225,16 @@ was checked against the files it cites.
        ring) escape every check, and a patch to the layout script without a
        build step leaves the old layout in build/.
      - high
-     - The layout fault straps Cxd's top plate to vss, which LVS compares,
-       and its entry rebuilds the core with ``make layout``.
+     - The layout fault opens x1 between M1 and M3, which LVS compares, and
+       its entry rebuilds the core with ``make layout``.
      - Faults check of the drawn core's configuration.
    * - P3
      - Extracted devices are renumbered, and RF devices are simulated finger
        by finger, so a bench cannot probe M0 by name on the extraction.
      - medium
      - Benches probe labelled nets only (x0, x1, g0 and the ports), and the
-       model bench is to take M0's drain-source voltage from x0 and s0.
+       model bench is to take M0's drain-source voltage from x0 and s0. The
+       merged extraction also gives M0 to M3 back their schematic names.
      - Pending with the model bench.
    * - P4
      - The specification asks for scripts in Tcl, and a layout measurement

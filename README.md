@@ -16,35 +16,37 @@ The input device M0 is an inductively degenerated common-source stage. Its casco
 
 ## Results
 
-Every figure below comes from the schematic (kit transistor models with junction areas and estimated wire loads) in the sign-off run `signoff run signoff/velqa.toml`, which CI makes on every landing. The core is not laid out yet, so no figure comes from an extracted layout, and the model rows are not measured because the model is not written yet.
+Every figure below comes from the sign-off run `signoff run signoff/velqa.toml`, which CI makes on every landing. lna_core is simulated from its extracted layout (Magic's extraction with the RF fingers merged back into the schematic's devices), and lna_bias, lna_follower and the inductors from their schematics with estimated wire loads. The source column calls this the extracted core with schematic bias and followers. The model rows are not measured because the model is not written yet.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| differential gain, pin to mixer, lowest in band | at least 10 dB | 19.2 dB at tt, 16.8 dB worst | fast_cold | schematic |
-| noise figure, highest in band | at most 5.0 dB | 3.6 dB at tt, 4.38 dB worst | slow_hot | schematic |
-| common mode over differential, 30 mismatch samples | at most -20 dB | -34.2 dB at tt, -26.6 dB worst | slow_cold | schematic |
-| supply power at tt | at most 12 mW | 9.24 mW | tt | schematic |
-| supply current settled after release | at most 1000 ns | 275 ns at tt, 504 ns worst | slow_cold | schematic |
-| output common mode settled after release | at most 1000 ns | 406 ns at tt, 436 ns worst | fast_hot | schematic |
-| power-down supply current | at most 2 uA | 0.37 uA | fast_hot | schematic |
-| whole LNA in transient, -30 dBm tone | at least 10 dB | 19.4 dB at tt, 16.9 dB worst | fast_cold | schematic |
-| late over early ringing | at most 0.05 | 0.013 | fast_cold | schematic |
+| differential gain, pin to mixer, lowest in band | at least 10 dB | 18.9 dB at tt, 16.8 dB worst | fast_cold | extracted core, schematic bias and followers |
+| noise figure, highest in band | at most 5.0 dB | 3.93 dB at tt, 4.72 dB worst | slow_hot | extracted core, schematic bias and followers |
+| common mode over differential, 30 mismatch samples at every corner | at most -20 dB | -33.3 dB at tt, -26.3 dB worst | slow_cold | extracted core, schematic bias and followers |
+| supply power at tt | at most 12 mW | 9.25 mW | tt | extracted core, schematic bias and followers |
+| supply current settled after release | at most 1000 ns | 277 ns at tt, 513 ns worst | slow_cold | extracted core, schematic bias and followers |
+| output common mode settled after release | at most 1000 ns | 405 ns at tt, 435 ns worst | fast_hot | extracted core, schematic bias and followers |
+| power-down supply current | at most 2 uA | 0.37 uA | fast_hot | extracted core, schematic bias and followers |
+| whole LNA in transient, -30 dBm tone | at least 10 dB | 19.0 dB at tt, 16.8 dB worst | fast_cold | extracted core, schematic bias and followers |
+| late over early ringing | at most 0.05 | 0.013 | fast_cold | extracted core, schematic bias and followers |
 | two-tone IIP3 | at least -10 dBm | not measured | | model (not built) |
 | model against transistors | within 1 dB | not measured | | model (not built) |
-| S11 (stretch) | at most -10 dB | -20.9 dB at tt, -14.5 dB worst | fast_hot | schematic |
-| noise figure (stretch) | at most 4.5 dB | 4.38 dB | slow_hot | schematic |
+| S11 (stretch) | at most -10 dB | -18.3 dB at tt, -14.3 dB worst | fast_hot | extracted core, schematic bias and followers |
+| noise figure (stretch) | at most 4.5 dB | 4.72 dB, missed | slow_hot | extracted core, schematic bias and followers |
 
-A transistor two-tone run on the schematic (`make record-two-tone`, recorded in runs/two_tone.txt) gives an intercept of -3.8 dBm at tt and -5.9 dBm at slow_cold. It is a record and not the iip3 row, which the specification judges on the model. The datasheet in doc/datasheet.md gives every corner, and doc/design_notes.md the sizing and the failures met on the way.
+The drawn core has its own sign-off, `signoff run signoff/velqa_core.toml`: zero DRC errors in the kit's deck, an LVS match, and the balance row on the extracted core with 30 mismatch samples at every corner. The core is 190 um by 205 um, 38,950 um2 (lna_core.area_um2 from its LVS check). The project's own measurement of the core (`make rules`) puts every N+ area within 1.94 um of a substrate tie, against the 20 um of LU.b, and finds no space beside a wide line below its rule.
+
+A transistor two-tone run on the extracted core (`make record-two-tone`, runs/two_tone.txt) gives an intercept of -3.2 dBm at tt and -5.4 dBm at slow_cold. It is a record and not the iip3 row, which the specification judges on the model. The datasheet in doc/datasheet.md gives every corner, and doc/design_notes.md the sizing, the layout and the failures met on the way.
 
 ## Getting started
 
-You need `signoff`, ngspice 45, tclsh, make and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`. `signoff` is the sign-off command of the project. Its last line decides the outcome, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
+You need `signoff`, ngspice 45, Magic, tclsh, make and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and gnuplot for the datasheet plots. `signoff` is the sign-off command of the project. Its last line decides the outcome, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-Run the sign-off on every configuration and print the open items:
+Build the core, extract it, measure its layout rules, run the sign-off on every configuration and print the open items:
 
     make
 
-Run the measurement tests and then the sign-off, as CI does:
+Run the project's own tests and then all of the above, as CI does:
 
     make test
 
@@ -66,11 +68,12 @@ While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt`
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: lna (top level), lna_core, lna_bias, lna_follower, inductor |
+| layout/ | the Magic Tcl script that draws lna_core, and the extraction configuration that `make extract` uses |
 | benches/ | ngspice testbenches, the mixer fixture, the shared harness and the measurement fragments in benches/measure |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | measurement tests on signals with known answers (tests/cases) |
+| signoff/ | the locked limits, the two configurations (velqa for the whole LNA, velqa_core for the drawn core) and the pending list |
+| tests/ | tests of the project's measurements and scripts on inputs with known answers (tests/cases), and the planted faults (tests/faults) |
 | runs/ | recorded runs outside CI and their configurations |
-| scripts/ | the plot script |
+| scripts/ | the layout rule measurement, the RF finger merge, the noise split and the plot scripts |
 | doc/ | datasheet, design notes, design review and plots |
 
 ## Recorded runs
@@ -81,10 +84,14 @@ These make targets run outside CI and write their output to runs/.
 |---|---|
 | record-wake | wake-up with iref on, iref at the pd edge, iref 200 ns late, and pd asserted again 200 ns into the fast-charge pulse, at tt, slow_cold and fast_hot |
 | record-pd | power-down current with the LO-high switch on and with both switch gates at vss, at fast_hot and tt |
-| record-two-tone | transistor two-tone intercept at tt and slow_cold |
+| record-two-tone | transistor two-tone intercept on the extracted core at tt and slow_cold |
 | crossings | every row's bench at the crossed corners of transistors, passives, supply and temperature |
-| plots | the datasheet curves in doc/img, from the schematic |
+| sensitivity | balance and gain at tt with one element of the balance network stepped at a time |
+| noise-split | noise-factor contribution of each device group at slow_hot and 2.44 GHz |
+| plots | the datasheet curves in doc/img, from the extracted core with schematic bias and followers |
+
+`tclsh scripts/core_picture.tcl` draws doc/img/core.png from the built core.
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it. In this release these are the Verilog-A model with its rows (iip3 and model_gain), the drawn core with its extracted configuration and its own rule scripts, the recorded transistor two-tone run on the extracted core, and the planted faults in the model and the layout. One planted circuit fault (tests/faults/cxd_top_plate_to_vss.patch) is in place and must fail the balance_all_corners row.
+signoff/pending lists what is not met or not built yet, and CI prints it. In this release these are the Verilog-A model with its rows (iip3 and model_gain), its fit and its make targets, and the planted circuit fault that moves a model figure. The noise-figure stretch row (4.5 dB) is missed at slow_hot and fast_hot by up to 0.22 dB; it gates nothing. Two planted faults are in place: tests/faults/lg1_takes_lg_value.patch must fail the balance_all_corners row of velqa, and tests/faults/x1_open_at_m3.patch must fail the LVS of velqa_core.

@@ -1,8 +1,8 @@
 # Velqa datasheet
 
-Velqa is a 2.4 GHz quasi-differential LNA for IHP SG13G2. It amplifies a single-ended 50 ohm antenna signal into a differential pair of source-follower outputs that drive a passive mixer, with no balun. It draws 9.2 mW at 1.2 V and 27 C, and less than 0.4 uA in power-down.
+Velqa is a 2.4 GHz quasi-differential LNA for IHP SG13G2. It amplifies a single-ended 50 ohm antenna signal into a differential pair of source-follower outputs that drive a passive mixer, with no balun. It draws 9.25 mW at 1.2 V and 27 C, and less than 0.4 uA in power-down.
 
-Every figure in this datasheet comes from the schematic: the kit's transistor, rsil and cap_cmim models with junction areas and estimated wire loads, and lumped inductors. The tables come from the sign-off run (`signoff run signoff/velqa.toml`), and the curves from `make plots`. No figure comes from an extracted layout yet, and no figure comes from the model, which is not written yet.
+Every figure in this datasheet comes from the extracted core with schematic bias and followers: lna_core is simulated from its drawn layout, extracted by Magic with the RF fingers merged back into the schematic's devices, and lna_bias, lna_follower and the lumped inductors from their schematics with junction areas and estimated wire loads. The tables come from the sign-off run (`signoff run signoff/velqa.toml`), and the curves from `make plots`. No figure comes from the model, which is not written yet.
 
 ## Operating conditions
 
@@ -31,40 +31,40 @@ The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 
 
 ## Electrical characteristics
 
-Schematic, sign-off run. Gain, NF, balance and S11 are the worst point over the band.
+Extracted core with schematic bias and followers, sign-off run. Gain, NF, balance and S11 are the worst point over the band.
 
 | figure | tt | slow_cold | slow_hot | fast_hot | fast_cold | limit |
 |---|---|---|---|---|---|---|
-| differential gain (dB) | 19.2 | 18.2 | 20.0 | 19.0 | 16.8 | at least 10 |
-| noise figure (dB) | 3.62 | 3.11 | 4.38 | 4.21 | 3.10 | at most 5.0 (stretch 4.5) |
-| balance, worst of 30 mismatch samples (dB) | -34.2 | -26.6 | -29.6 | -27.6 | -30.4 | at most -20 |
-| S11 (dB) | -20.9 | -18.9 | -20.4 | -14.5 | -15.9 | stretch, at most -10 |
-| whole LNA gain at -30 dBm (dB) | 19.4 | 18.5 | 20.3 | 19.1 | 16.9 | at least 10 |
-| supply current settle (ns) | 275 | 504 | 484 | 240 | 211 | at most 1000 |
-| output common mode settle (ns) | 406 | 361 | 374 | 436 | 318 | at most 1000 |
-| power-down current (uA) | 0.009 | 0.0002 | 0.010 | 0.37 | 0.010 | at most 2 |
+| differential gain (dB) | 18.9 | 18.1 | 19.6 | 18.4 | 16.8 | at least 10 |
+| noise figure (dB) | 3.93 | 3.38 | 4.72 | 4.54 | 3.36 | at most 5.0 (stretch 4.5) |
+| balance, worst of 30 mismatch samples (dB) | -33.3 | -26.3 | -29.2 | -27.2 | -30.4 | at most -20 |
+| S11 (dB) | -18.3 | -18.6 | -20.3 | -14.3 | -15.5 | stretch, at most -10 |
+| whole LNA gain at -30 dBm (dB) | 19.0 | 18.4 | 19.8 | 18.6 | 16.8 | at least 10 |
+| supply current settle (ns) | 277 | 513 | 492 | 242 | 213 | at most 1000 |
+| output common mode settle (ns) | 405 | 352 | 368 | 435 | 318 | at most 1000 |
+| power-down current (uA) | 0.009 | 0.0003 | 0.010 | 0.37 | 0.010 | at most 2 |
 | late over early ringing | 0.005 | 0.004 | 0.002 | 0.005 | 0.013 | at most 0.05 |
-| supply power (mW) | 9.24 | | | | | at most 12 at tt |
+| supply power (mW) | 9.25 | 7.34 | 7.60 | 11.2 | 10.7 | at most 12 at tt |
 
-Supply power at the other corners, from the wake-up bench in the recorded wake cases, is 7.3 mW at slow_cold and 11.2 mW at fast_hot. The output common mode is 0.40 V at tt, 0.29 V at slow_cold and 0.51 V at fast_hot.
+The noise figure misses the 4.5 dB stretch goal at slow_hot and fast_hot. Supply power is held to the specification at tt only, and the other corners are given for reference. The output common mode is 0.40 V at tt, 0.29 V at slow_cold and 0.51 V at fast_hot (wakeup bench).
 
-The transistor two-tone intercept, with tones at 2.40 and 2.42 GHz of -30 dBm each, is -3.8 dBm at tt and -5.9 dBm at slow_cold (schematic, `make record-two-tone`). The specification judges IIP3 on the model, so this is a record and not the row.
+The transistor two-tone intercept on the extracted core, with tones at 2.40 and 2.42 GHz of -30 dBm each, is -3.2 dBm at tt and -5.4 dBm at slow_cold (`make record-two-tone`, runs/two_tone.txt). The specification judges IIP3 on the model, so this is a record and not the row.
 
 ## Curves
 
-Gain and balance over frequency (schematic, `make plots`):
+Gain and balance over frequency (extracted core with schematic bias and followers, `make plots`):
 
 ![gain and balance](img/gain.png)
 
-Noise figure over frequency (schematic, `make plots`):
+Noise figure over frequency (extracted core with schematic bias and followers, `make plots`):
 
 ![noise figure](img/noise.png)
 
-Input reflection (schematic, `make plots`):
+Input reflection (extracted core with schematic bias and followers, `make plots`):
 
 ![S11](img/match.png)
 
-Supply current after power-down release (schematic, `make plots`):
+Supply current after power-down release (extracted core with schematic bias and followers, `make plots`):
 
 ![wake-up](img/wake.png)
 
@@ -72,8 +72,27 @@ Supply current after power-down release (schematic, `make plots`):
 
 When pd is high, the bias block cuts every mirror output and pulls the bias nodes, the cascode gates and the follower gates to vss. The reference current keeps flowing to vss through its input diode. Each RF branch then has two off devices in series and each follower is off, whatever the LO does.
 
-When pd falls, the mirror charges the bias nodes while the fast-charge switches hold the RF gate and vb1 on the bias diode for 342 to 425 ns over the five corners (plot_wake bench of runs/plots.toml, schematic). No current is boosted, so a longer pulse causes no overshoot. The supply current settles within 2% in at most 504 ns and the output common mode within 10 mV in at most 436 ns. With the reference current arriving 200 ns after the pd edge, the settle times from the edge grow by 200 ns (705 ns at slow_cold). Asserting pd again 200 ns into the pulse for 100 ns resets the one-shot, and the settle times from the last release match those of a first release (runs/wake_cases.txt).
+When pd falls, the mirror charges the bias nodes while the fast-charge switches hold the RF gate and vb1 on the bias diode for 345 ns at fast_cold, 391 ns at tt and 429 ns at slow_hot (plot_wake bench of runs/plots.toml). No current is boosted, so a longer pulse causes no overshoot. The supply current settles within 2% in at most 513 ns and the output common mode within 10 mV in at most 435 ns. With the reference current arriving 200 ns after the pd edge, the settle times from the edge grow by 200 ns (713 ns at slow_cold). Asserting pd again 200 ns into the pulse for 100 ns resets the one-shot, and the settle times from the last release match those of a first release (`make record-wake`, runs/wake_cases.txt).
 
-## Area
+## Layout and area
 
-The core is not drawn yet, so no layout area is given. The MIM capacitors of lna_core alone cover about 22,800 um2 of plate.
+The drawn core, lna_core, is 190 um by 205 um, an area of 38,950 um2 (lna_core.area_um2 from the LVS check of `signoff run signoff/velqa_core.toml`). It passes the kit's DRC deck with zero errors and matches its schematic in LVS. The RF devices are mirror images about the vertical axis, with the bias diode on the axis, and the MIM capacitors fill the bands above and below them. Every port is labelled at the core's edge on metal.
+
+![drawn core](img/core.png)
+
+The picture is drawn from the built core by `tclsh scripts/core_picture.tcl`. The project's own measurement of the built core (`make rules`) places every N+ area within 1.94 um of a substrate tie (LU.b allows 20 um) and finds the smallest space beside a wide line to be 0.30 um on Metal1 (0.22 um required), 0.30 um on Metal2 to Metal5 (0.24 um required) and 2.4 um beside lines wider than 10 um (0.6 um required). TopMetal2 carries no line wider than 5 um.
+
+## Off-core parts
+
+You must add six inductors outside the core. Each is modelled as a series inductance and loss, with the loss set by Q at 2.44 GHz and rising with the metal's temperature coefficient of 3.9e-3 per K. The figures above assume these values.
+
+| inductor | from | to | value | Q at 2.44 GHz |
+|---|---|---|---|---|
+| Lg | rfin pin | core input in | 8 nH | 15 |
+| Lg1 | g1 | vb1 | 5.9 nH | 15 |
+| Ls0 | s0 | vss | 1.1 nH | 10 |
+| Ls1 | s1 | vss | 1.5 nH | 10 |
+| Ld0 | vdd | d0 | 15 nH | 10 |
+| Ld1 | vdd | d1 | 15 nH | 10 |
+
+Lg1 is the off-core part that balance depends on most (`make sensitivity`, runs/sensitivity.txt): 3.2% less Lg1 costs 1.7 dB of balance at tt, so hold it within about 3% of its value.

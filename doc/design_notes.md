@@ -1,37 +1,68 @@
 # Velqa design notes
 
-These notes record the sizing of each block and every design failure met on the way, with its cause and its fix. Figures come from the schematic of the whole LNA (transistors, kit models, estimated wire loads) simulated through signoff, unless a note says otherwise, and each names the bench or make target and the corner that made it. The figures that 'Design failures' gives for earlier cuts describe circuits that have since changed, and the runs that made them, some on block testbenches, are not kept.
+These notes record the sizing of each block and every design failure met on the way, with its cause and its fix. Figures come from the whole LNA simulated through signoff with lna_core taken from its extracted layout and lna_bias, lna_follower and the inductors from their schematics (with estimated wire loads), unless a note says otherwise. Each names the bench or make target and the corner that made it. Figures called schematic come from the runs before the core was drawn. The figures that 'Design failures' gives for earlier cuts describe circuits that have since changed, and the runs that made them, some on block testbenches, are not kept.
 
 ## Core sizing
 
 M0 to M3 are 96 um / 0.13 um with 32 fingers of 3 um and the kit's RF model (rfmode=1). Each branch carries 2.5 mA at tt with gm/Id near 9.5 per V, and the cascodes run within 3% of gm1. MB is one 3 um finger, so the mirror ratio is 32 rather than the 25 that the width ratio of the plan suggests (see the notes below).
 
-The input network has Cex0 at 0.34 pF, Lg at 9 nH and Ls0 at 1.1 nH, which puts the input Q near 1.35. Cin (4.1 pF) adds about 16 ohm of reactance, which Lg absorbs.
+The input network has Cex0 at 0.29 pF, Lg at 8 nH and Ls0 at 1.1 nH, which puts the input Q near 1.3. Cin (4.1 pF) adds about 16 ohm of reactance, which Lg absorbs. Lg was 9 nH on the schematic and was retuned for the 50 fF of wiring that the drawn core puts on g0 (see 'Noise figure after extraction').
 
-The drain loads are set by the 161 ohm rsil de-Q resistors. Ld0 and Ld1 are 15 nH with Q of 10, the largest value that a spiral of that Q gives in the band. They no longer resonate the 0.14 pF on each drain node but leave about 450 ohm of inductive reactance in parallel with the resistor, so the gain stays flat over the band and across corners. The ac and noise benches, run with `signoff sim signoff/velqa.toml` at all five corners after the wire loads of lna_bias and lna_follower were added, give a lowest gain of 18.6 dB at tt and 16.5 dB at fast_cold, an NF of 4.46 dB at slow_hot, and a worst balance of -26.1 dB at slow_cold over 30 mismatch samples a corner. With 27 nH the sign-off run gave 19.2 dB, 16.8 dB, 4.38 dB and -26.6 dB. A 0.14 pF tuning capacitor on each drain, which brings the tank back to resonance in the band, recovered only 0.3 dB of gain and 0.03 dB of NF and was not kept.
+Every capacitor above the 5,625 um2 that one MIM device may hold (MIM.g) is split into equal devices in the schematic and the layout alike: Cvb1 is four devices of 50 um by 50 um and Cdec two of 58 um by 58 um.
+
+The drain loads are set by the 161 ohm rsil de-Q resistors. Ld0 and Ld1 are 15 nH with Q of 10, the largest value that a spiral of that Q gives in the band. They no longer resonate the 0.14 pF on each drain node but leave about 450 ohm of inductive reactance in parallel with the resistor, so the gain stays flat over the band and across corners. On the schematic, before the core was drawn, the ac and noise benches at all five corners gave a lowest gain of 18.6 dB at tt and 16.5 dB at fast_cold, an NF of 4.46 dB at slow_hot, and a worst balance of -26.1 dB at slow_cold over 30 mismatch samples a corner. With 27 nH the sign-off run gave 19.2 dB, 16.8 dB, 4.38 dB and -26.6 dB. A 0.14 pF tuning capacitor on each drain, which brings the tank back to resonance in the band, recovered only 0.3 dB of gain and 0.03 dB of NF and was not kept. On the extracted core the lowest gain is 18.9 dB at tt and 16.8 dB at fast_cold (ac bench).
 
 ### Balance network
 
-Balance needs gm1 vgs1 = -gm0 vgs0. Because x0 is about -vgs0 gm0/gm2, the drive from x0 through Cx to g1 must give vg1/x0 of about gm2/gm1, which is 0.92 after the Cex1 divider, with a lead of about 40 degrees to cancel the lag of Ls1 and of the x0 and x1 poles. With the g1 branch (Cex1, Cgs1 and Ls1) at about 50 - j77 ohm, the hand sizing gave Cx = 0.55 pF and Lg1 = 6.2 nH, with Lg1 well away from the g1 resonance. The cells carry Cx = 0.60 pF, Lg1 = 6.2 nH and Cex1 = 0.49 pF. The vb1 bypass is 15 pF, which is 4.3 ohm at 2.44 GHz and is absorbed in Lg1.
+Balance needs gm1 vgs1 = -gm0 vgs0. Because x0 is about -vgs0 gm0/gm2, the drive from x0 through Cx to g1 must give vg1/x0 of about gm2/gm1, which is 0.92 after the Cex1 divider, with a lead of about 40 degrees to cancel the lag of Ls1 and of the x0 and x1 poles. With the g1 branch (Cex1, Cgs1 and Ls1) at about 50 - j77 ohm, the hand sizing gave Cx = 0.55 pF and Lg1 = 6.2 nH, with Lg1 well away from the g1 resonance. The cells carry Cx = 0.60 pF and Cex1 = 0.49 pF. Lg1 was 6.2 nH on the schematic and is 5.9 nH on the extracted core (see 'Balance after extraction'). The vb1 bypass is 15 pF, which is 4.3 ohm at 2.44 GHz and is absorbed in Lg1.
 
-The sensitivity run steps one element at a time from the nominal on the whole LNA at tt, with no mismatch (`make sensitivity`, recorded in runs/sensitivity.txt). Core steps are extra capacitors between the core's labelled nets and ports (a negative one for a decrease), Lg1 and Ls1 are altered with their series loss so that Q stays 15 and 10, and vcas is moved by a current forced into its net.
+The sensitivity run steps one element at a time from the nominal on the whole LNA at tt, with no mismatch and the extracted core (`make sensitivity`, recorded in runs/sensitivity.txt). Core steps are extra capacitors between the core's labelled nets and ports (a negative one for a decrease), Lg1 and Ls1 are altered with their series loss so that Q stays 15 and 10, and vcas is moved by a current forced into its net.
 
 | step | balance (dB) | lowest gain (dB) |
 |---|---|---|
-| nominal | -35.9 | 18.6 |
-| Cx -5% / +5% | -34.9 / -34.4 | 18.6 / 18.6 |
-| Cex1 -5.5% | -36.0 | 18.7 |
-| Lg1 -1.6% / -3.2% | -37.2 / -34.3 | 18.6 / 18.6 |
-| Ls1 -0.1 nH / +0.1 nH | -36.5 / -35.3 | 18.7 / 18.5 |
-| vcas 0.87 V / 1.06 V, from 0.97 V | -31.0 / -36.8 | 18.2 / 18.8 |
-| 20 fF / 40 fF more on x1 | -35.3 / -34.5 | 18.6 / 18.6 |
-| 40 fF more on x0 | -35.9 | 18.6 |
+| nominal | -35.5 | 18.9 |
+| Cx -5% / +5% | -34.3 / -34.4 | 18.9 / 18.9 |
+| Cex1 -5.5% | -35.8 | 19.0 |
+| Lg1 -1.6% / -3.2% | -36.4 / -33.8 | 18.9 / 18.9 |
+| Ls1 -0.1 nH / +0.1 nH | -36.1 / -35.0 | 19.0 / 18.8 |
+| vcas 0.87 V / 1.06 V, from 0.97 V | -30.8 / -36.3 | 18.5 / 19.1 |
+| 20 fF / 40 fF more on x1 | -35.0 / -34.4 | 18.9 / 18.9 |
+| 40 fF more on x0 | -35.5 | 18.9 |
 
-Cx sits at the minimum. 1.6% less Lg1 gains 1.3 dB, so the minimum over Lg1 lies a little below 6.2 nH. Cex1 and Ls1 move balance by less than 1 dB. vcas moves it most, because 0.1 V less brings M0 and M1 close to the edge of saturation, where their output conductance rises.
+Cx sits at the minimum, and so does Lg1 within about 1.6%. Cex1 and Ls1 move balance by less than 1 dB. vcas moves it most, because 0.1 V less brings M0 and M1 close to the edge of saturation, where their output conductance rises.
 
-Balance depends only on the transfer from x0 onwards, because x0 drives both d0 (through M2) and d1 (through Cx, M1 and M3), and 40 fF more on x0 leaves it unchanged. Capacitance on x1 must stay matched by Cxd after extraction, and the extracted wiring on x1 beyond that on x0 is judged against the x1 steps. The steps reach the core only through x0, x1 and its ports, so `make sensitivity` runs unchanged on the extracted core. A net missing from the extraction leaves its step element with no DC path, and the run then fails at the operating point.
+Balance depends only on the transfer from x0 onwards, because x0 drives both d0 (through M2) and d1 (through Cx, M1 and M3), and 40 fF more on x0 leaves it unchanged. The extraction puts 54.4 fF on x0 and 55.9 fF on x1, so x1 carries 1.5 fF more than x0, against the 20 fF step that costs 0.5 dB. The steps reach the core only through x0, x1 and its ports, so the run needs no change between schematic and extraction. A net missing from the extraction leaves its step element with no DC path, and the run then fails at the operating point.
 
-The crossings of transistors against MIM are in the crossed-corners run (`make crossings`, recorded in runs/crossings.txt with 27 nH drain inductors). Balance was -34.3 dB with ss transistors and bcs MIM at -40 C and 1.08 V, and -33.3 dB with ff transistors and wcs MIM at 85 C and 1.32 V.
+The crossings of transistors against MIM are in the crossed-corners run on the extracted core (`make crossings`, runs/crossings.txt). Balance is -33.7 dB with ss transistors and bcs MIM at -40 C and 1.08 V, and -34.0 dB with ff transistors and wcs MIM at 85 C and 1.32 V, before mismatch.
+
+## Drawn core
+
+layout/lna_core.tcl draws the core in Magic from the kit's generators and builds it into build/layout (`make layout`). It is 190 um by 205 um, 38,950 um2 (lna_core.area_um2 from the LVS check of `signoff run signoff/velqa_core.toml`), and the MIM capacitors take most of it.
+
+The RF devices sit in two rows about the vertical axis. M0 with M2 above it is on the left, M1 with M3 on the right as its mirror image, and MB is on the axis. Cx and Cxd are mirror images in the same plate orientation, each reached from its cascode node by a short Metal3 link on the inner side of its branch, so x0 and x1 carry the same wiring. Cex0 and Cex1, MF0 and MF1, RD0 and RD1, and RB0 and RB1 sit in mirrored places. Cdeca and Cdecb sit under the vdd bus at the top, and Cin, Cvb1a to Cvb1d and Cvcas in two bands below the RF devices. Every MOS has a ptap guard ring, and each 3 um gate finger is contacted at both ends. The drain and source vias cover only the half of each stripe that meets its bar, which lowers the capacitance between the stripes. s0 and s1 leave the devices on Metal3 and Metal4 and reach the edge on a 6 um Metal5 strip. Every port is at the core's edge, and x0, x1 and g0 are labelled for the benches.
+
+RB0 and RB1 are drawn as ten straight rsil segments in series, because Magic extracts the generator's snake resistor as one device with both ends on one net. Each segment adds its own end resistance, so the drawn RB0 is 9,872 ohm against 9,799 ohm for the schematic's bent device, and RB1 3,949 ohm against 3,876 ohm.
+
+### Extraction and the RF fingers
+
+Magic extracts each finger of a multi-finger transistor as its own device, and signoff carries rfmode=1 over to each. The kit's RF model computes the gate resistance of an instance as a whole (its RGO term of 40 ohm belongs to the instance), so 32 single-finger instances in parallel show far less gate resistance than one instance of 32 fingers. On that netlist the noise figure at slow_hot read 3.88 dB, and the noise split gave M0's gate resistance as 0.012 of noise factor against 0.18 on the schematic. `make extract` therefore runs Magic's extraction and then scripts/merge_fingers.tcl, which writes each group of fingers back as the schematic's device (its name, terminal order, total width and ng=32, with rfmode=1). The junction areas and perimeters of the fingers are summed onto the drain and source by net, because the generator puts drains at both ends of the row where the kit's formulas for even ng put sources. Both configurations simulate this netlist through their extracted key, and signoff's pex check holds it against Magic's capacitance.
+
+| net | extracted wiring (fF) | schematic estimate (fF) |
+|---|---|---|
+| x0 | 54.4 | 8 |
+| x1 | 55.9 | 8 |
+| g0 | 50.1 | 8 |
+| g1 | 46.5 | 5 |
+| s0 | 35.7 | |
+| s1 | 39.9 | |
+| d0 | 29.3 | |
+| d1 | 29.8 | |
+
+About 36 fF of x0 and of x1 is coupling between the drain and source stripes inside the transistors, which the estimates left out. About 13 fF of g0 to vss comes from the 32-finger device itself, and the rest from plate fringes and straps.
+
+### Layout rules measured by the project
+
+scripts/layout_rules.tcl reads the flattened core that the layout script writes as CIF and measures two of the kit's rules (`make rules`, run in CI before the sign-off). On the present core every N+ area lies within 1.94 um of a substrate tie (LU.b allows 20 um). The smallest space beside a wide line is 0.30 um on Metal1 (0.22 um needed), 0.30 um on Metal2 to Metal5 (0.24 um), and 2.4 um beside lines wider than 10 um (0.6 um). TopMetal2 has no line wider than 5 um, so its rule does not apply. The kit's DRC deck stays the judge of every rule.
 
 ## Bias, followers and power-down
 
@@ -45,26 +76,34 @@ Each follower is AC-coupled through Cc (1.35 pF) with a 1.45 kohm rsil gate feed
 
 ## Noise at slow_hot
 
-The noise figure at slow_hot is 4.38 dB at its worst band point (noise bench, sign-off run). The split below was printed by ngspice's noise analysis on the same deck at 2.44 GHz, with every device's contribution referred to the source, and is given as noise factor. It sums to 1.69 against the 2.2 of the plan's budget less one.
+The noise figure at slow_hot is 4.72 dB at its worst band point, the band's upper edge (noise bench, extracted core). The split below comes from `make noise-split` (runs/noise_split.txt), which runs one noise point at 2.44 GHz, finds every device by its nets in the netlist that signoff assembled, and refers each contribution to the source as noise factor. Its groups add up to 1.91, which is 4.64 dB at 2.44 GHz, against 1.74 (4.37 dB) on the schematic and the 2.2 of the plan's budget less one.
 
-| source | noise factor |
-|---|---|
-| M0 (channel 0.21, gate resistance 0.18, substrate 0.12) | 0.56 |
-| Lg loss | 0.28 |
-| M1 | 0.21 |
-| RD0 and RD1 | 0.20 |
-| followers and their sinks | 0.18 |
-| M2 | 0.11 |
-| Lg1 loss | 0.05 |
-| RB0 | 0.04 |
-| Ls0 loss | 0.03 |
-| M3 | 0.02 |
+| source | extracted core | schematic |
+|---|---|---|
+| M0 | 0.64 | 0.55 |
+| of which channel | 0.24 | 0.21 |
+| of which gate resistance | 0.22 | 0.18 |
+| of which substrate | 0.14 | 0.12 |
+| of which induced gate noise | 0.04 | 0.03 |
+| Lg loss | 0.25 | 0.28 |
+| followers and their sinks | 0.23 | 0.22 |
+| M1 | 0.22 | 0.21 |
+| RD0 and RD1 | 0.21 | 0.19 |
+| M2 | 0.13 | 0.12 |
+| RB0 | 0.08 | 0.04 |
+| Lg1 loss | 0.05 | 0.05 |
+| Ls0 loss | 0.03 | 0.03 |
+| M3 | 0.02 | 0.02 |
+| Ld0, Ld1 and Ls1 loss | 0.04 | 0.03 |
+| the rest | 0.01 | 0.01 |
+
+The schematic column was taken with Lg at 9 nH and Lg1 at 6.2 nH. The extracted core loses most on M0, whose gate sees the drawn g0 wiring, and on RB0 (see 'RB0 noise on the drawn core').
 
 ## Design failures
 
 ### Noise figure over budget in the first cut
 
-The first core reached 4.35 dB at tt and 5.34 dB at slow_hot on its own, and the whole LNA reached 5.1 dB at tt. The budget had not carried the gate and substrate resistances of the kit's RF model (about 0.3 of noise factor on M0), the de-Q resistors at 17 dB of core gain took 0.43, and the followers took 0.46 where 0.1 was allotted. The fix raised the input Q to about 1.4 (Cex0 from 0.49 to 0.29 pF, Lg from 7 to 9 nH, Ls0 from 1.5 to 1.1 nH), raised RD to 161 ohm so that the post-stage noise is divided by more gain, and doubled RB0 to 10 kohm. NF is now 3.62 dB at tt and 4.38 dB at slow_hot. The transistor two-tone intercept stays at -3.8 dBm at tt and -5.9 dBm at slow_cold (two_tone bench, make record-two-tone). A branch current raised to 3 mA gained only 0.12 dB for 1.3 mW and was not kept.
+The first core reached 4.35 dB at tt and 5.34 dB at slow_hot on its own, and the whole LNA reached 5.1 dB at tt. The budget had not carried the gate and substrate resistances of the kit's RF model (about 0.3 of noise factor on M0), the de-Q resistors at 17 dB of core gain took 0.43, and the followers took 0.46 where 0.1 was allotted. The fix raised the input Q to about 1.4 (Cex0 from 0.49 to 0.29 pF, Lg from 7 to 9 nH, Ls0 from 1.5 to 1.1 nH), raised RD to 161 ohm so that the post-stage noise is divided by more gain, and doubled RB0 to 10 kohm. NF was then 3.62 dB at tt and 4.38 dB at slow_hot on the schematic, and the transistor two-tone intercept -3.8 dBm at tt and -5.9 dBm at slow_cold. A branch current raised to 3 mA gained only 0.12 dB for 1.3 mW and was not kept.
 
 ### Mirror ratio of the core
 
@@ -100,8 +139,48 @@ With Gear integration and 20 ps steps the whole bench read 0.5 dB below the AC g
 
 ### Fast charge at slow corners
 
-The NMOS fast-charge switches see only about 0.36 V of gate drive over nbias at slow_cold, so they barely conduct there. RB1 was cut from the planned 10 kohm to 3.9 kohm and MF1 widened to 20 um. Supply current still settles in 504 ns at slow_cold, within the 1000 ns row, but vb1 steps by about 7 mV when fc falls at the slow corners. A transmission gate would need an inverted fc inside the core.
+The NMOS fast-charge switches see only about 0.36 V of gate drive over nbias at slow_cold, so they barely conduct there. RB1 was cut from the planned 10 kohm to 3.9 kohm and MF1 widened to 20 um. Supply current still settles in 513 ns at slow_cold on the extracted core, within the 1000 ns row, but vb1 steps by about 7 mV when fc falls at the slow corners. A transmission gate would need an inverted fc inside the core.
+
+### Gate resistance lost with the fingers
+
+The first extracted netlist carried rfmode=1 on each of the 32 fingers of M0 to M3 as separate instances. The noise figure at slow_hot fell from 4.46 dB on the schematic to 3.88 dB, because the gate resistance of M0 dropped from 0.18 to 0.012 of noise factor. The fingers are now merged back into the schematic's devices by scripts/merge_fingers.tcl, as 'Extraction and the RF fingers' describes.
+
+### Noise figure after extraction
+
+With the fingers merged, the noise figure at slow_hot was 4.97 dB against the 5.0 dB row, and S11 at slow_cold had risen from about -19 dB on the schematic to -12.1 dB. The drawn g0 carries 50 fF where the schematic estimated 8 fF, which moved the input resonance down, and the x0 and x1 wiring lowers the gain that divides the noise of M1, the cascodes and the loads. Lg was stepped from 7 to 9.5 nH on the extracted core. At 8 nH the noise figure is 4.72 dB at slow_hot and S11 is -14.3 dB or lower at every corner, while 7.5 nH gave 4.71 dB with S11 of -11.6 dB at fast_hot.
+
+### Balance after extraction
+
+With Lg1 at 6.2 nH the extracted core gave -24.9 dB of balance at slow_cold before mismatch, where the schematic had given -26.1 dB at its worst mismatch sample. The extra wiring on x0, x1 and g1 shifts the phase of the drive to g1. Lg1 was stepped from 5.9 to 6.35 nH at all five corners. At 5.9 nH the worst corner is slow_cold at -27.1 dB before mismatch and -26.3 dB over 30 samples, with fast_hot next at -28.0 dB. A smaller Lg1 trades slow_cold against fast_hot.
+
+### RB0 noise on the drawn core
+
+RB0 gives 0.08 of noise factor on the extracted core against 0.035 on the schematic. RB0 is 720 um of rsil at the minimum width, and its capacitance to the substrate, spread along the line, makes it look like about 3 kohm rather than 10 kohm from g0 at 2.44 GHz. The kit's model of one bent device lumps that capacitance at the ends and misses the effect. A schematic run with RB0 written as ten segments gave 0.09 as well (not kept). rsil is already at its minimum width and a longer line does not help, so RB0 stays as drawn and costs about 0.2 dB.
+
+### Operating point with the segmented resistors
+
+5 of the 150 mismatch runs of the ac bench on the extracted core stopped at the operating point, with a singular matrix reported at a node between two RB0 segments. The configurations now set rshunt=1e12, which puts 1 Tohm from every node to ground. The 30 samples at tt gave the same balance range (-38.27 to -33.32 dB) with and without it.
+
+### Layout rule and LVS failures
+
+The layout reached zero DRC errors and an LVS match after these fixes.
+- Magic does not extract the rsil generator's snake, so LVS found no resistor. RB0 and RB1 are drawn as straight segments in series.
+- The rsil contacts' own Metal2 pads were below the minimum area (M2.d, 36 places). The segments are drawn without vias, with vias only at the chain ends.
+- With half-stripe vias on the transistors, some Via2 lacked end enclosure (V2.c1, 132 places). The Via2 now stop 1.15 um from the device centre.
+- The resistor jumpers overhung the next contact pad (M1.b, 16 places). Each jumper now spans exactly the two pads it joins.
+- A vss strap merged along a guard ring's top row made a wide line 0.185 um from the gate bar (M1.e, 7 places). The straps now leave the rings from their sides.
+- The g1 and g0 wires ran 1.3 um and 1.1 um from the top plates of Cex1 and Cex0 (TM1.b). Both were moved down.
+- A via stack's TopMetal1 stuck out of its strap with a corner closer than 1.64 um (TM1.a). One rectangle now covers both.
+- A label placed after a mirrored pair landed on the mirror shape (g0 on the g1 side), and a via stack given reversed coordinates got shrunken metal margins. Both were found by reading the GDS back and are fixed.
+- LVS refused the schematic while lna_core.sp still held its estimated wire loads, which are ideal capacitors. They left the cell once the core was drawn.
+
+### Bench and script failures
+
+- The sensitivity bench first built its step table with `compose ... values`, which reads "0 -30.16f" as a subtraction and drops an entry. It uses `let` on indexed elements.
+- signoff shows at most 30 figures on one line of a bench, so the sensitivity record lost its last steps. The bench prints vcas only for the nominal and the two vcas steps.
+- The noise split first read the noise vectors by name. The kit's PSP model names two flicker sources the same, so one was dropped and a device's sources no longer added up to its total. It reads by index and sums repeated names.
+- The noise split found no M0 on the extraction at first, because signoff's cells file only includes the extracted netlist. It follows includes.
 
 ## Crossed corners
 
-Every row's bench ran once at the crossed corners (make crossings, recorded in runs/crossings.txt): fast transistors hot at 1.08 V, slow transistors with fast passives at -40 C and 85 C, and fast transistors with slow passives at -40 C and 85 C. Every figure stayed within its row there. The lowest gain was 16.3 dB and the worst balance -28.1 dB (nominal), the highest NF 4.43 dB, the slowest wake-up 529 ns, and the largest power-down current 0.37 uA.
+Every row's bench ran once at the crossed corners on the extracted core (`make crossings`, runs/crossings.txt): fast transistors hot at 1.08 V, slow transistors with fast passives at -40 C and 85 C, and fast transistors with slow passives at -40 C and 85 C. Every figure stayed within its row there. The lowest gain was 16.1 dB and the worst balance -28.2 dB (nominal), the highest NF 4.79 dB, the slowest supply-current settling 387 ns and common-mode settling 526 ns, and the largest power-down current 0.37 uA. S11 stayed at -13.6 dB or lower.
