@@ -45,6 +45,14 @@ proc occurrences {part text} {
     return $count
 }
 
+# Copy a case file into the run folder
+# The raw noise output is kept as .raw.txt, because the project ignores *.raw.
+proc place_input {path target} {
+    set name [file tail $path]
+    if {[string match *.raw.txt $name]} { set name [string range $name 0 end-4] }
+    file copy -force $path [file join $target $name]
+}
+
 # Build a case's input folder from its base, its own files, drops and replacements
 proc prepare {folder target} {
     global here
@@ -64,13 +72,13 @@ proc prepare {folder target} {
         switch [lindex $step 0] {
             base {
                 foreach path [glob -nocomplain -type f -directory [file join $here cases [lindex $step 1]] *] {
-                    if {[file tail $path] ne "expect"} { file copy -force $path $target }
+                    if {[file tail $path] ne "expect"} { place_input $path $target }
                 }
             }
         }
     }
     foreach path [glob -nocomplain -type f -directory $folder *] {
-        if {[file tail $path] ne "expect"} { file copy -force $path $target }
+        if {[file tail $path] ne "expect"} { place_input $path $target }
     }
     foreach step $steps {
         lassign $step kind file old new
