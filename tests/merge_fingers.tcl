@@ -8,18 +8,7 @@ set script [file join $root scripts merge_fingers.tcl]
 set work [file join $root build tests merge_fingers]
 file mkdir $work
 
-# Read the list of known misses
-set misses [dict create]
-set missfile [file join $here misses]
-if {[file exists $missfile]} {
-    set handle [open $missfile]
-    foreach line [split [read $handle] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        dict set misses [lindex $line 0] [lrange $line 1 end]
-    }
-    close $handle
-}
+source [file join $here tally.tcl]
 
 # Run the merge on one extracted netlist, giving its exit code and output
 proc merge {name input} {
@@ -41,23 +30,6 @@ proc merge {name input} {
     return [list $code $text $log]
 }
 
-set passed 0
-set failed 0
-set listed 0
-proc verdict {name problems} {
-    global passed failed listed misses
-    if {[llength $problems] == 0} {
-        incr passed
-        if {[dict exists $misses $name]} { puts "pass $name (listed as a miss, now passes)" } else { puts "pass $name" }
-    } elseif {[dict exists $misses $name]} {
-        incr listed
-        puts "miss $name: [join $problems {; }] (listed: [dict get $misses $name])"
-    } else {
-        incr failed
-        puts "FAIL $name: [join $problems {; }]"
-    }
-}
-
 # Merge fingers in both orientations, summing areas by net
 puts "case renumbered"
 lassign [merge renumbered [file join $cases renumbered.spice]] code text log
@@ -74,7 +46,7 @@ foreach kept {
 } {
     if {[lsearch -exact $lines $kept] < 0} { lappend problems "lost the line '$kept'" }
 }
-verdict renumbered $problems
+tally::record renumbered $problems
 
 # Refuse netlists that do not hold the schematic's devices
 foreach {name file} {
@@ -90,9 +62,7 @@ foreach {name file} {
     set problems {}
     if {$code == 0} { lappend problems "exit 0 where a failure was expected" }
     if {$text ne ""} { lappend problems "wrote a netlist" }
-    verdict $name $problems
+    tally::record $name $problems
 }
 
-puts "$listed listed misses"
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+tally::finish

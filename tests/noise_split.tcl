@@ -7,17 +7,7 @@ set script [file join $root scripts noise_split.tcl]
 set cases [lsort [glob -nocomplain -type d -directory [file join $here cases] noise_split_*]]
 set work [file join $root build tests noise_split]
 
-# Read the list of known misses
-set misses [dict create]
-set missfile [file join $here misses]
-if {[file exists $missfile]} {
-    set handle [open $missfile]
-    foreach line [split [read $handle] \n] {
-        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
-        dict set misses [lindex $line 0] [lrange $line 1 end]
-    }
-    close $handle
-}
+source [file join $here tally.tcl]
 
 file delete -force $work
 file mkdir $work
@@ -118,15 +108,11 @@ proc run_script {folder} {
 }
 
 # Run every case
-set passed 0
-set failed 0
-set listed 0
 foreach folder $cases {
     set name [file tail $folder]
     set target [file join $work $name]
     if {[catch {prepare $folder $target} wanted]} {
-        puts "FAIL $name: $wanted"
-        incr failed
+        tally::broken $name "$wanted"
         continue
     }
     lassign [run_script $target] code values output
@@ -162,19 +148,7 @@ foreach folder $cases {
             }
         }
     }
-    if {[llength $problems] == 0} {
-        if {[dict exists $misses $name]} { puts "pass $name (listed as a miss, now passes)" } else { puts "pass $name" }
-        incr passed
-    } elseif {[dict exists $misses $name]} {
-        puts "miss $name: [join $problems {; }] (listed: [dict get $misses $name])"
-        incr listed
-    } else {
-        puts "FAIL $name: [join $problems {; }]"
-        foreach line [split $output \n] { puts "    $line" }
-        incr failed
-    }
+    tally::record $name $problems [split $output \n]
 }
 
-puts "$listed listed misses"
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+tally::finish

@@ -8,17 +8,7 @@ set cases [lsort [glob -directory [file join $here cases] rules_*.cif]]
 set work [file join $root build tests rules]
 set tolerance 0.002
 
-# Read the list of known misses
-set misses [dict create]
-set missfile [file join $here misses]
-if {[file exists $missfile]} {
-    set handle [open $missfile]
-    foreach line [split [read $handle] \n] {
-        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
-        dict set misses [lindex $line 0] [lrange $line 1 end]
-    }
-    close $handle
-}
+source [file join $here tally.tcl]
 
 file delete -force $work
 file mkdir $work
@@ -62,15 +52,11 @@ proc run_script {path} {
 }
 
 # Run every case
-set passed 0
-set failed 0
-set listed 0
 foreach path $cases {
     set name [file rootname [file tail $path]]
     lassign [read_case $path] wanted input
     if {[llength $wanted] == 0} {
-        puts "FAIL $name: the case states no expectation"
-        incr failed
+        tally::broken $name "the case states no expectation"
         continue
     }
 
@@ -83,8 +69,7 @@ foreach path $cases {
             close [open $target w]
         }
         default {
-            puts "FAIL $name: unknown input kind $input"
-            incr failed
+            tally::broken $name "unknown input kind $input"
             continue
         }
     }
@@ -116,19 +101,7 @@ foreach path $cases {
             }
         }
     }
-    if {[llength $problems] == 0} {
-        if {[dict exists $misses $name]} { puts "pass $name (listed as a miss, now passes)" } else { puts "pass $name" }
-        incr passed
-    } elseif {[dict exists $misses $name]} {
-        puts "miss $name: [join $problems {; }] (listed: [dict get $misses $name])"
-        incr listed
-    } else {
-        puts "FAIL $name: [join $problems {; }]"
-        foreach line [lrange [split [string trimright $output \n] \n] end-5 end] { puts "    $line" }
-        incr failed
-    }
+    tally::record $name $problems [lrange [split [string trimright $output \n] \n] end-5 end]
 }
 
-puts "$listed listed misses"
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+tally::finish

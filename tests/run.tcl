@@ -8,17 +8,7 @@ set cases [lsort [glob -directory [file join $here cases] *.sp]]
 set rt [expr {2.4835/2.44}]
 set rb [expr {2.4/2.44}]
 
-# Read the list of known misses
-set misses [dict create]
-set missfile [file join $here misses]
-if {[file exists $missfile]} {
-    set handle [open $missfile]
-    foreach line [split [read $handle] \n] {
-        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
-        dict set misses [lindex $line 0] [lrange $line 1 end]
-    }
-    close $handle
-}
+source [file join $here tally.tcl]
 
 # Give ngspice one thread and no user start-up file
 set initdir [file join [pwd] build tests]
@@ -58,15 +48,11 @@ proc simulate {path} {
 }
 
 # Run every case
-set passed 0
-set failed 0
-set listed 0
 foreach path $cases {
     set name [file rootname [file tail $path]]
     set wanted [expectations $path]
     if {[llength $wanted] == 0} {
-        puts "FAIL $name: the case states no expectation"
-        incr failed
+        tally::broken $name "the case states no expectation"
         continue
     }
     lassign [simulate $path] values broken output
@@ -93,18 +79,7 @@ foreach path $cases {
             }
         }
     }
-    if {[llength $problems] == 0} {
-        if {[dict exists $misses $name]} { puts "pass $name (listed as a miss, now passes)" } else { puts "pass $name" }
-        incr passed
-    } elseif {[dict exists $misses $name]} {
-        puts "miss $name: [join $problems {; }] (listed: [dict get $misses $name])"
-        incr listed
-    } else {
-        puts "FAIL $name: [join $problems {; }]"
-        incr failed
-    }
+    tally::record $name $problems
 }
 
-puts "$listed listed misses"
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+tally::finish

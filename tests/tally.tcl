@@ -1,0 +1,58 @@
+# Test tally shared by the runners
+
+namespace eval tally {
+    variable misses [dict create]
+    variable passed 0
+    variable failed 0
+    variable listed 0
+}
+
+# Read the list of known misses beside this file
+proc tally::read_misses {} {
+    variable misses
+    set missfile [file join [file dirname [file normalize [info script]]] misses]
+    if {![file exists $missfile]} return
+    set handle [open $missfile]
+    foreach line [split [read $handle] \n] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        dict set misses [lindex $line 0] [lrange $line 1 end]
+    }
+    close $handle
+}
+tally::read_misses
+
+# Count a case and print its verdict, with detail lines under a failure
+proc tally::record {name problems {detail {}}} {
+    variable misses
+    variable passed
+    variable failed
+    variable listed
+    if {[llength $problems] == 0} {
+        if {[dict exists $misses $name]} { puts "pass $name (listed as a miss, now passes)" } else { puts "pass $name" }
+        incr passed
+    } elseif {[dict exists $misses $name]} {
+        puts "miss $name: [join $problems {; }] (listed: [dict get $misses $name])"
+        incr listed
+    } else {
+        puts "FAIL $name: [join $problems {; }]"
+        foreach line $detail { puts "    $line" }
+        incr failed
+    }
+}
+
+# Count a case that could not be run at all
+proc tally::broken {name message} {
+    variable failed
+    puts "FAIL $name: $message"
+    incr failed
+}
+
+# Print the totals and exit, failing on any unlisted failure
+proc tally::finish {} {
+    variable passed
+    variable failed
+    variable listed
+    puts "$listed listed misses"
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
