@@ -90,23 +90,6 @@ proc prepare {folder target} {
     return $wanted
 }
 
-proc run_script {folder} {
-    global script
-    set status [catch {exec [info nameofexecutable] $script $folder 2>@1} output options]
-    if {$status == 0} {
-        set code 0
-    } elseif {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set code [lindex [dict get $options -errorcode] 2]
-    } else {
-        set code "none ([dict get $options -errorcode])"
-    }
-    set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
-    }
-    return [list $code $values $output]
-}
-
 # Run every case
 foreach folder $cases {
     set name [file tail $folder]
@@ -115,7 +98,7 @@ foreach folder $cases {
         tally::broken $name "$wanted"
         continue
     }
-    lassign [run_script $target] code values output
+    lassign [tally::run $script $target] code values output
     set problems {}
     foreach item $wanted {
         switch [lindex $item 0] {

@@ -32,25 +32,6 @@ proc read_case {path} {
     return [list $found $input]
 }
 
-proc run_script {path} {
-    global script
-    set status [catch {exec [info nameofexecutable] $script $path 2>@1} output options]
-    if {$status == 0} {
-        set code 0
-    } elseif {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set code [lindex [dict get $options -errorcode] 2]
-    } else {
-        set code "none ([dict get $options -errorcode])"
-    }
-    set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    return [list $code $values $output]
-}
-
 # Run every case
 foreach path $cases {
     set name [file rootname [file tail $path]]
@@ -74,7 +55,7 @@ foreach path $cases {
         }
     }
 
-    lassign [run_script $target] code values output
+    lassign [tally::run $script $target] code values output
     set problems {}
     foreach item $wanted {
         switch [lindex $item 0] {

@@ -47,6 +47,23 @@ proc tally::broken {name message} {
     incr failed
 }
 
+# Run a project script on one input, giving its exit code, its figures and its output
+proc tally::run {script input} {
+    set status [catch {exec [info nameofexecutable] $script $input 2>@1} output options]
+    if {$status == 0} {
+        set code 0
+    } elseif {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set code [lindex [dict get $options -errorcode] 2]
+    } else {
+        set code "none ([dict get $options -errorcode])"
+    }
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
+    }
+    return [list $code $values $output]
+}
+
 # Print the totals and exit, failing on any unlisted failure
 proc tally::finish {} {
     variable passed
