@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 RECORD := runs
 
-.PHONY: all signoff test tests pending sim layout extract rules record record-wake record-pd record-two-tone crossings sensitivity noise-split plots clean
+.PHONY: all signoff test tests pending sim layout extract rules record record-wake record-pd record-two-tone record-op crossings sensitivity noise-split plots clean
 
 all: signoff
 
@@ -60,7 +60,7 @@ sim:
 	$(SIGNOFF) sim signoff/velqa.toml $(BENCH) --corner $(CORNER)
 
 # Recorded runs outside CI
-record: record-wake record-pd record-two-tone crossings
+record: record-wake record-pd record-two-tone record-op crossings sensitivity noise-split
 
 # Recorded wake-up and power-down cases
 record-wake:
@@ -79,6 +79,11 @@ record-pd:
 record-two-tone:
 	@mkdir -p $(RECORD)
 	$(SIGNOFF) sim signoff/velqa.toml two_tone --corner tt,slow_cold 2>&1 | tee $(RECORD)/two_tone.txt
+
+# Operating point of the core devices at every corner
+record-op:
+	@mkdir -p $(RECORD)
+	$(SIGNOFF) sim runs/op_point.toml op_point --corner tt,slow_cold,slow_hot,fast_hot,fast_cold --samples 0 2>&1 | tee $(RECORD)/op_point.txt
 
 # Every row's bench at the crossed corners
 crossings:

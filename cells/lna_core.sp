@@ -4,7 +4,7 @@
 
 * input device and cascode
 XCin g0 in cap_cmim w=52u l=52u $ 4.1 pF, large against Cgs
-XM0 x0 g0 s0 vss sg13_lv_nmos w=96u l=0.13u ng=32 rfmode=1 $ 2.5 mA at gm/Id 9.5
+XM0 x0 g0 s0 vss sg13_lv_nmos w=96u l=0.13u ng=32 rfmode=1 $ 2.6 mA at gm/Id 9.3
 XM2 d0 vcas x0 vss sg13_lv_nmos w=96u l=0.13u ng=32 rfmode=1 $ gm2 within 3% of gm1
 XCex0 g0 s0 cap_cmim w=14u l=14u $ 0.29 pF, input Q near 1.4
 
@@ -28,7 +28,7 @@ XRD1 vdd d1 vss rsil w=2u l=45u $ as RD0
 XMB nbias nbias vss vss sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1 $ one M0 finger
 
 * bias feeds
-XRB0 nbias g0 vss rsil w=0.5u l=72u b=9 $ 10 kohm, 0.03 of noise factor
+XRB0 nbias g0 vss rsil w=0.5u l=72u b=9 $ 10 kohm, high against the input network
 XRB1 nbias vb1 vss rsil w=0.5u l=28u b=9 $ 3.9 kohm, vb1 settles at slow corners
 
 * fast-charge switches, closed while fc is high

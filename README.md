@@ -85,6 +85,7 @@ These make targets run outside CI and write their output to runs/.
 | record-wake | wake-up with iref on, iref at the pd edge, iref 200 ns late, and pd asserted again 200 ns into the fast-charge pulse, at tt, slow_cold and fast_hot |
 | record-pd | power-down current with the LO-high switch on and with both switch gates at vss, at fast_hot and tt |
 | record-two-tone | transistor two-tone intercept on the extracted core at tt and slow_cold |
+| record-op | operating point of M0 to M3 (current, gm/Id, drain-source and saturation voltage of M0), vcas, nbias and the follower gain at every corner |
 | crossings | every row's bench at the crossed corners of transistors, passives, supply and temperature |
 | sensitivity | balance and gain at tt with one element of the balance network stepped at a time |
 | noise-split | noise-factor contribution of each device group at slow_hot and 2.44 GHz |

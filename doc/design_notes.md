@@ -1,16 +1,16 @@
 # Velqa design notes
 
-These notes record the sizing of each block and every design failure met on the way, with its cause and its fix. Figures come from the whole LNA simulated through signoff with lna_core taken from its extracted layout and lna_bias, lna_follower and the inductors from their schematics (with estimated wire loads), unless a note says otherwise. Each names the bench or make target and the corner that made it. Figures called schematic come from the runs before the core was drawn. The figures that 'Design failures' gives for earlier cuts describe circuits that have since changed, and the runs that made them, some on block testbenches, are not kept.
+These notes record the sizing of each block and every design failure met on the way, with its cause and its fix. Figures come from the whole LNA simulated through signoff with lna_core taken from its extracted layout and lna_bias, lna_follower and the inductors from their schematics (with estimated wire loads), unless a note says otherwise. Each names the bench or make target and the corner that made it. Figures called schematic come from runs of the same benches before the core was drawn. The failures of earlier cuts are described without figures, because the runs that showed them are not kept.
 
 ## Core sizing
 
-M0 to M3 are 96 um / 0.13 um with 32 fingers of 3 um and the kit's RF model (rfmode=1). Each branch carries 2.5 mA at tt with gm/Id near 9.5 per V, and the cascodes run within 3% of gm1. MB is one 3 um finger, so the mirror ratio is 32 rather than the 25 that the width ratio of the plan suggests (see the notes below).
+M0 to M3 are 96 um / 0.13 um with 32 fingers of 3 um and the kit's RF model (rfmode=1). At tt M0 carries 2.59 mA at a gm/Id of 9.3 per V, and gm2 lies within 1.5% of gm1 (`make record-op`, runs/op_point.txt). MB is one 3 um finger, so the mirror ratio is 32 rather than the 25 that the width ratio of the plan suggests (see the notes below). M0 sits at a drain-source voltage of 0.32 V at tt against a saturation voltage of 0.21 V, and at 0.25 V against 0.18 V at slow_cold, its tightest corner.
 
 The input network has Cex0 at 0.29 pF, Lg at 8 nH and Ls0 at 1.1 nH, which puts the input Q near 1.3. Cin (4.1 pF) adds about 16 ohm of reactance, which Lg absorbs. Lg was 9 nH on the schematic and was retuned for the 50 fF of wiring that the drawn core puts on g0 (see 'Noise figure after extraction').
 
 Every capacitor above the 5,625 um2 that one MIM device may hold (MIM.g) is split into equal devices in the schematic and the layout alike: Cvb1 is four devices of 50 um by 50 um and Cdec two of 58 um by 58 um.
 
-The drain loads are set by the 161 ohm rsil de-Q resistors. Ld0 and Ld1 are 15 nH with Q of 10, the largest value that a spiral of that Q gives in the band. They no longer resonate the 0.14 pF on each drain node but leave about 450 ohm of inductive reactance in parallel with the resistor, so the gain stays flat over the band and across corners. On the schematic, before the core was drawn, the ac and noise benches at all five corners gave a lowest gain of 18.6 dB at tt and 16.5 dB at fast_cold, an NF of 4.46 dB at slow_hot, and a worst balance of -26.1 dB at slow_cold over 30 mismatch samples a corner. With 27 nH the sign-off run gave 19.2 dB, 16.8 dB, 4.38 dB and -26.6 dB. A 0.14 pF tuning capacitor on each drain, which brings the tank back to resonance in the band, recovered only 0.3 dB of gain and 0.03 dB of NF and was not kept. On the extracted core the lowest gain is 18.9 dB at tt and 16.8 dB at fast_cold (ac bench).
+The drain loads are set by the 161 ohm rsil de-Q resistors. Ld0 and Ld1 are 15 nH with Q of 10, the largest value that a spiral of that Q gives in the band. They no longer resonate the 0.14 pF on each drain node but leave about 450 ohm of inductive reactance in parallel with the resistor, so the gain stays flat over the band and across corners. On the schematic core at 15 nH (commit 71266d7, the last before the core was drawn, run with the rshunt option of the present configurations) the ac and noise benches at all five corners give a lowest gain of 18.6 dB at tt and 16.5 dB at fast_cold, an NF of 4.46 dB at slow_hot, and a worst balance of -26.1 dB at slow_cold over 30 mismatch samples a corner. With 27 nH the sign-off run of commit 7a50927 gave 19.2 dB, 16.8 dB, 4.38 dB and -26.6 dB. A 0.14 pF tuning capacitor on each drain (cap_cmim of 9.5 um square), which brings the tank back to resonance in the band, recovered only 0.3 dB of gain and 0.03 dB of NF at 15 nH and was not kept. On the extracted core the lowest gain is 18.9 dB at tt and 16.8 dB at fast_cold (ac bench).
 
 ### Balance network
 
@@ -70,13 +70,13 @@ lna_bias takes the 50 uA reference in an NMOS diode that stays connected in powe
 
 vcas is a replica of MB at its current density plus a 14.5 kohm rsil drop of 0.29 V, so that x0 keeps a similar margin over the saturation voltage of M0 at every corner. vfg is a replica of the follower at its current density on a triode device, so the follower output sits at 0.40 V at tt (0.29 V at slow_cold, 0.51 V at fast_hot).
 
-The one-shot charges a 1.35 pF cap_cmim from a 2 uA copy of the reference. A long, narrow inverter detects the threshold, and fc is high while pd is high or the capacitor has not tripped. In the whole LNA the pulse lasts 342 ns (fast_cold) to 425 ns (slow_cold) after the pd edge, against the 250 ns minimum at slow_cold (plot_wake bench of runs/plots.toml, schematic).
+The one-shot charges a 1.35 pF cap_cmim from a 2 uA copy of the reference. A long, narrow inverter detects the threshold, and fc is high while pd is high or the capacitor has not tripped. In the whole LNA fc falls 345 ns after the pd edge at fast_cold, 391 ns at tt and 429 ns at slow_hot, against the 250 ns minimum at slow_cold (plot_wake bench of runs/plots.toml, `make plots`).
 
-Each follower is AC-coupled through Cc (1.35 pF) with a 1.45 kohm rsil gate feed from vfg. The NMOS follower is 60 um / 0.13 um, and the sink is 60 fingers of 1 um at L = 0.5 um, which mirrors the 1 um / 0.5 um diode at 60 to 1 (1.2 mA). Its gain into the mixer pair is 0.78, limited by body effect and output conductance.
+Each follower is AC-coupled through Cc (1.35 pF) with a 1.45 kohm rsil gate feed from vfg. The NMOS follower is 60 um / 0.13 um, and the sink is 60 fingers of 1 um at L = 0.5 um, which mirrors the 1 um / 0.5 um diode at 60 to 1 (1.2 mA). Its gain into the mixer pair is 0.78 at tt (`make record-op`), limited by body effect and output conductance.
 
 ## Noise at slow_hot
 
-The noise figure at slow_hot is 4.72 dB at its worst band point, the band's upper edge (noise bench, extracted core). The split below comes from `make noise-split` (runs/noise_split.txt), which runs one noise point at 2.44 GHz, finds every device by its nets in the netlist that signoff assembled, and refers each contribution to the source as noise factor. Its groups add up to 1.91, which is 4.64 dB at 2.44 GHz, against 1.74 (4.37 dB) on the schematic and the 2.2 of the plan's budget less one.
+The noise figure at slow_hot is 4.72 dB at its worst band point, the band's upper edge (noise bench, extracted core). The split below comes from `make noise-split` (runs/noise_split.txt), which runs one noise point at 2.44 GHz, finds every device by its nets in the netlist that signoff assembled, and refers each contribution to the source as noise factor. Its groups add up to 1.91, which is 4.64 dB at 2.44 GHz, against 1.74 (4.37 dB) for the schematic core and the 2.2 of the plan's budget less one.
 
 | source | extracted core | schematic |
 |---|---|---|
@@ -97,69 +97,69 @@ The noise figure at slow_hot is 4.72 dB at its worst band point, the band's uppe
 | Ld0, Ld1 and Ls1 loss | 0.04 | 0.03 |
 | the rest | 0.01 | 0.01 |
 
-The schematic column was taken with Lg at 9 nH and Lg1 at 6.2 nH. The extracted core loses most on M0, whose gate sees the drawn g0 wiring, and on RB0 (see 'RB0 noise on the drawn core').
+The schematic column is the same target run on commit 71266d7, with Lg at 9 nH and Lg1 at 6.2 nH. The extracted core loses most on M0, whose gate sees the drawn g0 wiring, and on RB0 (see 'RB0 noise on the drawn core').
 
 ## Design failures
 
 ### Noise figure over budget in the first cut
 
-The first core reached 4.35 dB at tt and 5.34 dB at slow_hot on its own, and the whole LNA reached 5.1 dB at tt. The budget had not carried the gate and substrate resistances of the kit's RF model (about 0.3 of noise factor on M0), the de-Q resistors at 17 dB of core gain took 0.43, and the followers took 0.46 where 0.1 was allotted. The fix raised the input Q to about 1.4 (Cex0 from 0.49 to 0.29 pF, Lg from 7 to 9 nH, Ls0 from 1.5 to 1.1 nH), raised RD to 161 ohm so that the post-stage noise is divided by more gain, and doubled RB0 to 10 kohm. NF was then 3.62 dB at tt and 4.38 dB at slow_hot on the schematic, and the transistor two-tone intercept -3.8 dBm at tt and -5.9 dBm at slow_cold. A branch current raised to 3 mA gained only 0.12 dB for 1.3 mW and was not kept.
+The first core missed the 5.0 dB row at slow_hot. The budget had not carried the gate and substrate resistances of the kit's RF model, the de-Q resistors took more than their share at the first core gain, and the followers took several times the 0.1 allotted to them. The fix raised the input Q (Cex0 from 0.49 to 0.29 pF, Lg from 7 to 9 nH, Ls0 from 1.5 to 1.1 nH), raised RD to 161 ohm so that the post-stage noise is divided by more gain, and doubled RB0 to 10 kohm. A branch current raised to 3 mA gained little for its power and was not kept.
 
 ### Mirror ratio of the core
 
-A 25 to 1 mirror from MB gave only 1.95 mA per branch, because M0 sits at a vds near 0.3 V against 0.64 V in MB and at 0.13 um the drain-induced barrier lowering costs it a fifth of its current. MB is one finger of M0's width, a ratio of 32. The branch current follows vcas by about 1.5 mA per volt as a result.
+A 25 to 1 mirror from MB gave well under the 2.5 mA planned per branch, because M0 sits at a drain-source voltage of 0.32 V against the 0.64 V of the diode MB (`make record-op` at tt), and at 0.13 um the drain-induced barrier lowering costs it a large share of its current. MB is one finger of M0's width, a ratio of 32. The branch current follows vcas as a result (case D5 of the design review).
 
 ### Follower sink ratio
 
-With 5 um fingers the sink carried 1.38 mA from the 20 uA diode, because the 1 um diode shows a narrow-width offset. The sink now uses 1 um fingers, like the diode.
+With 5 um fingers the sink carried well over its 1.2 mA from the 20 uA diode, because the 1 um diode shows a narrow-width offset. The sink now uses 1 um fingers, like the diode.
 
 ### Output common mode too low
 
-With vfg made by a plain diode stack (0.84 V) the outputs sat at 0.26 V. The follower needs about 0.6 V of gate-source voltage at 1.2 mA because of its body effect. vfg now comes from a replica of the follower at its current density, which puts the output at 0.40 V at tt.
+With vfg made by a plain diode stack the outputs sat too low for the mixer switches, because the follower needs a large gate-source voltage at 1.2 mA with its body effect. vfg now comes from a replica of the follower at its current density, which puts the output at 0.40 V at tt (wakeup bench).
 
 ### vcas did not track the corners
 
-The first vcas stack gave 0.87 V at slow_cold and 0.92 V at fast_hot, the opposite of what M0's headroom and the balance network want. It now sits a fixed 0.29 V above a replica of MB.
+The first vcas stack gave a lower vcas at slow_cold than at fast_hot, the opposite of what M0's headroom and the balance network want. It now sits a fixed 0.29 V above a replica of MB.
 
 ### rsil length with bends
 
-The first vcas resistor was written with its whole length and b = 19, and vcas came out at 1.18 V. The rsil model takes l as the length of one segment when b is set, so the resistor was twenty times too long. The segment length is now 51 um.
+The first vcas resistor was written with its whole length and b = 19, and vcas came out near the supply. The rsil model takes l as the length of one segment when b is set, so the resistor was twenty times too long. The segment length is now 51 um.
 
 ### Ringing after a supply kick
 
-The first stability run printed a late over early ratio of 1.67. vfg was a shared, unbypassed node of several kohm, so the follower gates pumped charge into it through their feeds after each kick, and the PMOS mirror gates did not follow a supply step. A 4.9 kohm gate feed with 1.35 pF also recovered with a 7 ns time constant that still showed 15 ns later. The fix adds 1.9 pF on vfg, ties the PMOS gates pg and pc to vdd with 0.6 pF each, and cuts the follower feed to 1.45 kohm (2 ns). The bench also takes the ringing about the straight line that best fits each window, because a monotonic recovery of a bias node is settling and not ringing. The ratio is now 0.013 at its worst (fast_cold).
+The first stability run printed a late over early ratio far above the 0.05 row. vfg was a shared, unbypassed node of several kohm, so the follower gates pumped charge into it through their feeds after each kick, and the PMOS mirror gates did not follow a supply step. A 4.9 kohm gate feed with 1.35 pF also recovered with a 7 ns time constant that still showed 15 ns later. The fix adds 1.9 pF on vfg, ties the PMOS gates pg and pc to vdd with 0.6 pF each, and cuts the follower feed to 1.45 kohm (2 ns). The bench also takes the ringing about the straight line that best fits each window, because a monotonic recovery of a bias node is settling and not ringing. The ratio is now 0.013 at its worst (fast_cold).
 
 ### Two-tone products that grew linearly
 
-The first two-tone run on the core block printed third-order products that grew one to one with the input, so it measured numerical leakage and not distortion. The two_tone bench now takes the products over 50 ns, a whole number of cycles of every tone and product, with a 1 ps step. On the first integrated LNA at tt its products grew by 18.3 dB for 6 dB more input, and the intercept agreed within 0.2 dB at -30 and -24 dBm per tone.
+The first two-tone run on the core block printed third-order products that grew one to one with the input, so it measured numerical leakage and not distortion. The two_tone bench now takes the products over 50 ns, a whole number of cycles of every tone and product, with a 1 ps step.
 
 ### Whole-circuit gain with coarse time steps
 
-With Gear integration and 20 ps steps the whole bench read 0.5 dB below the AC gain, because the integration damps a 2.44 GHz signal at 17 points a cycle. The bench uses trapezoidal integration with 10 ps steps, which agrees with Gear at 4 ps within 0.02 dB at a third of the run time.
+With Gear integration and 20 ps steps the whole bench read clearly below the AC gain, because the integration damps a 2.44 GHz signal at about 20 points a cycle. The bench uses trapezoidal integration with 10 ps steps, which agreed with Gear at 4 ps at a third of the run time.
 
 ### Fast charge at slow corners
 
-The NMOS fast-charge switches see only about 0.36 V of gate drive over nbias at slow_cold, so they barely conduct there. RB1 was cut from the planned 10 kohm to 3.9 kohm and MF1 widened to 20 um. Supply current still settles in 513 ns at slow_cold on the extracted core, within the 1000 ns row, but vb1 steps by about 7 mV when fc falls at the slow corners. A transmission gate would need an inverted fc inside the core.
+The NMOS fast-charge switches see only about 0.37 V of gate drive over nbias at slow_cold (1.08 V less the 0.71 V of nbias from `make record-op`), so they barely conduct there. RB1 was cut from the planned 10 kohm to 3.9 kohm and MF1 widened to 20 um. Supply current still settles in 513 ns at slow_cold on the extracted core, within the 1000 ns row, but vb1 steps by a few millivolts when fc falls at the slow corners. A transmission gate would need an inverted fc inside the core.
 
 ### Gate resistance lost with the fingers
 
-The first extracted netlist carried rfmode=1 on each of the 32 fingers of M0 to M3 as separate instances. The noise figure at slow_hot fell from 4.46 dB on the schematic to 3.88 dB, because the gate resistance of M0 dropped from 0.18 to 0.012 of noise factor. The fingers are now merged back into the schematic's devices by scripts/merge_fingers.tcl, as 'Extraction and the RF fingers' describes.
+The first extracted netlist carried rfmode=1 on each of the 32 fingers of M0 to M3 as separate instances, and the noise figure at slow_hot came out well below the schematic's. With Magic's netlist as it is (build/extracted/lna_core.spice in the extracted key of signoff/velqa.toml) the present core reads 3.64 dB at slow_hot against 4.72 dB with the fingers merged, and the noise split gives M0's gate resistance as 0.013 of noise factor against 0.22. The fingers are now merged back into the schematic's devices by scripts/merge_fingers.tcl, as 'Extraction and the RF fingers' describes.
 
 ### Noise figure after extraction
 
-With the fingers merged, the noise figure at slow_hot was 4.97 dB against the 5.0 dB row, and S11 at slow_cold had risen from about -19 dB on the schematic to -12.1 dB. The drawn g0 carries 50 fF where the schematic estimated 8 fF, which moved the input resonance down, and the x0 and x1 wiring lowers the gain that divides the noise of M1, the cascodes and the loads. Lg was stepped from 7 to 9.5 nH on the extracted core. At 8 nH the noise figure is 4.72 dB at slow_hot and S11 is -14.3 dB or lower at every corner, while 7.5 nH gave 4.71 dB with S11 of -11.6 dB at fast_hot.
+With the fingers merged and Lg at 9 nH, as on the schematic, the noise figure at slow_hot was 4.97 dB against the 5.0 dB row, and S11 at slow_cold had risen from -19.0 dB on the schematic (commit 71266d7) to -12.1 dB. The drawn g0 carries 50 fF where the schematic estimated 8 fF, which moved the input resonance down, and the x0 and x1 wiring lowers the gain that divides the noise of M1, the cascodes and the loads. Lg was stepped from 7 to 9.5 nH on the extracted core. At 8 nH the noise figure is 4.72 dB at slow_hot and S11 is -14.3 dB or lower at every corner, while 7.5 nH gave 4.71 dB with S11 of -11.6 dB at fast_hot.
 
 ### Balance after extraction
 
-With Lg1 at 6.2 nH the extracted core gave -24.9 dB of balance at slow_cold before mismatch, where the schematic had given -26.1 dB at its worst mismatch sample. The extra wiring on x0, x1 and g1 shifts the phase of the drive to g1. Lg1 was stepped from 5.9 to 6.35 nH at all five corners. At 5.9 nH the worst corner is slow_cold at -27.1 dB before mismatch and -26.3 dB over 30 samples, with fast_hot next at -28.0 dB. A smaller Lg1 trades slow_cold against fast_hot.
+With Lg1 at 6.2 nH the extracted core gave -24.9 dB of balance at slow_cold before mismatch, where the schematic core gives -27.0 dB (commit 71266d7). The extra wiring on x0, x1 and g1 shifts the phase of the drive to g1. Lg1 was stepped from 5.9 to 6.35 nH at all five corners. At 5.9 nH the worst corner is slow_cold at -27.1 dB before mismatch and -26.3 dB over 30 samples, with fast_hot next at -28.0 dB. A smaller Lg1 trades slow_cold against fast_hot.
 
 ### RB0 noise on the drawn core
 
-RB0 gives 0.08 of noise factor on the extracted core against 0.035 on the schematic. RB0 is 720 um of rsil at the minimum width, and its capacitance to the substrate, spread along the line, makes it look like about 3 kohm rather than 10 kohm from g0 at 2.44 GHz. The kit's model of one bent device lumps that capacitance at the ends and misses the effect. A schematic run with RB0 written as ten segments gave 0.09 as well (not kept). rsil is already at its minimum width and a longer line does not help, so RB0 stays as drawn and costs about 0.2 dB.
+RB0 gives 0.08 of noise factor on the extracted core against 0.035 on the schematic. RB0 is 720 um of rsil at the minimum width, and its capacitance to the substrate, spread along the line, makes it look like about 3 kohm rather than 10 kohm from g0 at 2.44 GHz. The kit's model of one bent device lumps that capacitance at the ends and misses the effect. The noise split on the schematic core of commit 71266d7, with RB0 written there as ten straight segments of 72 um, gives 0.09 as well. rsil is already at its minimum width and a longer line does not help, so RB0 stays as drawn and costs about 0.2 dB.
 
 ### Operating point with the segmented resistors
 
-5 of the 150 mismatch runs of the ac bench on the extracted core stopped at the operating point, with a singular matrix reported at a node between two RB0 segments. The configurations now set rshunt=1e12, which puts 1 Tohm from every node to ground. The 30 samples at tt gave the same balance range (-38.27 to -33.32 dB) with and without it.
+Without rshunt, 5 of the 150 mismatch runs of the ac bench on the extracted core stop at the operating point, with a singular matrix reported at a node between two RB0 segments, and the schematic core of commit 71266d7 loses one run at fast_hot the same way. The configurations now set rshunt=1e12, which puts 1 Tohm from every node to ground. The 30 samples at tt give the same balance range (-38.27 to -33.32 dB) with and without it.
 
 ### Layout rule and LVS failures
 
