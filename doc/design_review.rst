@@ -193,7 +193,10 @@ repairs that the drawn core needed.
      - medium
      - No change to the circuit. The model bench is to print the lowest
        drain-source voltage of M0 at the top of its sweep at every corner.
-     - Pending with the model bench.
+     - ``make record-op`` gives the quiescent margin at every corner on the
+       extracted core (0.25 V against a saturation voltage of 0.18 V at
+       slow_cold). The margin at the top of the sweep is pending with the
+       model bench.
 
 Review of the plan for the drawn core and the model
 ===================================================
