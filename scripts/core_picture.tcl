@@ -22,41 +22,35 @@ set layers {
     POLY  #d62728 poly
 }
 
-# Read the flattened core's boxes by layer
+# Read the core's shapes by layer with the rule script's CIF reader
 if {![file isfile $cif]} {
     puts stderr "core_picture: no $cif, run make layout first"
     exit 1
 }
-puts "reading $cif"
-set handle [open $cif]
-set scale ""
-set layer ""
-array set boxes {}
-while {[gets $handle line] >= 0} {
-    set line [string trim $line]
-    if {[regexp {^DS\s+\d+\s+(\d+)\s+(\d+)\s*;} $line -> a b]} {
-        set scale [expr {double($a) / $b / 100.0}]
-    } elseif {[regexp {^L\s+(\S+)\s*;} $line -> layer]} {
-    } elseif {[regexp {^B\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s*;} $line -> length width x y]} {
-        if {$scale eq ""} { puts stderr "core_picture: a box comes before DS"; exit 1 }
-        lappend boxes($layer) [list [expr {$x * $scale}] [expr {$y * $scale}] \
-            [expr {$length * $scale / 2}] [expr {$width * $scale / 2}]]
-    }
-}
-close $handle
+source [file join $root scripts layout_rules.tcl]
+set rules::measured {}
+foreach {name colour legend} $layers { lappend rules::measured $name }
+rules::read_cif $cif
+rules::place top {1 0 0 1 0 0} 0
+set scale [expr {1.0 / $rules::units_per_um}]
 
 # Write one data file a layer
 set parts {}
 foreach {name colour legend} $layers {
-    if {![info exists boxes($name)]} {
+    set rects [rules::layer $name]
+    if {[llength $rects] == 0} {
         puts stderr "core_picture: no $name in $cif"
         exit 1
     }
     set file [file join $data $name.dat]
     set out [open $file w]
-    foreach box $boxes($name) { puts $out [join $box] }
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        puts $out [format "%g %g %g %g" [expr {($x1 + $x2) * $scale / 2}] [expr {($y1 + $y2) * $scale / 2}] \
+            [expr {($x2 - $x1) * $scale / 2}] [expr {($y2 - $y1) * $scale / 2}]]
+    }
     close $out
-    puts "$name: [llength $boxes($name)] boxes"
+    puts "$name: [llength $rects] rectangles"
     lappend parts "'$file' using 1:2:3:4 with boxxyerror fs solid 0.6 noborder lc rgb '$colour' title '$legend'"
 }
 

@@ -1001,7 +1001,10 @@ proc rules::main {arguments} {
 }
 
 # Report a fault of the script itself as a measurement that could not run
-if {[catch {rules::main $argv} message]} {
-    puts "layout_rules: error: the measurement stopped: $message"
-    exit 2
+# Measure only when run as a script, so that the picture script can read CIF with it.
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {rules::main $argv} message]} {
+        puts "layout_rules: error: the measurement stopped: $message"
+        exit 2
+    }
 }
