@@ -75,7 +75,7 @@ record-pd:
 	  $(SIGNOFF) sim signoff/velqa.toml $$bench --corner fast_hot,tt; \
 	done 2>&1 | tee $(RECORD)/pd_cases.txt
 
-# Transistor two-tone intercept on the schematic at tt and slow_cold
+# Transistor two-tone intercept at tt and slow_cold
 record-two-tone:
 	@mkdir -p $(RECORD)
 	$(SIGNOFF) sim signoff/velqa.toml two_tone --corner tt,slow_cold 2>&1 | tee $(RECORD)/two_tone.txt

@@ -15,12 +15,7 @@ proc merge {name input} {
     global cases script work
     set output [file join $work $name.spice]
     file delete -force $output
-    set status [catch {exec tclsh $script $input [file join $cases schematic.sp] $output 2>@1} log]
-    set code 0
-    if {$status} {
-        set code 1
-        if {[lindex $::errorCode 0] eq "CHILDSTATUS"} { set code [lindex $::errorCode 2] }
-    }
+    lassign [tally::run $script $input [file join $cases schematic.sp] $output] code values log
     set text ""
     if {[file exists $output]} {
         set handle [open $output]

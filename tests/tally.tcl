@@ -47,9 +47,9 @@ proc tally::broken {name message} {
     incr failed
 }
 
-# Run a project script on one input, giving its exit code, its figures and its output
-proc tally::run {script input} {
-    set status [catch {exec [info nameofexecutable] $script $input 2>@1} output options]
+# Run a project script on its arguments, giving its exit code, its figures and its output
+proc tally::run {script args} {
+    set status [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]
     if {$status == 0} {
         set code 0
     } elseif {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
