@@ -8,12 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 RECORD := runs
 
-.PHONY: all signoff test tests pending sim layout extract rules record record-wake record-pd record-two-tone record-op crossings sensitivity noise-split plots clean
+.PHONY: all signoff test tests pending sim model layout extract rules record record-wake record-pd record-two-tone record-op crossings sensitivity noise-split compression iip3 model-cards release model-plots plots clean
 
 all: signoff
 
 # Build the core, then run every configuration whole and show what is still open
-signoff: layout extract rules
+signoff: model layout extract rules
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -36,6 +36,15 @@ tests:
 	tclsh tests/rules.tcl
 	tclsh tests/merge_fingers.tcl
 	tclsh tests/noise_split.tcl
+	tclsh tests/model_fit.tcl
+	tclsh tests/model_sweep.tcl
+
+# Verilog-A model, compiled into build/model
+model: build/model/velqa_lna.osdi
+
+build/model/velqa_lna.osdi: model/velqa_lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Drawn core, built from its script into build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -80,10 +89,11 @@ record-two-tone:
 	@mkdir -p $(RECORD)
 	$(SIGNOFF) sim signoff/velqa.toml two_tone --corner tt,slow_cold 2>&1 | tee $(RECORD)/two_tone.txt
 
-# Operating point of the core devices at every corner
+# Operating point of the core devices at every corner, extracted and schematic
 record-op:
 	@mkdir -p $(RECORD)
 	$(SIGNOFF) sim runs/op_point.toml op_point --corner tt,slow_cold,slow_hot,fast_hot,fast_cold --samples 0 2>&1 | tee $(RECORD)/op_point.txt
+	$(SIGNOFF) sim runs/op_point.toml op_point --corner tt,slow_cold,slow_hot,fast_hot,fast_cold --samples 0 --schematic 2>&1 | tee $(RECORD)/op_point_schematic.txt
 
 # Every row's bench at the crossed corners
 crossings:
@@ -100,6 +110,31 @@ sensitivity:
 noise-split:
 	@mkdir -p $(RECORD)
 	$(SIGNOFF) sim runs/noise_split.toml noise_split --corner slow_hot --samples 0 2>&1 | tee $(RECORD)/noise_split.txt
+
+# Run every configuration with the release bars, recorded
+release: model layout extract rules
+	@mkdir -p $(RECORD)
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config --release 2>&1 | tee $(RECORD)/release_$$(basename $$config .toml).txt || exit 1; \
+	done
+
+# Write model/velqa_lna.lib from the model bench of the last sign-off run
+model-cards:
+	tclsh scripts/model_cards.tcl build/signoff/velqa
+
+# Sweep the model's gain against input power and find P1dB, at CORNER
+compression: model
+	@mkdir -p $(RECORD)
+	tclsh scripts/model_sweep.tcl compression $(CORNER) 2>&1 | tee $(RECORD)/compression.txt
+
+# Measure the model's two-tone intercept over the band and the tone power, at CORNER
+iip3: model
+	@mkdir -p $(RECORD)
+	tclsh scripts/model_sweep.tcl iip3 $(CORNER) 2>&1 | tee $(RECORD)/iip3.txt
+
+# Draw the model sweeps into doc/img from their data in build/model_sweeps
+model-plots:
+	tclsh scripts/model_plots.tcl
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 # Datasheet plots
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts gnuplot_head.tcl]
 cd $root
 set corners {tt slow_hot fast_cold}
 set data [file join build plots]
@@ -22,13 +23,7 @@ proc plot {name title ylabel xlabel columns {scale 1e-9}} {
     global corners data
     set script [file join $data $name.gp]
     set handle [open $script w]
-    puts $handle "set terminal pngcairo noenhanced size 640,400 font 'Sans,10'"
-    puts $handle "set output 'doc/img/$name.png'"
-    puts $handle "set title \"$title\""
-    puts $handle "set xlabel '$xlabel'"
-    puts $handle "set ylabel '$ylabel'"
-    puts $handle "set grid"
-    puts $handle "set key bottom right"
+    gnuplot_head $handle $name $title $xlabel $ylabel "bottom right"
     set parts {}
     foreach {file column label} $columns {
         foreach corner $corners {
