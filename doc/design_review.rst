@@ -36,10 +36,11 @@ it now. Where the run is not built yet, the case stands in the pending list.
      - Input Q near 1 set with Cex0, M0 and M1 at gm/Id of 8 to 10 per V,
        cascodes out of weak inversion with gm close to gm1, and x0 above the
        saturation voltage of M0 at the top of the fitting sweep.
-     - Transistor two-tone runs on the extracted core, ``make
-       record-two-tone`` (-3.2 dBm at tt, -5.4 dBm at slow_cold). The iip3
-       row and the core sweeps at slow_hot and fast_cold come with the model
-       and are pending.
+     - Row iip3 from the model bench at every corner (-3.2 dBm at tt,
+       -5.4 dBm at slow_cold, the lowest), whose single-tone core sweep runs
+       at every corner, slow_hot and fast_cold among them. Transistor
+       two-tone runs on the extracted core, ``make record-two-tone``
+       (-3.2 dBm at tt, -5.4 dBm at slow_cold).
    * - R3
      - An input Q of 2 needs Lg near 13 nH, whose loss adds 0.39 to the noise
        factor at slow_hot. NF reached about 4.9 dB against the 5.0 dB row.
@@ -94,7 +95,9 @@ it now. Where the run is not built yet, the case stands in the pending list.
      - medium
      - The single-tone sweep runs from -35 to -20 dBm, and the model bench
        prints the residual of its cubic fit.
-     - Pending with the model.
+     - Model bench at every corner in the sign-off run. The residual of the
+       cubic fit is 0.11% to 0.61% of the gain change at the top of the
+       sweep (model.cubic_residual_pct, highest at slow_cold).
    * - C1
      - The cubic term fitted from the gain magnitude alone sees only
        k cos(phi) of a complex cubic coefficient k e^(j phi). At phi of
@@ -104,7 +107,11 @@ it now. Where the run is not built yet, the case stands in the pending list.
      - The model bench fits the complex fundamental of vdm, phase included,
        and sets a3 from the magnitude of the complex cubic coefficient. The
        result is compared with the recorded transistor two-tone runs.
-     - Pending with the model (row iip3).
+     - Row iip3 through the model bench, and the fit's tests
+       (tests/model_fit.tcl, a cubic term at 70 degrees). The model's
+       intercept lies within 0.1 dB of the transistor two-tone record at tt
+       and slow_cold. The fitted phase of the cubic term is within 10
+       degrees of compression at every corner.
    * - C2
      - The model's fixed 50 ohm input gives its pin half the source EMF. A
        real input at S11 of -10 dB can see 2.4 dB more, so a cubic fitted
@@ -113,7 +120,9 @@ it now. Where the run is not built yet, the case stands in the pending list.
      - The cubic coefficient relative to a1 is fitted against half the
        source EMF (available power), and the model bench states that
        reference.
-     - Pending with the model (row iip3).
+     - Row iip3 through the model bench, which refers both the gain and the
+       cubic term to half the source EMF, and the fit's test of a known
+       cubic (tests/model_fit.tcl).
    * - C3
      - The extracted M0 and M1 come from the plain generator and lose
        rfmode=1, so the extracted noise figure omits the gate resistance. At
@@ -195,8 +204,9 @@ repairs that the drawn core needed.
        drain-source voltage of M0 at the top of its sweep at every corner.
      - ``make record-op`` gives the quiescent margin at every corner on the
        extracted core (0.25 V against a saturation voltage of 0.18 V at
-       slow_cold). The margin at the top of the sweep is pending with the
-       model bench.
+       slow_cold). The model bench prints the lowest drain-source voltage
+       of M0 at -20 dBm at every corner (model.m0_vds_min_v, 0.187 V at
+       slow_cold, where the gain is 0.29 dB below its value at -35 dBm).
 
 Review of the plan for the drawn core and the model
 ===================================================
@@ -219,10 +229,12 @@ was checked against the files it cites.
        cells/lna_core.sp no longer reaches the netlist, so the planted Cxd
        fault would stop moving balance and the faults check would fail.
      - high
-     - Circuit faults go in cells that stay schematic. The planted circuit
-       fault gives Lg1 the value of Lg in cells/lna.sp. The Cxd slip
-       becomes the layout fault.
-     - Faults check of both configurations.
+     - Circuit faults go in cells that stay schematic. One planted circuit
+       fault gives Lg1 the value of Lg in cells/lna.sp, the other draws the
+       vbf diode of lna_bias ten times wide. The Cxd slip becomes the
+       layout fault.
+     - Faults check of both configurations. The vbf fault is caught by row
+       iip3 at every corner (-15.7 dBm at tt).
    * - P2
      - Layout slips that LVS cannot see (Cxd turned over, an open guard
        ring) escape every check, and a patch to the layout script without a
@@ -238,7 +250,8 @@ was checked against the files it cites.
      - Benches probe labelled nets only (x0, x1, g0 and the ports), and the
        model bench is to take M0's drain-source voltage from x0 and s0. The
        merged extraction also gives M0 to M3 back their schematic names.
-     - Pending with the model bench.
+     - Model bench at every corner, which takes v(x0) - v(s0) over the
+       sweep's top run.
    * - P4
      - The specification asks for scripts in Tcl, and a layout measurement
        in another language would ease that.

@@ -16,7 +16,7 @@ The input device M0 is an inductively degenerated common-source stage. Its casco
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/velqa.toml`, which CI makes on every landing. lna_core is simulated from its extracted layout (Magic's extraction with the RF fingers merged back into the schematic's devices), and lna_bias, lna_follower and the inductors from their schematics with estimated wire loads. The source column calls this the extracted core with schematic bias and followers. The model rows are not measured because the model is not written yet.
+Every figure below comes from the sign-off run `signoff run signoff/velqa.toml`, which CI makes on every landing, and which was also recorded with the release bars (`make release`, runs/release_velqa.txt). lna_core is simulated from its extracted layout (Magic's extraction with the RF fingers merged back into the schematic's devices), and lna_bias, lna_follower and the inductors from their schematics with estimated wire loads. The source column calls this the extracted core with schematic bias and followers. The two model rows come from the Verilog-A model, which the model bench fits on that netlist at each corner and then runs.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
@@ -29,20 +29,20 @@ Every figure below comes from the sign-off run `signoff run signoff/velqa.toml`,
 | power-down supply current | at most 2 uA | 0.37 uA | fast_hot | extracted core, schematic bias and followers |
 | whole LNA in transient, -30 dBm tone | at least 10 dB | 19.0 dB at tt, 16.8 dB worst | fast_cold | extracted core, schematic bias and followers |
 | late over early ringing | at most 0.05 | 0.013 | fast_cold | extracted core, schematic bias and followers |
-| two-tone IIP3 | at least -10 dBm | not measured | | model (not built) |
-| model against transistors | within 1 dB | not measured | | model (not built) |
+| two-tone IIP3, tones at 2.40 and 2.42 GHz | at least -10 dBm | -3.2 dBm at tt, -5.4 dBm worst | slow_cold | model fitted on the extracted core |
+| model gain against transistors, every band point | at most 1 dB | 0.0011 dB at tt, 0.0021 dB worst | slow_hot | model against the extracted core |
 | S11 (stretch) | at most -10 dB | -18.3 dB at tt, -14.3 dB worst | fast_hot | extracted core, schematic bias and followers |
 | noise figure (stretch) | at most 4.5 dB | 4.72 dB, missed | slow_hot | extracted core, schematic bias and followers |
 
 The drawn core has its own sign-off, `signoff run signoff/velqa_core.toml`: zero DRC errors in the kit's deck, an LVS match, and the balance row on the extracted core with 30 mismatch samples at every corner. The core is 190 um by 205 um, 38,950 um2 (lna_core.area_um2 from its LVS check). The project's own measurement of the core (`make rules`) puts every N+ area within 1.94 um of a substrate tie, against the 20 um of LU.b, and finds no space beside a wide line below its rule.
 
-A transistor two-tone run on the extracted core (`make record-two-tone`, runs/two_tone.txt) gives an intercept of -3.2 dBm at tt and -5.4 dBm at slow_cold. It is a record and not the iip3 row, which the specification judges on the model. The datasheet in doc/datasheet.md gives every corner, and doc/design_notes.md the sizing, the layout and the failures met on the way.
+A transistor two-tone run on the extracted core (`make record-two-tone`, runs/two_tone.txt) gives an intercept of -3.2 dBm at tt and -5.4 dBm at slow_cold, within 0.1 dB of the model at both corners. The model's input P1dB at tt is -12.8 dBm (`make compression`). The datasheet in doc/datasheet.md gives every corner and shows how to use the model in a system simulation, and doc/design_notes.md gives the sizing, the layout, the model fit and the failures met on the way.
 
 ## Getting started
 
-You need `signoff`, ngspice 45, Magic, tclsh, make and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and gnuplot for the datasheet plots. `signoff` is the sign-off command of the project. Its last line decides the outcome, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
+You need `signoff`, ngspice 45, OpenVAF, Magic, netgen, KLayout, tclsh, make and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and gnuplot for the datasheet plots. `signoff` is the sign-off command of the project. Its last line decides the outcome, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-Build the core, extract it, measure its layout rules, run the sign-off on every configuration and print the open items:
+Compile the model, build the core, extract it, measure its layout rules, run the sign-off on every configuration and print the open items:
 
     make
 
@@ -68,12 +68,13 @@ While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt`
 | path | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: lna (top level), lna_core, lna_bias, lna_follower, inductor |
+| model/ | the Verilog-A model velqa_lna.va and its fitted cards, velqa_lna.lib (written by `make model-cards`) |
 | layout/ | the Magic Tcl script that draws lna_core, and the extraction configuration that `make extract` uses |
-| benches/ | ngspice testbenches, the mixer fixture, the shared harness and the measurement fragments in benches/measure |
+| benches/ | ngspice testbenches, the model bench (model.tcl), the mixer fixture, the shared harness and the measurement fragments in benches/measure |
 | signoff/ | the locked limits, the two configurations (velqa for the whole LNA, velqa_core for the drawn core) and the pending list |
 | tests/ | tests of the project's measurements and scripts on inputs with known answers (tests/cases), and the planted faults (tests/faults) |
 | runs/ | recorded runs outside CI and their configurations |
-| scripts/ | the layout rule measurement, the RF finger merge, the noise split and the plot scripts |
+| scripts/ | the model fit and its card writer, the model sweeps, the layout rule measurement, the RF finger merge, the noise split and the plot scripts |
 | doc/ | datasheet, design notes, design review and plots |
 
 ## Recorded runs
@@ -85,14 +86,19 @@ These make targets run outside CI and write their output to runs/.
 | record-wake | wake-up with iref on, iref at the pd edge, iref 200 ns late, and pd asserted again 200 ns into the fast-charge pulse, at tt, slow_cold and fast_hot |
 | record-pd | power-down current with the LO-high switch on and with both switch gates at vss, at fast_hot and tt |
 | record-two-tone | transistor two-tone intercept on the extracted core at tt and slow_cold |
-| record-op | operating point of M0 to M3 (current, gm/Id, drain-source and saturation voltage of M0), vcas, nbias and the follower gain at every corner |
+| record-op | operating point of M0 to M3 (current, gm/Id, drain-source and saturation voltage of M0), vcas, nbias and the follower gain at every corner, on the extracted and the schematic core |
 | crossings | every row's bench at the crossed corners of transistors, passives, supply and temperature |
 | sensitivity | balance and gain at tt with one element of the balance network stepped at a time |
 | noise-split | noise-factor contribution of each device group at slow_hot and 2.44 GHz |
 | plots | the datasheet curves in doc/img, from the extracted core with schematic bias and followers |
+| release | `signoff run --release` of each configuration |
+| compression | gain of the model against input power from -40 to 0 dBm at 2.400, 2.44 and 2.4835 GHz, with P1dB (CORNER=tt by default) |
+| iip3 | two-tone intercept of the model for four tone pairs across the band at tone powers from -40 to -15 dBm |
+
+`make model-cards` writes model/velqa_lna.lib from the model bench of the last sign-off run in build/signoff/velqa, and `make model-plots` draws the compression and IIP3 curves from the last sweeps.
 
 `tclsh scripts/core_picture.tcl` draws doc/img/core.png from the built core.
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it. In this release these are the Verilog-A model with its rows (iip3 and model_gain), its fit and its make targets, and the planted circuit fault that moves a model figure. The noise-figure stretch row (4.5 dB) is missed at slow_hot and fast_hot by up to 0.22 dB; it gates nothing. Two planted faults are in place: tests/faults/lg1_takes_lg_value.patch must fail the balance_all_corners row of velqa, and tests/faults/x1_open_at_m3.patch must fail the LVS of velqa_core.
+signoff/pending lists what is not met or not built yet, and CI prints it. In this release it holds no row: every row of both configurations is met at every corner. The noise-figure stretch row (4.5 dB) is missed at slow_hot (4.72 dB) and fast_hot (4.54 dB); it gates nothing and signoff prints it as a note. Three planted faults are in place: tests/faults/lg1_takes_lg_value.patch must fail the balance_all_corners row of velqa, tests/faults/vbf_diode_drawn_wide.patch the iip3 row of velqa, and tests/faults/x1_open_at_m3.patch the LVS of velqa_core.

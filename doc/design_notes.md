@@ -64,6 +64,46 @@ About 36 fF of x0 and of x1 is coupling between the drain and source stripes ins
 
 scripts/layout_rules.tcl reads the flattened core that the layout script writes as CIF and measures two of the kit's rules (`make rules`, run in CI before the sign-off). On the present core every N+ area lies within 1.94 um of a substrate tie (LU.b allows 20 um). The smallest space beside a wide line is 0.30 um on Metal1 (0.22 um needed), 0.30 um on Metal2 to Metal5 (0.24 um), and 2.4 um beside lines wider than 10 um (0.6 um). TopMetal2 has no line wider than 5 um, so its rule does not apply. The kit's DRC deck stays the judge of every rule.
 
+## Model
+
+model/velqa_lna.va describes the LNA at its pins. The input is a 50 ohm resistor, so v(rfin) is half the source EMF. The input voltage, with the input-referred noise added, passes through the cubic a1 x - a3 x^3, which is held at its peak beyond the turning point, and then through a band-pass resonance of unit gain at fc with quality factor q. The resonance is a parallel RLC written with ddt on two internal nodes. The outputs split the differential signal with the fitted amplitude and phase imbalance, where the phase part uses the inductor current of the resonance, which leads the tank voltage by 90 degrees in the band. The pd input moves an internal enable through a first-order lag of 100 ns, and the enable scales the gain, the output common mode and the supply current between its two fitted values. `make model` compiles it with OpenVAF into build/model.
+
+The model bench (benches/model.tcl, bench model of signoff/velqa.toml) runs at each corner on the extracted core with schematic bias and followers. It runs the transistor AC over 23 band points, the noise over the band, the power-down current from a 2 us transient and a single tone at 2.44 GHz from -35 to -20 dBm in 3 dB steps. The gain throughout is vdm over half the source EMF, which is the model's reference too (case C2). It fits the resonance from the magnitudes at 2.400, 2.44175 and 2.4835 GHz only: 1/|H|^2 is linear in 1, f^2 and 1/f^2, so the three points give a1, fc and q exactly. It fits the complex fundamental gain of the sweep as g0 + g2 A^2, and a3 takes the magnitude of -4/3 g2 a1/g0 (case C1). The noise figure is the band's highest, the supply current that of the -35 dBm run. It then runs the compiled model in the same mixer fixture and prints the largest gain difference over all 23 points, so 20 of them judge the fit, and the model's two-tone intercept at -30 dBm a tone. The arithmetic is in scripts/model_fit.tcl, with tests in tests/model_fit.tcl. `make model-cards` writes the fitted cards of the last sign-off run into model/velqa_lna.lib.
+
+Model bench, `signoff run --release signoff/velqa.toml` (runs/release_velqa.txt):
+
+| corner | gain at fc (dB) | fc (GHz) | q | gain error (dB) | model IIP3 (dBm) | sweep IIP3 (dBm) | fit residual (%) | cubic phase (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 18.96 | 2.245 | 1.70 | 0.0011 | -3.23 | -3.17 | 0.33 | -176.0 |
+| slow_cold | 18.26 | 2.180 | 1.80 | 0.0016 | -5.44 | -5.36 | 0.61 | -171.0 |
+| slow_hot | 19.36 | 2.254 | 1.73 | 0.0021 | -5.13 | -5.06 | 0.46 | -176.6 |
+| fast_hot | 18.74 | 2.328 | 1.70 | 0.0008 | -2.52 | -2.49 | 0.11 | -177.2 |
+| fast_cold | 17.01 | 2.245 | 1.72 | 0.0005 | -4.09 | -4.03 | 0.22 | -170.9 |
+
+The resonance of the transducer gain lies below the band at every corner, with q near 1.7, because the input match and the de-Q'd drain load are both broad. Over a band 3.4% wide a second-order shape describes the gain to within 0.0021 dB. The fit residual is the RMS miss of the cubic over the six sweep points as a share of the gain change at -20 dBm. The model's intercept lies 0.03 to 0.09 dB below the sweep's, because its resonance shapes the products at 2.38 and 2.44 GHz a little differently from the tones.
+
+The model's intercept at tt is -3.23 dBm and the transistor two-tone run on the extracted core gives -3.25 dBm (`make record-two-tone`, runs/two_tone.txt). At slow_cold they are -5.44 dBm and -5.37 dBm. Both differences are below 0.1 dB. On the model at tt (`make iip3`, runs/iip3.txt) the four tone pairs of the band differ by at most 0.01 dB at each tone power. The intercept is -3.20 dBm at -40 dBm tones and falls to -3.48 dBm at -20 dBm and -4.15 dBm at -15 dBm tones, where the clipped cubic adds products. The input P1dB of the tt card is -12.8 dBm at every frequency (`make compression`, runs/compression.txt), about 9.6 dB below the intercept, as a cubic gives.
+
+### Headroom of M0 at the top of the sweep
+
+The bench takes v(x0) - v(s0) over the -20 dBm run, since extracted devices could be renumbered. The saturation voltage of M0 comes from the schematic operating point (`make record-op`, runs/op_point_schematic.txt), which matches the extracted one to the last digit.
+
+| corner | lowest vds of M0 at -20 dBm (V) | quiescent vds (V) | vdsat (V) | gain at -20 dBm against -35 dBm (dB) |
+|---|---|---|---|---|
+| tt | 0.258 | 0.321 | 0.207 | -0.18 |
+| slow_cold | 0.187 | 0.245 | 0.184 | -0.29 |
+| slow_hot | 0.231 | 0.291 | 0.211 | -0.27 |
+| fast_hot | 0.287 | 0.350 | 0.228 | -0.15 |
+| fast_cold | 0.207 | 0.267 | 0.201 | -0.21 |
+
+At slow_cold and fast_cold M0 touches its saturation voltage at the peaks of a -20 dBm input, so the sweep stops where the fit is still cubic (residual below 1%). Higher levels would start to fit the triode region (case R8).
+
+### Planted fault on the model
+
+The circuit fault that moves the model is tests/faults/vbf_diode_drawn_wide.patch: the diode that sets vbf is drawn 10 um wide instead of 1 um, so the follower sinks carry about 0.12 mA instead of 1.2 mA. At tt the model bench then fits 14.3 dB of gain, an NF of 5.46 dB and an intercept of -15.7 dBm, with a fit residual of 7%, and row iip3 catches it at every corner (-15.7 to -13.6 dBm in the release run).
+
+The vcas drop resistor was tried first, drawn 5 um wide instead of 0.5 um, which leaves a tenth of its 0.29 V drop. The lowest vds of M0 over the sweep fell to 0.08 V at slow_cold and fast_cold, but the intercept stayed at -7.5 dBm at slow_cold and -6.6 dBm at fast_cold (model bench, one corner each), because the gain falls with the linearity (15.0 dB and 13.4 dB at fc). Row iip3 does not catch that slip, and it was not run against the other rows.
+
 ## Bias, followers and power-down
 
 lna_bias takes the 50 uA reference in an NMOS diode that stays connected in power-down, so the reference current always has a path to vss (the pin sits at 0.50 V at tt before release). A PMOS mirror with a low-voltage cascode, in 20 uA units, sources 100 uA into MB, 20 uA into the follower-sink diode (vbf), 20 uA into the vcas stack and 20 uA into the vfg stack. The mirror's NMOS sinks are cut at their sources in power-down, every PMOS gate is pulled to vdd, and nbias, vcas, vfg and vbf are pulled to vss.
@@ -173,6 +213,14 @@ The layout reached zero DRC errors and an LVS match after these fixes.
 - A via stack's TopMetal1 stuck out of its strap with a corner closer than 1.64 um (TM1.a). One rectangle now covers both.
 - A label placed after a mirrored pair landed on the mirror shape (g0 on the g1 side), and a via stack given reversed coordinates got shrunken metal margins. Both were found by reading the GDS back and are fixed.
 - LVS refused the schematic while lna_core.sp still held its estimated wire loads, which are ideal capacitors. They left the cell once the core was drawn.
+
+### Model and model bench failures
+
+- The clip of the cubic was written `2 / 3 * a1 * vclip`, which Verilog-A evaluates in integers as zero, so the model's output dropped to zero above about -10 dBm. The compression sweep showed it (gain of -17.8 dB at 0 dBm). It is written in reals.
+- The first model bench read each figure with a pattern that also matched ngspice's own meas line, which prints the name, the value and the window, so every figure was found twice and the run failed. Only lines that end after the value are read.
+- The sweep's amplitudes were first taken from the integrals over the window without dividing by half its length, so the fitted intercept read -163 dBm while the model's two-tone run read -29.5 dBm. The amplitudes are now scaled by the window.
+- ngspice's meas integ quietly shortens a window that runs past the end of the transient, or prints 0 with a window of nan. The sweep script checks each window against the one it asked for.
+- The pair at 2.4635 and 2.4835 GHz has no short window of whole cycles of every tone and product, and leakage from a 50 ns window buried the third-order products. The IIP3 sweep takes the shortest window that holds whole cycles of all four frequencies, 2 us for that pair.
 
 ### Bench and script failures
 
