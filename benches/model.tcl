@@ -220,6 +220,8 @@ print idd_pd
     set idd_pd [dict get [fit::read_figures $log idd_pd] idd_pd]
 
     # transistor single-tone sweep
+    # the integrals over the window are the amplitudes times half its length
+    set half_window [expr {$sweep_cycles/$sweep_hz/2}]
     set amplitudes {}
     set gains {}
     foreach dbm $sweep_dbm {
@@ -230,8 +232,6 @@ print idd_pd
             set emf [list $emf_c [expr {-$emf_s}]]
             set vdm [list $vdm_c [expr {-$vdm_s}]]
         }
-        # the integrals over the window are the amplitudes times half its length
-        set half_window [expr {$sweep_cycles/$sweep_hz/2}]
         lappend amplitudes [expr {[fit::cabs $emf]/$half_window/2}]
         lappend gains [fit::cdiv $vdm [fit::cscale $emf 0.5]]
         if {$dbm == [lindex $sweep_dbm 0]} {
@@ -288,7 +288,7 @@ Vpd pdd 0 0
 .end"]
     set tones [fit::read_figures $log {fund_db im3_low_db im3_high_db}]
     dict with tones {
-        set iip3 [expr {min([fit::intercept $tone_dbm $fund_db $im3_low_db], [fit::intercept $tone_dbm $fund_db $im3_high_db])}]
+        set iip3 [dict get [fit::two_tone_intercept $tone_dbm $fund_db $im3_low_db $fund_db $im3_high_db] iip3]
     }
 
     # figures

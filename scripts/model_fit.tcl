@@ -14,12 +14,6 @@ proc fit::csub {a b} {
     list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
 }
 
-proc fit::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
-}
-
 proc fit::cdiv {a b} {
     lassign $a ar ai
     lassign $b br bi
@@ -169,7 +163,6 @@ proc fit::cubic {amplitudes gains} {
     }
 
     # residual against the change of gain at the top of the sweep
-    set worst 0.0
     set sum 0.0
     foreach amplitude $amplitudes gain $gains {
         set x [expr {$amplitude*$amplitude}]
@@ -207,6 +200,13 @@ proc fit::intercept {tone_dbm fund_db im3_db} {
         error "third-order product $im3_db dB is not below the tone $fund_db dB"
     }
     expr {$tone_dbm + ($fund_db - $im3_db)/2.0}
+}
+
+# Intercept of each side of a two-tone run and the lower of the two
+proc fit::two_tone_intercept {tone_dbm fund_low_db im3_low_db fund_high_db im3_high_db} {
+    set low [intercept $tone_dbm $fund_low_db $im3_low_db]
+    set high [intercept $tone_dbm $fund_high_db $im3_high_db]
+    dict create low $low high $high iip3 [expr {min($low, $high)}]
 }
 
 # Read "name = value" figures from an ngspice log

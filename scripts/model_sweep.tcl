@@ -55,13 +55,6 @@ proc sweep::to_db {amplitude} {
     return [expr {20.0 * log10($amplitude)}]
 }
 
-# Intercept of each side and the lower of the two
-proc sweep::intercept {tone_dbm fund_low_db im3_low_db fund_high_db im3_high_db} {
-    set low [fit::intercept $tone_dbm $fund_low_db $im3_low_db]
-    set high [fit::intercept $tone_dbm $fund_high_db $im3_high_db]
-    return [dict create low $low high $high iip3 [expr {min($low, $high)}]]
-}
-
 # Input power where the gain has fallen 1 dB below its first row, or empty
 proc sweep::p1db {table} {
     if {[llength $table] < 2} { error "a gain table needs two rows at least, found [llength $table]" }
@@ -405,7 +398,7 @@ proc sweep::iip3 {corner} {
             check_source $source $emf
             set tone_dbm [fit::emf_to_dbm $source]
             lassign $levels im3_low fund_low fund_high im3_high
-            set result [intercept $tone_dbm $fund_low $im3_low $fund_high $im3_high]
+            set result [fit::two_tone_intercept $tone_dbm $fund_low $im3_low $fund_high $im3_high]
             dict with result {}
             report [format "%-14.4f %-11d %-10.3f %-12.3f %-13.3f %-9.2f %-10.2f %.2f" \
                 [expr {$lower / 1e9}] $dbm $fund_low $im3_low $im3_high $low $high $iip3]

@@ -59,7 +59,7 @@ set amplitude [expr {$emf / 2.0}]
 set fundamental [expr {$a1 * $amplitude - 2.25 * $a3 * $amplitude ** 3}]
 set product [expr {0.75 * $a3 * $amplitude ** 3}]
 set tone_dbm [fit::emf_to_dbm $emf]
-set result [sweep::intercept $tone_dbm [sweep::to_db $fundamental] [sweep::to_db $product] \
+set result [fit::two_tone_intercept $tone_dbm [sweep::to_db $fundamental] [sweep::to_db $product] \
     [sweep::to_db $fundamental] [sweep::to_db $product]]
 set problems {}
 if {![close_to $tone_dbm -40.0 1e-9]} { lappend problems "tone power $tone_dbm dBm, expected -40" }
@@ -69,8 +69,8 @@ tally::record cubic_intercept $problems
 # Take the lower side whichever it is
 puts "case intercept_lower_side"
 set problems {}
-set upper_worse [sweep::intercept -30 -20 -80 -20 -70]
-set lower_worse [sweep::intercept -30 -20 -70 -20 -80]
+set upper_worse [fit::two_tone_intercept -30 -20 -80 -20 -70]
+set lower_worse [fit::two_tone_intercept -30 -20 -70 -20 -80]
 if {[dict get $upper_worse iip3] != -5.0} { lappend problems "upper side worse gives [dict get $upper_worse iip3], expected -5" }
 if {[dict get $lower_worse iip3] != -5.0} { lappend problems "lower side worse gives [dict get $lower_worse iip3], expected -5" }
 if {[dict get $upper_worse low] != 0.0} { lappend problems "lower side [dict get $upper_worse low], expected 0" }
