@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 RECORD := runs
 
-.PHONY: all signoff test tests pending sim model layout extract rules record record-wake record-pd record-two-tone record-op crossings sensitivity noise-split compression iip3 model-cards release model-plots plots clean
+.PHONY: all signoff test tests pending sim model layout extract rules record record-wake record-pd record-two-tone record-op crossings sensitivity noise-split record-rc compression iip3 model-cards release model-plots plots clean
 
 all: signoff
 
@@ -35,6 +35,7 @@ tests:
 	tclsh tests/run.tcl
 	tclsh tests/rules.tcl
 	tclsh tests/merge_fingers.tcl
+	tclsh tests/path_resistance.tcl
 	tclsh tests/noise_split.tcl
 	tclsh tests/model_fit.tcl
 	tclsh tests/model_sweep.tcl
@@ -110,6 +111,20 @@ sensitivity:
 noise-split:
 	@mkdir -p $(RECORD)
 	$(SIGNOFF) sim runs/noise_split.toml noise_split --corner slow_hot --samples 0 2>&1 | tee $(RECORD)/noise_split.txt
+
+# Core with wiring resistance: path resistances, then nf and balance on both netlists
+RC_RUNS := build/rc_record
+
+record-rc: model layout extract
+	@mkdir -p $(RECORD)
+	@rm -rf build/extracted_rc_raw build/extracted_rc build/extracted_rc_log $(RC_RUNS) && mkdir -p build/extracted_rc $(RC_RUNS)
+	$(SIGNOFF) extract layout/extract_rc.toml lna_core --to build/extracted_rc_raw --out build/extracted_rc_log
+	tclsh scripts/path_resistance.tcl build/extracted_rc_raw/lna_core.spice build/extracted_rf/lna_core.spice build/extracted_rc/lna_core.spice | tee $(RC_RUNS)/path_resistance.txt
+	for netlist in extracted_rf extracted_rc; do \
+	  $(SIGNOFF) sim signoff/velqa.toml noise --corner slow_hot --samples 0 -D core_netlist=build/$$netlist --out $(RC_RUNS)/noise_$$netlist 2>&1 | tee $(RC_RUNS)/$$netlist.txt || exit 1; \
+	  $(SIGNOFF) sim signoff/velqa.toml ac --corner tt --samples 0 -D core_netlist=build/$$netlist --out $(RC_RUNS)/ac_$$netlist 2>&1 | tee -a $(RC_RUNS)/$$netlist.txt || exit 1; \
+	done
+	tclsh scripts/rc_record.tcl $(RC_RUNS)/path_resistance.txt $(RC_RUNS)/extracted_rf.txt $(RC_RUNS)/extracted_rc.txt $(RECORD)/rc_extraction.txt
 
 # Run every configuration with the release bars, recorded
 release: model layout extract rules

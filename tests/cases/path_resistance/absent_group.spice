@@ -1,0 +1,8 @@
+* The finger's gate is on another net than the merged device's
+* expect failure: has no RF fingers
+.subckt core d g s vss
+X0 d__label0xt0 g2__label1xt0 s__label2xt0 vss__label3xt0 sg13_lv_nmos ad=0.57p pd=3.38u as=0.57p ps=3.38u w=3u l=0.13u pre_layout=0 rfmode=1
+Rw0 d d__label0xt0 2
+Rw1 g2 g2__label1xt0 10
+Rw2 s s__label2xt0 3
+.ends core
