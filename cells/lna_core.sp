@@ -27,6 +27,12 @@ XRD1 vdd d1 vss rsil w=2u l=45u $ as RD0
 * 0.64 V in MB, and at 0.13 um the lower vds costs M0 a fifth of its current.
 XMB nbias nbias vss vss sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1 $ one M0 finger
 
+* dummy fingers beside MB, drain and source shorted
+* They give MB poly at the finger pitch on both sides. The gates share MB's
+* contact bar, so both sit on nbias.
+XMBD0 vss nbias vss vss sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1 $ on the source side
+XMBD1 nbias nbias nbias vss sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1 $ on the drain side
+
 * bias feeds
 XRB0 nbias g0 vss rsil w=0.5u l=72u b=9 $ 10 kohm, high against the input network
 XRB1 nbias vb1 vss rsil w=0.5u l=28u b=9 $ 3.9 kohm, vb1 settles at slow corners
