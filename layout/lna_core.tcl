@@ -242,6 +242,7 @@ foreach sign {-1 1} {
     set inner [expr {$cx - $sign * ($finger_span - 0.51)}]
     foreach cy [list 0 $row_gap] {
         foreach rail {-1 1} {
+            if {$cy != 0 && $rail < 0} continue
             gate_wall $outer $inner [expr {$cy + $rail * $gate_y}] $rail
         }
     }
