@@ -52,7 +52,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null 2>&1 | tee lna_core.log
+	@echo "magic layout/lna_core.tcl, full log in build/layout/lna_core.log"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >lna_core.log 2>&1 \
+	  || { tail -n 40 lna_core.log; echo "magic failed on layout/lna_core.tcl"; exit 1; }
+	@grep -E '^lna_core:' build/layout/lna_core.log || true
+	@grep -iE 'error|warning|can.t|not found' build/layout/lna_core.log || true
+	@echo "magic wrote $$(wc -l < build/layout/lna_core.log) log lines"
 	@test -s build/layout/lna_core.gds && test -s build/layout/lna_core.cif
 
 # Extracted core with its RF fingers merged back into the schematic's devices
