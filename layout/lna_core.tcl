@@ -364,9 +364,9 @@ set drop_far 47.5
 foreach sign {-1 1} {
     set cx [expr {$sign * $branch_x}]
     mos_bar $cx $row_gap $rf_fingers $rf_width drain [expr {$sign * ($rail_far + 0.3)}] [expr {$cx - $sign * $bar_end}] $rf_reach
-    bar_double [expr {$sign * ($rail_far + 0.3)}] $route_low [expr {$sign * $exit_far}] [expr {$row_gap + $bar_half}] [expr {$cx - 8.2}] [expr {$cx + 8.2}]
-    rect metal4 [expr {$sign * $exit_near}] $route_low [expr {$sign * $exit_far}] $return_drain_high
-    rect metal4 [expr {$sign * $exit_near}] $return_drain_low [expr {$sign * $drop_far}] $return_drain_high
+    bar_double [expr {$sign * ($rail_far + 0.3)}] $route_low [expr {$sign * ($exit_far - 0.5)}] [expr {$row_gap + $bar_half}] [expr {$cx - 8.2}] [expr {$cx + 8.2}]
+    rect metal4 [expr {$sign * $exit_near}] $route_low [expr {$sign * ($exit_far - 0.5)}] $return_drain_high
+    rect metal4 [expr {$sign * ($exit_far - 0.5)}] $return_drain_low [expr {$sign * $drop_far}] $return_drain_high
     rect metal4 [expr {$sign * $drop_near}] $route_low [expr {$sign * $drop_far}] $return_drain_high
 }
 pair metal3 [expr {-$edge_x}] $route_low [expr {-$rail_far - 0.3}] $route_high
@@ -384,7 +384,7 @@ place_corner XRD0 rsil [expr {-$rd_x - 1.0}] $rd_bottom w 2 l 45 bar 0 guard 0
 place_corner XRD1 rsil [expr {$rd_x - 1.0}] $rd_bottom w 2 l 45 bar 0 guard 0
 pair_stack 2 3 [expr {-$rd_x - 0.8}] $rd_bottom [expr {-$rd_x + 0.8}] [expr {$rd_bottom + 0.4}]
 pair metal3 [expr {-$rd_x - 1.5}] 8.0 [expr {-$rd_x + 1.5}] [expr {$rd_bottom + 0.46}]
-pair_stack 2 7 [expr {-$rd_x - 0.95}] [expr {$rd_top - 0.8}] [expr {-$rd_x + 0.95}] [expr {$rd_top + 1.2}]
+pair_stack 2 7 [expr {-$rd_x - 1.6}] [expr {$rd_top - 0.8}] [expr {-$rd_x + 1.6}] [expr {$rd_top + 2.4}]
 
 # Plate the cascode gates with TopMetal1 and feed them from the axis
 # The TopMetal2 bus meets its feed only on the axis, so M2 and M3 see the
@@ -476,14 +476,14 @@ foreach {name length sign} {RB0 72 -1 RB1 28 1} {
 # Tie the outer resistor ends to nbias and MF0, MF1
 set rb_end [expr {$rb_outer - $rb_pitch * 9}]
 set drop [expr {$rb_outer - 0.05}]
-pair_stack 1 2 -$drop [expr {$rb_top - 0.25}] [expr {-$drop + 0.4}] [expr {$rb_top - 0.05}]
+pair_stack 1 2 -$drop [expr {$rb_top - 0.25}] [expr {-$drop + 0.4}] [expr {$rb_top + 0.4}]
 pair metal2 -$rb_outer [expr {$rb_top - 0.4}] [expr {-$rb_outer + 0.5}] $nbias_high
 pair_stack 2 3 -$drop [expr {$nbias_low + 0.05}] [expr {-$drop + 0.4}] [expr {$nbias_high - 0.05}]
 pair_stack 2 3 -$drop [expr {$mf_y - 0.2}] [expr {-$drop + 0.4}] [expr {$mf_y + 1.7}]
 
 # Tie the inner resistor ends to g0 and vb1
 pair metal1 [expr {-$rb_end + 0.02}] [expr {$rb_top - 0.255}] [expr {-$rb_end + 1.6}] [expr {$rb_top - 0.045}]
-pair_stack 1 6 [expr {-$rb_end + 0.6}] [expr {$rb_top - 0.25}] [expr {-$rb_end + 1.6}] [expr {$rb_top + 0.75}]
+pair_stack 1 6 [expr {-$rb_end + 0.6}] [expr {$rb_top - 0.25}] [expr {-$rb_end + 2.3}] [expr {$rb_top + 1.35}]
 rect metal6 [expr {-$rb_end + 0.15}] [expr {$rb_top - 1.6}] -80.0 [expr {$rb_top + 1.2}]
 rect metal6 [expr {-$rb_end + 0.15}] [expr {$rb_top - 1.6}] [expr {-$cex_near - 8.0}] [expr {$rb_top + 0.5}]
 rect metal6 [expr {-$cex_near - 13.0}] [expr {$rb_top - 1.6}] [expr {-$cex_near - 8.0}] [expr {$cex_top - 13.0}]
@@ -538,7 +538,7 @@ set band0_bottom 16.5
 set vdd_low 71.5
 place_corner XCdeca cap_cmim -61.7 $band0_bottom w 58 l 58 wmax 75 lmax 75
 place_corner XCdecb cap_cmim 2.5 $band0_bottom w 58 l 58 wmax 75 lmax 75
-pair metal7 [expr {-$rd_x - 1.5}] [expr {$rd_top - 1.5}] [expr {-$rd_x + 1.5}] $edge_top
+pair metal7 [expr {-$rd_x - 1.7}] [expr {$rd_top - 1.5}] [expr {-$rd_x + 1.7}] $edge_top
 rect metal7 [expr {-$edge_x}] $vdd_low $edge_x [expr {$edge_top - 0.5}]
 pair_stack 6 7 -60.4 [expr {$vdd_low + 0.6}] -3.8 [expr {$edge_top - 1.1}]
 pin vdd metal7 -4.0 $vdd_low 4.0 [expr {$edge_top - 0.5}]
