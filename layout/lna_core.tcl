@@ -384,7 +384,7 @@ place_corner XRD0 rsil [expr {-$rd_x - 1.0}] $rd_bottom w 2 l 45 bar 0 guard 0
 place_corner XRD1 rsil [expr {$rd_x - 1.0}] $rd_bottom w 2 l 45 bar 0 guard 0
 pair_stack 2 3 [expr {-$rd_x - 0.8}] $rd_bottom [expr {-$rd_x + 0.8}] [expr {$rd_bottom + 0.4}]
 pair metal3 [expr {-$rd_x - 1.5}] 8.0 [expr {-$rd_x + 1.5}] [expr {$rd_bottom + 0.46}]
-pair_stack 2 7 [expr {-$rd_x - 1.6}] [expr {$rd_top - 0.8}] [expr {-$rd_x + 1.6}] [expr {$rd_top + 2.4}]
+pair_stack 2 7 [expr {-$rd_x - 2.0}] [expr {$rd_top - 0.8}] [expr {-$rd_x + 2.0}] [expr {$rd_top + 3.2}]
 
 # Plate the cascode gates with TopMetal1 and feed them from the axis
 # The TopMetal2 bus meets its feed only on the axis, so M2 and M3 see the
@@ -538,7 +538,7 @@ set band0_bottom 16.5
 set vdd_low 71.5
 place_corner XCdeca cap_cmim -61.7 $band0_bottom w 58 l 58 wmax 75 lmax 75
 place_corner XCdecb cap_cmim 2.5 $band0_bottom w 58 l 58 wmax 75 lmax 75
-pair metal7 [expr {-$rd_x - 1.7}] [expr {$rd_top - 1.5}] [expr {-$rd_x + 1.7}] $edge_top
+pair metal7 [expr {-$rd_x - 2.1}] [expr {$rd_top - 1.5}] [expr {-$rd_x + 2.1}] $edge_top
 rect metal7 [expr {-$edge_x}] $vdd_low $edge_x [expr {$edge_top - 0.5}]
 pair_stack 6 7 -60.4 [expr {$vdd_low + 0.6}] -3.8 [expr {$edge_top - 1.1}]
 pin vdd metal7 -4.0 $vdd_low 4.0 [expr {$edge_top - 0.5}]
