@@ -36,6 +36,7 @@ tests:
 	tclsh tests/rules.tcl
 	tclsh tests/merge_fingers.tcl
 	tclsh tests/path_resistance.tcl
+	tclsh tests/resistor_marks.tcl
 	tclsh tests/noise_split.tcl
 	tclsh tests/model_fit.tcl
 	tclsh tests/model_sweep.tcl
@@ -59,6 +60,7 @@ layout:
 	@grep -iE 'error|warning|can.t|not found' build/layout/lna_core.log || true
 	@echo "magic wrote $$(wc -l < build/layout/lna_core.log) log lines"
 	@test -s build/layout/lna_core.gds && test -s build/layout/lna_core.cif
+	tclsh scripts/resistor_marks.tcl build/layout/lna_core.gds
 
 # Extracted core with its RF fingers merged back into the schematic's devices
 extract:

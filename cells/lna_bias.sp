@@ -63,8 +63,8 @@ XMcs_dn vcas pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 * A replica of the follower at its current density sits on a triode device, so
 * vfg tracks the follower's Vgs with body effect and the output stays near 0.4 V.
 XMfg vfg pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ one unit, about 20 uA
-XMfg_d vfg vfg fg1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ follower current density
-XMfg_r fg1 vfg vss vss sg13_lv_nmos w=0.5u l=1.8u ng=1 $ triode, near 0.4 V at tt
+XMfg_d vfg vfg fg1 vss sg13_lv_nmos w=4u l=0.13u ng=1 $ follower current density
+XMfg_r fg1 vfg vss vss sg13_lv_nmos w=0.5u l=1.4u ng=1 $ triode, near 0.4 V at tt
 XCfg vfg vss cap_cmim w=36u l=36u $ 1.9 pF, keeps RF and supply steps off vfg
 XMfg_dn vfg pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 

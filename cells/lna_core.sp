@@ -19,8 +19,8 @@ XCex1 g1 s1 cap_cmim w=18u l=18u $ 0.49 pF, sets the magnitude of vgs1
 XCxd x1 x1 cap_cmim w=20u l=20u $ Cx dummy
 
 * drain loads
-XRD0 vdd d0 vss rsil w=2u l=45u $ 161 ohm de-Q, sets the gain near 19 dB
-XRD1 vdd d1 vss rsil w=2u l=45u $ as RD0
+XRD0 vdd d0 vss rsil w=2u l=59.5u $ 212 ohm de-Q, gain near 21 dB, more costs fast_hot balance
+XRD1 vdd d1 vss rsil w=2u l=59.5u $ as RD0
 
 * bias diode on the symmetry axis
 * The ratio is 32 and not 25 because M0 sits at a vds near 0.3 V against
@@ -34,7 +34,7 @@ XMBD0 vss nbias vss vss sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1 $ on the source 
 XMBD1 nbias nbias nbias vss sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1 $ on the drain side
 
 * bias feeds
-XRB0 nbias g0 vss rsil w=0.5u l=72u b=9 $ 10 kohm, high against the input network
+XRB0 nbias g0 vss rppd w=0.5u l=19u b=1 $ 20 kohm of unsalicided poly, short, so little capacitance loads it
 XRB1 nbias vb1 vss rsil w=0.5u l=28u b=9 $ 3.9 kohm, vb1 settles at slow corners
 
 * fast-charge switches, closed while fc is high

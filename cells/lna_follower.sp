@@ -7,7 +7,7 @@ XCc gf in cap_cmim w=30u l=30u $ 1.35 pF, 96% of the gate swing
 XRg vfg gf vss rsil w=0.5u l=105u $ 1.45 kohm, supply steps on gf decay in 2 ns
 
 * follower
-XMf vdd gf out vss sg13_lv_nmos w=60u l=0.13u ng=12 $ gain against input capacitance
+XMf vdd gf out vss sg13_lv_nmos w=240u l=0.13u ng=48 $ 5 uA per um, gm against its own and the sink noise
 
 * current sink
 * The 1 um fingers match the bias diode, so the 60:1 ratio holds without a narrow-width offset.
@@ -20,6 +20,6 @@ XCb vbf vss cap_cmim w=30u l=30u $ 1.35 pF, well above the sink's Cgd
 * estimated wire loads
 * Cw_out is the wiring inside the block, along the 60 sink fingers to the
 * follower source. The route on to the pin is loaded in lna.
-Cw_gf gf vss 15f $ Cc plate to the 12 follower gates
+Cw_gf gf vss 25f $ Cc plate to the 48 follower gates
 Cw_out out vss 20f
 .ends lna_follower

@@ -203,8 +203,8 @@ set rf_width 3
 set rf_fingers 32
 set rf_vias {viadrn -45 viasrc +45}
 set rf_reach 1.15
-set input_vias {viadrn -45 viasrc 100}
-set source_reach 1.25
+set input_vias {viadrn -45 viasrc +45}
+set source_reach $rf_reach
 set branch_x 35.25
 set row_gap 6.2
 set rd_x 68.0
@@ -379,9 +379,9 @@ pin d1 metal3 $edge_x $route_low [expr {$edge_x - 1.0}] $route_high
 # Every rsil takes bar 0, because the kit's deck refuses bar contacts (CntB.h1).
 puts "lna_core: placing the resistors"
 set rd_bottom 9.2
-set rd_top [expr {$rd_bottom + 45.7}]
-place_corner XRD0 rsil [expr {-$rd_x - 1.0}] $rd_bottom w 2 l 45 bar 0 guard 0
-place_corner XRD1 rsil [expr {$rd_x - 1.0}] $rd_bottom w 2 l 45 bar 0 guard 0
+set rd_top [expr {$rd_bottom + 60.2}]
+place_corner XRD0 rsil [expr {-$rd_x - 1.0}] $rd_bottom w 2 l 59.5 bar 0 guard 0
+place_corner XRD1 rsil [expr {$rd_x - 1.0}] $rd_bottom w 2 l 59.5 bar 0 guard 0
 pair_stack 2 3 [expr {-$rd_x - 0.8}] $rd_bottom [expr {-$rd_x + 0.8}] [expr {$rd_bottom + 0.4}]
 pair metal3 [expr {-$rd_x - 1.5}] 8.0 [expr {-$rd_x + 1.5}] [expr {$rd_bottom + 0.46}]
 pair_stack 2 7 [expr {-$rd_x - 2.0}] [expr {$rd_top - 0.8}] [expr {-$rd_x + 2.0}] [expr {$rd_top + 3.2}]
@@ -451,18 +451,19 @@ mos_bar $mf_x $mf_y 4 5 drain [expr {$mf_x - 1.12}] 89.9
 stack 3 7 86.2 [expr {$mf_y + 0.25}] 89.8 [expr {$mf_y + 2.2}]
 mos_bar $mf_x $mf_y 4 5 source [expr {$mf_x - 0.61}] $rb_outer
 
-# Draw RB0 and RB1 as ten straight segments in series
-# The kit's rsil model takes l as one segment when b is set, and Magic does
-# not extract the generator's snake, so the segments are drawn apart.
+# Draw RB0 and RB1 as straight segments in series
+# The kit's resistor models take l as one segment when b is set, and Magic
+# does not extract the generator's snake, so the segments are drawn apart.
 set rb_top -11.5
 set rb_pitch 0.8
-foreach {name length sign} {RB0 72 -1 RB1 28 1} {
+set rb_segments {RB0 rppd 19 2 -1 RB1 rsil 28 10 1}
+foreach {name device length count sign} $rb_segments {
     set height [expr {$length + 0.7}]
-    for {set i 0} {$i < 10} {incr i} {
+    for {set i 0} {$i < $count} {incr i} {
         set left [expr {$sign < 0 ? -$rb_outer + $rb_pitch * $i : $rb_outer - 0.5 - $rb_pitch * $i}]
-        place_corner X${name}_$i rsil $left [expr {$rb_top - $height}] w 0.5 l $length bar 0 guard 0 vias 0
+        place_corner X${name}_$i $device $left [expr {$rb_top - $height}] w 0.5 l $length bar 0 guard 0 vias 0
     }
-    for {set i 0} {$i < 9} {incr i} {
+    for {set i 0} {$i < $count - 1} {incr i} {
         set left [expr {$sign < 0 ? -$rb_outer + $rb_pitch * $i : $rb_outer - 0.5 - $rb_pitch * ($i + 1)}]
         if {$i % 2 == 0} {
             set y [expr {$rb_top - $height + 0.15}]
@@ -471,23 +472,28 @@ foreach {name length sign} {RB0 72 -1 RB1 28 1} {
         }
         rect metal1 [expr {$left + 0.02}] [expr {$y - 0.105}] [expr {$left + $rb_pitch + 0.48}] [expr {$y + 0.105}]
     }
+
+    # tie the inner end to g0 (RB0) or vb1 (RB1) on TopMetal1
+    set end [expr {$sign * ($rb_outer - $rb_pitch * ($count - 1))}]
+    rect metal1 [expr {$end - $sign * 0.02}] [expr {$rb_top - 0.255}] [expr {$end - $sign * 1.6}] [expr {$rb_top - 0.045}]
+    stack 1 6 [expr {$end - $sign * 0.45}] [expr {$rb_top - 0.25}] [expr {$end - $sign * 2.3}] [expr {$rb_top + 1.35}]
+    dict set rb_end $name [expr {abs($end)}]
 }
 
 # Tie the outer resistor ends to nbias and MF0, MF1
-set rb_end [expr {$rb_outer - $rb_pitch * 9}]
 set drop [expr {$rb_outer - 0.05}]
 pair_stack 1 2 -$drop [expr {$rb_top - 0.25}] [expr {-$drop + 0.4}] [expr {$rb_top + 0.4}]
 pair metal2 -$rb_outer [expr {$rb_top - 0.4}] [expr {-$rb_outer + 0.5}] $nbias_high
 pair_stack 2 3 -$drop [expr {$nbias_low + 0.05}] [expr {-$drop + 0.4}] [expr {$nbias_high - 0.05}]
 pair_stack 2 3 -$drop [expr {$mf_y - 0.2}] [expr {-$drop + 0.4}] [expr {$mf_y + 1.7}]
 
-# Tie the inner resistor ends to g0 and vb1
-pair metal1 [expr {-$rb_end + 0.02}] [expr {$rb_top - 0.255}] [expr {-$rb_end + 1.6}] [expr {$rb_top - 0.045}]
-pair_stack 1 6 [expr {-$rb_end + 0.6}] [expr {$rb_top - 0.25}] [expr {-$rb_end + 2.3}] [expr {$rb_top + 1.35}]
-rect metal6 [expr {-$rb_end + 0.15}] [expr {$rb_top - 1.6}] -80.0 [expr {$rb_top + 1.2}]
-rect metal6 [expr {-$rb_end + 0.15}] [expr {$rb_top - 1.6}] [expr {-$cex_near - 8.0}] [expr {$rb_top + 0.5}]
+# Run the inner ends on to g0 and vb1
+set g0_end [dict get $rb_end RB0]
+set vb1_end [dict get $rb_end RB1]
+rect metal6 [expr {-$g0_end + 0.15}] [expr {$rb_top - 1.6}] -80.0 [expr {$rb_top + 1.2}]
+rect metal6 [expr {-$g0_end + 0.15}] [expr {$rb_top - 1.6}] [expr {-$cex_near - 8.0}] [expr {$rb_top + 0.5}]
 rect metal6 [expr {-$cex_near - 13.0}] [expr {$rb_top - 1.6}] [expr {-$cex_near - 8.0}] [expr {$cex_top - 13.0}]
-rect metal6 [expr {$rb_end - 0.15}] [expr {$rb_top - 1.6}] 90.0 [expr {$rb_top + 1.2}]
+rect metal6 [expr {$vb1_end - 0.15}] [expr {$rb_top - 1.6}] 90.0 [expr {$rb_top + 1.2}]
 stack 6 7 86.2 [expr {$rb_top - 1.5}] 89.8 [expr {$rb_top + 0.7}]
 
 # Place the large capacitors in two bands below the devices
