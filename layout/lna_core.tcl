@@ -448,7 +448,8 @@ mos_bar [expr {-$mf_x}] $mf_y 2 5 source [expr {-$rb_outer}] [expr {-$mf_x + 0.1
 
 # Tie MF1 to vb1 and to nbias
 mos_bar $mf_x $mf_y 4 5 drain [expr {$mf_x - 1.12}] 89.9
-stack 3 7 86.2 [expr {$mf_y + 0.25}] 89.8 [expr {$mf_y + 2.2}]
+stack 3 5 86.2 [expr {$mf_y + 0.25}] 89.8 [expr {$mf_y + 2.2}]
+stack 5 7 86.0 [expr {$mf_y + 0.25}] 90.0 [expr {$mf_y + 4.25}]
 mos_bar $mf_x $mf_y 4 5 source [expr {$mf_x - 0.61}] $rb_outer
 
 # Draw RB0 and RB1 as straight segments in series
@@ -494,7 +495,7 @@ rect metal6 [expr {-$g0_end + 0.15}] [expr {$rb_top - 1.6}] -80.0 [expr {$rb_top
 rect metal6 [expr {-$g0_end + 0.15}] [expr {$rb_top - 1.6}] [expr {-$cex_near - 8.0}] [expr {$rb_top + 0.5}]
 rect metal6 [expr {-$cex_near - 13.0}] [expr {$rb_top - 1.6}] [expr {-$cex_near - 8.0}] [expr {$cex_top - 13.0}]
 rect metal6 [expr {$vb1_end - 0.15}] [expr {$rb_top - 1.6}] 90.0 [expr {$rb_top + 1.2}]
-stack 6 7 86.2 [expr {$rb_top - 1.5}] 89.8 [expr {$rb_top + 0.7}]
+stack 6 7 86.0 [expr {$rb_top - 3.0}] 90.0 [expr {$rb_top + 1.0}]
 
 # Place the large capacitors in two bands below the devices
 set band1_top -20.0
@@ -522,7 +523,7 @@ rect metal6 [expr {$cex_near + 18.0}] -2.0 $edge_x 0.0
 pin g1 metal6 [expr {$edge_x - 2.0}] -2.0 $edge_x 0.0
 
 # Run vb1 from MF1 and RB1 down to the bypass capacitors
-rect metal7 86.0 [expr {$band2_top - 11.0}] 90.0 [expr {$mf_y + 2.45}]
+rect metal7 86.0 [expr {$band2_top - 11.0}] 90.0 [expr {$mf_y + 4.3}]
 rect metal7 70.0 [expr {$band2_top - 11.0}] 90.0 [expr {$band2_top - 6.0}]
 stack 6 7 70.8 [expr {$band2_top - 10.5}] 77.0 [expr {$band2_top - 6.5}]
 rect metal7 88.0 -30.0 $edge_x -26.0
