@@ -18,7 +18,7 @@ namespace eval split {
         m3 vcas {d1 x1}
     }
 
-    # rsil chains by the labelled nets at their ends
+    # resistor chains by the labelled nets at their ends
     variable core_resistors {
         rd0 {d0 vdd}
         rd1 {d1 vdd}
@@ -287,7 +287,7 @@ proc split::classify {} {
                 foreach {name wanted_gate channel} $core_transistors {
                     if {$gate eq $wanted_gate && [same_nets [list $drain $source] $channel]} { set group $name }
                 }
-            } elseif {$model eq "rsil"} {
+            } elseif {$model in {rsil rppd}} {
                 dict set chains $path [lrange $nets 0 1]
                 continue
             } elseif {$model eq "cap_cmim" && [same_nets [lrange $nets 0 1] {g0 in}]} {
@@ -320,7 +320,7 @@ proc split::classify {} {
         }
     }
 
-    # Join rsil pieces that meet on unlabelled nets, then name each chain by its ends
+    # Join resistor pieces that meet on unlabelled nets, then name each chain by its ends
     set owner [dict create]
     foreach path [dict keys $chains] { dict set owner $path $path }
     set by_net [dict create]
