@@ -266,3 +266,75 @@ was checked against the files it cites.
      - Both cells carry estimated wire loads, and these figures are called
        the extracted core with schematic bias and followers.
      - Every row of the sign-off run.
+
+Review of the drawn core with wiring resistance
+===============================================
+
+The signed-off core was extracted a second time with wiring resistance as
+well as capacitance, and each wiring network was solved from its label to
+the fingers it feeds. The plan for the second release was read against the
+same figures. The cases below are the repairs that the core needed so that
+its capacitance-only sign-off stands for the drawn silicon.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The gates of M0 were lifted to Cex0 through one stack of 9 cuts a
+       level (4 on TopVia1), and the gate rails were fed from one end. With
+       about 5 ohm from the g0 node to the 32 gates, similar on g1, and
+       1.7 ohm on each source, the noise figure at slow_hot rose 0.18 dB
+       above the signed figure and balance at tt lost 3 dB.
+     - high
+     - Every gate rail of M0 and M1 climbs to a TopMetal1 plate through cut
+       rows along its whole length, the source bars leave at both ends, and
+       the s0 and s1 routes to the pins are 9.5 um wide. The RF model's own
+       gate resistance is kept on the merged devices.
+     - ``make record-rc`` (runs/rc_extraction.txt): 0.90 ohm to the gates
+       of M0 and 1.07 ohm to those of M1 (budget 1 ohm), 1.44 ohm and
+       1.41 ohm on the sources (budget 0.5 ohm). The rc noise figure at
+       slow_hot is 0.11 dB above the capacitance-only one (budget 0.05 dB).
+       The source, g1 and difference misses stand in the pending list.
+   * - L2
+     - vcas reached each cascode gate rail through single Via2 and Via3
+       cuts from one side of the core, 36.6 ohm to M2 and 26.8 ohm to M3.
+       One open cut would have left a cascode gate floating.
+     - high
+     - vcas runs on TopMetal2 from its pin to the axis and from there to a
+       bus over both cascode rows, which drops through TopVia2 and TopVia1
+       rows to the upper gate rails. Cvcas joins the same feed.
+     - ``make record-rc``: 2.48 ohm to the gates of M2 and of M3, equal to
+       0.1% (budget 3 ohm, equal within 10%).
+   * - L3
+     - The Metal3 drain and source bars carried the whole branch current in
+       1.165 um, 2.4 mA per um at fast_hot against the 1 mA per um used as
+       the limit for thin metal.
+     - medium
+     - Every drain and source bar is doubled on Metal4 with a Via3 row and
+       leaves at both ends, and the links, exits and routes that carry a
+       branch are sized for its share.
+     - The path budgets in the design notes ('Layout repairs'), with
+       0.95 mA per um on the narrowest branch metal at fast_hot.
+   * - L4
+     - MB, which sets the branch current through a ratio of 32, was a lone
+       finger in its own ring with both diffusions as end stripes, while
+       the fingers of M0 that it mirrors are interior fingers of a row.
+     - medium
+     - MB is the middle finger of a three-finger row of 3 um fingers at the
+       pitch of the RF rows, between two dummies with drain and source
+       shorted, in the orientation of M0. The dummies are in the schematic.
+     - LVS of the drawn core and ``make record-op`` (runs/op_point.txt).
+   * - Q4
+     - A 1.165 um bar doubled on a second metal still carries 1.22 mA per um
+       at fast_hot when its branch leaves at one end, as the s0 bar did.
+     - medium
+     - The s0 and s1 bars also leave at their inner ends, down to a
+       TopMetal1 return under the rows, so no bar carries more than half its
+       branch.
+     - The path budgets in the design notes ('Layout repairs').

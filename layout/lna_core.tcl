@@ -515,12 +515,12 @@ puts "lna_core: routing the ports"
 rect metal5 [expr {-$edge_x}] -50.0 -80.0 -40.0
 pin in metal5 [expr {-$edge_x}] -50.0 [expr {-$edge_x + 1.0}] -40.0
 pair metal5 [expr {-$edge_x}] -9.0 [expr {-$cex_near - 15.0}] 0.5
-pair metal6 [expr {-$edge_x}] -8.0 [expr {-$cex_near - 20.1}] -3.7
-pair via5 [expr {-$edge_x + 0.5}] -7.55 [expr {-$cex_near - 20.55}] -4.15
+pair metal6 [expr {-$edge_x}] -8.0 [expr {-$cex_near - 20.1}] -5.0
+pair via5 [expr {-$edge_x + 0.5}] -7.55 [expr {-$cex_near - 20.55}] -5.45
 pin s0 metal5 [expr {-$edge_x}] -8.0 [expr {-$edge_x + 1.0}] -2.0
 pin s1 metal5 $edge_x -8.0 [expr {$edge_x - 1.0}] -2.0
-rect metal6 [expr {$cex_near + 18.0}] -2.0 $edge_x 0.0
-pin g1 metal6 [expr {$edge_x - 2.0}] -2.0 $edge_x 0.0
+rect metal6 [expr {$cex_near + 18.0}] -3.35 $edge_x 0.15
+pin g1 metal6 [expr {$edge_x - 2.0}] -3.35 $edge_x 0.15
 
 # Run vb1 from MF1 and RB1 down to the bypass capacitors
 rect metal7 86.0 [expr {$band2_top - 11.0}] 90.0 [expr {$mf_y + 4.3}]

@@ -39,9 +39,11 @@ The crossings of transistors against MIM are in the crossed-corners run on the e
 
 layout/lna_core.tcl draws the core in Magic from the kit's generators and builds it into build/layout (`make layout`). It is 190 um by 205 um, 38,950 um2 (lna_core.area_um2 from the LVS check of `signoff run signoff/velqa_core.toml`), and the MIM capacitors take most of it.
 
-The RF devices sit in two rows about the vertical axis. M0 with M2 above it is on the left, M1 with M3 on the right as its mirror image, and MB is on the axis. Cx and Cxd are mirror images in the same plate orientation, each reached from its cascode node by a short Metal3 link on the inner side of its branch, so x0 and x1 carry the same wiring. Cex0 and Cex1, MF0 and MF1, RD0 and RD1, and RB0 and RB1 sit in mirrored places. Cdeca and Cdecb sit under the vdd bus at the top, and Cin, Cvb1a to Cvb1d and Cvcas in two bands below the RF devices. Every MOS has a ptap guard ring, and each 3 um gate finger is contacted at both ends. The drain and source vias cover only the half of each stripe that meets its bar, which lowers the capacitance between the stripes. s0 and s1 leave the devices on Metal3 and Metal4 and reach the edge on a 6 um Metal5 strip. Every port is at the core's edge, and x0, x1 and g0 are labelled for the benches.
+The RF devices sit in two rows about the vertical axis. M0 with M2 above it is on the left, M1 with M3 on the right as its mirror image, and MB is on the axis. Cx and Cxd are mirror images in the same plate orientation, each reached from its cascode node by a short link on the inner side of its branch, so x0 and x1 carry the same wiring. Cex0 and Cex1, MF0 and MF1, RD0 and RD1, and RB0 and RB1 sit in mirrored places. Cdeca and Cdecb sit under the vdd bus at the top, and Cin, Cvb1a to Cvb1d and Cvcas in two bands below the RF devices. Every MOS has a ptap guard ring, and each 3 um gate finger is contacted at both ends. The drain and source vias cover only the half of each stripe that meets its bar, which lowers the capacitance between the stripes. Every port is at the core's edge, and x0, x1 and g0 are labelled for the benches. 'Layout repairs' below gives the wiring of the branch currents and the RF gates.
 
-RB0 and RB1 are drawn as ten straight rsil segments in series, because Magic extracts the generator's snake resistor as one device with both ends on one net. Each segment adds its own end resistance, so the drawn RB0 is 9,872 ohm against 9,799 ohm for the schematic's bent device, and RB1 3,949 ohm against 3,876 ohm.
+MB is the middle finger of a row of three 3 um fingers at the pitch of the RF rows, in the orientation of M0, so it has poly at the finger pitch on both sides as an interior finger of M0 has. The outer fingers are dummies with drain and source shorted (XMBD0 on vss, XMBD1 on nbias). Their gates share MB's contact bar, because the generator's gate pads sit closer than the Metal1 space, so both gates are on nbias. LVS keeps a shorted device whose gate is on another net, so both dummies are in the schematic.
+
+RB1 is drawn as ten straight rsil segments in series and RB0 as two straight rppd segments, because Magic extracts the generator's snake resistor as one device with both ends on one net. Each segment adds its own end resistance, so the drawn RB1 is 3,949 ohm against 3,876 ohm for the schematic's bent device. Magic writes no EXTBlock (111/0) over an rppd, and without it the kit's LVS sees no resistor, so `make layout` adds the mark to the GDS with scripts/resistor_marks.tcl (tests in tests/resistor_marks.tcl). It converts the file to GDS2 text with KLayout's strm2gdstxt, puts a box 0.18 um beyond the poly of each rppd cell, as Magic draws it for rsil, and converts it back with strm2gds.
 
 ### Extraction and the RF fingers
 
@@ -59,6 +61,62 @@ Magic extracts each finger of a multi-finger transistor as its own device, and s
 | d1 | 29.8 | |
 
 About 36 fF of x0 and of x1 is coupling between the drain and source stripes inside the transistors, which the estimates left out. About 13 fF of g0 to vss comes from the 32-finger device itself, and the rest from plate fringes and straps.
+
+### Layout repairs
+
+An extraction with wiring resistance found about 5 ohm from the g0 node to the gates of M0, 1.7 ohm on each source and 27 to 37 ohm on vcas, and with them the noise figure at slow_hot sat 0.18 dB above the capacitance-only sign-off. The core is now wired so that the sign-off's figures stand for the drawing.
+
+Each gate rail of M0 and M1 climbs from Metal2 to Metal5 through rows of Via2, Via3 and Via4 along the fingers, and a TopVia1 row takes it to a TopMetal1 plate over the row, which joins the top plate of Cex0 (Cex1). The rows stand 0.6 um outward of the rails, over the guard ring, because rows beside the drain and source bars added about 7 fF from g0 to x0 and cost 0.1 dB of noise figure. The cascodes are fed only from their upper rails, whose Metal5 rows join the lower rails at both ends. vcas runs on TopMetal2 from its pin along the top of the rows to the axis, down to a bus over both cascode rows and through TopVia2 rows to a TopMetal1 plate on each, so M2 and M3 see the same path from the pin and from Cvcas.
+
+Every drain and source bar that carries a branch is doubled on Metal4 with a Via3 row and leaves at both ends. The x0 (x1) bars meet in the link to Cx (Cxd) on the inner side and in a Metal4 link on the outer side. The s0 (s1) bar drops to Cex0 (Cex1) on the outer side and, on the inner side, down to a TopMetal1 return under the row that joins the outer drop. The d0 (d1) bar leaves on the outer side towards RD0 (RD1) and on the inner side up to a Metal4 return above the row. Every path that carries a branch current or an RF signal has at least four cuts a via level, and so have the bias ties of RB0, RB1, MB, MF1 and the vb1 stacks, where a single cut that opens would leave a gate without its bias.
+
+`make record-rc` extracts the core with parasitics = "rc" through `signoff extract` and keeps the merged capacitance-only netlist of `make extract`, adding in series with the drain, gate and source of each merged RF device the path resistance of that net in the rc extraction (scripts/path_resistance.tcl, tests in tests/path_resistance.tcl). The path resistance is the mean finger-node voltage with 1 A shared equally by the fingers and the net's label grounded, which is power-equivalent and gives R/3 for a uniform line. The RF model's own gate resistance stays on the merged devices. The record then runs nf at slow_hot and balance at tt, with no mismatch samples, on both netlists (runs/rc_extraction.txt).
+
+| path | budget | rc record |
+|---|---|---|
+| g0 to the gates of M0 | at most 1 ohm | 0.90 ohm |
+| g1 to the gates of M1 | at most 1 ohm | 1.07 ohm, missed |
+| s0 to the sources of M0 | at most 0.5 ohm | 1.44 ohm, missed |
+| s1 to the sources of M1 | at most 0.5 ohm | 1.41 ohm, missed |
+| vcas to the gates of M2 and of M3 | at most 3 ohm, equal within 10% | 2.48 ohm and 2.48 ohm |
+| x0 to M0 drains and M2 sources | | 0.96 ohm and 1.01 ohm |
+| d0 to the drains of M2 | | 2.57 ohm |
+
+| figure | capacitance only | with wiring resistance | difference | budget |
+|---|---|---|---|---|
+| nf at slow_hot | 4.23 dB | 4.34 dB | 0.11 dB | at most 0.05 dB, missed |
+| balance at tt | -38.9 dB | -37.7 dB | 1.2 dB | at most 1 dB, missed |
+
+Setting single groups of series resistors to zero on the rc netlist shows that the sources carry almost all of the difference (0.10 dB of 0.13 dB on the first repaired core, against 0.016 dB for x0 and x1 and 0.013 dB for the gates). About 0.33 ohm of each source path is the route from the pin to Cex0. In the solved network each of the 16 source stripes hangs on at least 9.8 ohm of diffusion contacts, Via1 and Via2 (Magic gives a diffusion contact 17 ohm and a via cut 9 ohm), about 0.6 ohm in all.
+
+Magic's resistance extraction gives no credit for a second metal laid over a first and joined by cut rows. A TopMetal1 strip over the s0 route, joined by 120 TopVia1 cuts, left the s0 figure unchanged to four digits, and with the Metal5 under it removed the path rose. The figures above are therefore upper bounds wherever a bar or route is doubled.
+
+Three attempts were recorded on the source and difference budgets, each with `make record-rc`:
+
+| attempt | s0 path | nf difference at slow_hot |
+|---|---|---|
+| gate rows and plates, bars doubled and out at both ends, vcas from the axis | 1.61 ohm | 0.14 dB |
+| Via1 over the whole source stripe and one more Via2 row on each (dropped: the stripe capacitance cost as much noise figure as the resistance saved) | 1.44 ohm | 0.13 dB |
+| s0 and s1 routes widened from 6 um to 9.5 um, with the noise changes below | 1.44 ohm | 0.11 dB |
+
+The misses stand in signoff/pending.
+
+The branch current is 2.84 mA at fast_hot (`make record-op`, runs/op_point.txt). The kit's current-density table is in its process specification, which no tool here reads as text, so 1 mA per um of width stands in as the usual figure for thin aluminium at 125 C. Every bar below carries at most half its branch, except the d0 route to RD0 and the RD0 pad, which carry the whole branch.
+
+| metal carrying a branch | width | current at fast_hot | density |
+|---|---|---|---|
+| drain and source bars of M0 to M3, Metal3 and Metal4 | 2 x 1.165 um | 1.42 mA | 0.61 mA per um |
+| outer x0 link, Metal4 | 1.5 um | 1.42 mA | 0.95 mA per um |
+| inner s0 exit, Metal3 and Metal4 | 2 x 1.1 um | 1.42 mA | 0.65 mA per um |
+| s0 return, TopMetal1 | 3.8 um | 1.42 mA | 0.37 mA per um |
+| inner d0 exit and return, Metal4 | 1.6 um | 1.42 mA | 0.89 mA per um |
+| outer d0 drop, Metal4 | 1.5 um | 1.42 mA | 0.95 mA per um |
+| d0 route to RD0, Metal3 and Metal4 | 2 x 2 um | 2.84 mA | 0.71 mA per um |
+| RD0 pad, Metal3 | 3 um | 2.84 mA | 0.95 mA per um |
+| RD0 feed from the vdd bus, TopMetal2 | 4.2 um | 2.84 mA | 0.68 mA per um |
+| vdd bus from RD0 to the pin, TopMetal2 | 4 um | 2.84 mA | 0.71 mA per um |
+
+The d1 side is the mirror image.
 
 ### Layout rules measured by the project
 
@@ -195,7 +253,17 @@ With Lg1 at 6.2 nH the extracted core gave -24.9 dB of balance at slow_cold befo
 
 ### RB0 noise on the drawn core
 
-RB0 gives 0.08 of noise factor on the extracted core against 0.035 on the schematic. RB0 is 720 um of rsil at the minimum width, and its capacitance to the substrate, spread along the line, makes it look like about 3 kohm rather than 10 kohm from g0 at 2.44 GHz. The kit's model of one bent device lumps that capacitance at the ends and misses the effect. The noise split on the schematic core of commit 71266d7, with RB0 written there as ten straight segments of 72 um, gives 0.09 as well. rsil is already at its minimum width and a longer line does not help, so RB0 stays as drawn and costs about 0.2 dB.
+RB0 gave 0.08 of noise factor on the extracted core against 0.035 on the schematic. It was 720 um of rsil at the minimum width, and its capacitance to the substrate, spread along the line, made it look like about 3 kohm rather than 10 kohm from g0 at 2.44 GHz. The kit's model of one bent device lumps that capacitance at the ends and misses the effect. RB0 is now 20 kohm of rppd (260 ohm per square) in two straight segments of 19 um, which carry a fortieth of the area, and it gives 0.017 of noise factor (`make noise-split`). On the extracted core this alone lowered the noise figure at slow_hot from 4.48 dB to 4.23 dB (noise bench). A 10 kohm rppd gave 4.29 dB.
+
+### Stretch noise figure
+
+The drawn core met the 5.0 dB row but missed the 4.5 dB stretch row at slow_hot (4.72 dB) and fast_hot (4.54 dB). The split at slow_hot put the followers at 0.23 and the de-Q resistors at 0.21 of noise factor. The 161 ohm loads gave too little gain ahead of the followers, and a 60 um follower had too little transconductance against its own noise and its sink's. RD0 and RD1 are now 59.5 um long (212 ohm), and each follower is 240 um in 48 fingers of 5 um at the same 1.2 mA, which also lifts the gain by about 2 dB at every corner. The vfg replica is widened to 4 um so that it stays at the follower's current density, and its triode device is shortened to 1.4 um so that the output stays near 0.40 V at tt. A longer RD costs balance at fast_hot, because the larger drain impedance raises the impedance that the cascode presents at x0 and with it the drive to M1. A larger Rg saved up to 0.06 dB but cost about 0.5 dB of balance at fast_hot, and a follower of 300 um or more gave no further gain. Together with RB0 in rppd, the noise figure is 4.23 dB at slow_hot and 3.97 dB at fast_hot on the repaired core (sign-off run).
+
+More fingers on M0 do not help in this kit's model. On the schematic at slow_hot, 48 and 64 fingers at 96 um gave 4.23 dB and 4.43 dB against 4.00 dB for 32, because the RF model adds width per finger to its charge and the gate resistance term stays. Fewer, longer fingers gave less (3.71 dB with 16), and so did parallel instances, but both change MB's unit finger and the mirror ratio, and how much of it is silicon rather than the model's per-instance terms is not known, so M0 keeps 32 fingers of 3 um.
+
+### Noise figure after the layout repairs
+
+The first repaired core read 4.82 dB at slow_hot against 4.72 dB before the repairs, on the capacitance-only extraction. The cut rows that feed the gate rails ran 0.25 um from the drain and source bars on Metal3 and Metal4 and added about 7 fF from g0 to x0, 9 fF from g0 to s0 and 10 fF from d0 to vcas. The rows now stand 0.6 um outward of the rails and the lower cascode rails have none, which brought 0.03 dB back. Via1 over the whole source stripe lowered the s0 path from 1.61 to 1.44 ohm but added stripe capacitance that cost as much noise figure, so the source vias cover half the stripe again.
 
 ### Operating point with the segmented resistors
 
@@ -213,6 +281,13 @@ The layout reached zero DRC errors and an LVS match after these fixes.
 - A via stack's TopMetal1 stuck out of its strap with a corner closer than 1.64 um (TM1.a). One rectangle now covers both.
 - A label placed after a mirrored pair landed on the mirror shape (g0 on the g1 side), and a via stack given reversed coordinates got shrunken metal margins. Both were found by reading the GDS back and are fixed.
 - LVS refused the schematic while lna_core.sp still held its estimated wire loads, which are ideal capacitors. They left the cell once the core was drawn.
+- The repaired core's first draft had the gate cut rows of M1 and M3 painted from right to left, which shrank their Metal4 and Metal5 to under the minimum width (M4.a, M5.a). The procedure now orders its coordinates.
+- The TopVia2 row of the vcas bus gave no cuts, because Magic fits TopVia2 into an area only 0.5 um inside its edge, and the area was 1.4 um tall. Its area is 1.9 um tall. In the same way a 3.6 um square gives one TopVia2, so the RD tops and the vb1 ties have 4 um squares for four cuts.
+- The upper cut rows of the cascodes, moved outward, came within 0.02 um of the d0 return on Metal4 (M4.b, M4.e). The return runs 0.6 um higher.
+- The first rppd for RB0 had its inner tie's Metal1 pad 0.06 um from the resistor head (M1.b, a notch). The pad now overlaps the head.
+- The rppd had no EXTBlock in the GDS, so LVS saw no resistor. `make layout` adds the mark (scripts/resistor_marks.tcl).
+- With MB between two dummies whose gates share its contact bar, LVS dropped the dummy on nbias but kept the one with drain and source on vss and its gate on nbias. Both dummies are now in the schematic.
+- Once the bars of M3 were doubled and linked at both ends, the planted layout fault that cut the x1 bar short left x1 joined through Metal4, so LVS would no longer catch it. The fault now draws the bar of M3's sources as a drain bar, which leaves the sources open, and LVS fails on it.
 
 ### Model and model bench failures
 
@@ -228,6 +303,7 @@ The layout reached zero DRC errors and an LVS match after these fixes.
 - signoff shows at most 30 figures on one line of a bench, so the sensitivity record lost its last steps. The bench prints vcas only for the nominal and the two vcas steps.
 - The noise split first read the noise vectors by name. The kit's PSP model names two flicker sources the same, so one was dropped and a device's sources no longer added up to its total. It reads by index and sums repeated names.
 - The noise split found no M0 on the extraction at first, because signoff's cells file only includes the extracted netlist. It follows includes.
+- With RB0 in rppd the noise split found no RB0, because it joined only rsil pieces into chains. It joins rppd pieces too.
 
 ## Crossed corners
 
