@@ -69,7 +69,7 @@ While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt`
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: lna (top level), lna_core, lna_bias, lna_follower, inductor |
 | model/ | the Verilog-A model velqa_lna.va and its fitted cards, velqa_lna.lib (written by `make model-cards`) |
-| layout/ | the Magic Tcl script that draws lna_core, and the extraction configuration that `make extract` uses |
+| layout/ | the Magic Tcl script that draws lna_core, the extraction configuration that `make extract` uses and the one with wiring resistance that `make record-rc` uses |
 | benches/ | ngspice testbenches, the model bench (model.tcl), the mixer fixture, the shared harness and the measurement fragments in benches/measure |
 | signoff/ | the locked limits, the two configurations (velqa for the whole LNA, velqa_core for the drawn core) and the pending list |
 | tests/ | tests of the project's measurements and scripts on inputs with known answers (tests/cases), and the planted faults (tests/faults) |
@@ -86,6 +86,7 @@ These make targets run outside CI and write their output to runs/.
 | record-wake | wake-up with iref on, iref at the pd edge, iref 200 ns late, and pd asserted again 200 ns into the fast-charge pulse, at tt, slow_cold and fast_hot |
 | record-pd | power-down current with the LO-high switch on and with both switch gates at vss, at fast_hot and tt |
 | record-two-tone | transistor two-tone intercept on the extracted core at tt and slow_cold |
+| record-rc | extraction of the core with wiring resistance (layout/extract_rc.toml), its path resistances in series with the merged RF devices, and nf at slow_hot and balance at tt on both netlists (runs/rc_extraction.txt) |
 | record-op | operating point of M0 to M3 (current, gm/Id, drain-source and saturation voltage of M0), vcas, nbias and the follower gain at every corner, on the extracted and the schematic core |
 | crossings | every row's bench at the crossed corners of transistors, passives, supply and temperature |
 | sensitivity | balance and gain at tt with one element of the balance network stepped at a time |
@@ -101,4 +102,4 @@ These make targets run outside CI and write their output to runs/.
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it. In this release it holds no row: every row of both configurations is met at every corner. The noise-figure stretch row (4.5 dB) is missed at slow_hot (4.72 dB) and fast_hot (4.54 dB); it gates nothing and signoff prints it as a note. Three planted faults are in place: tests/faults/lg1_takes_lg_value.patch must fail the balance_all_corners row of velqa, tests/faults/vbf_diode_drawn_wide.patch the iip3 row of velqa, and tests/faults/x1_open_at_m3.patch the LVS of velqa_core.
+signoff/pending lists what is not met or not built yet, and CI prints it. Every row of both configurations is met at every corner, the 4.5 dB stretch row of the noise figure included. The pending list holds the project's own figures of the rc record that are still missed after three recorded attempts: the noise figure at slow_hot moves by 0.11 dB from the capacitance-only extraction to the one with wiring resistance (budget 0.05 dB) and balance at tt by 1.2 dB (budget 1 dB), because the s0 and s1 paths measure 1.44 and 1.41 ohm against 0.5 ohm and g1 1.07 ohm against 1 ohm. It also lists the parts of the second release that are not built yet: the drawn bias and followers with their own configurations, the model's behaviour outside its fitting fixture, and the gain-step mode. Three planted faults are in place: tests/faults/lg1_takes_lg_value.patch must fail the balance_all_corners row of velqa, tests/faults/vbf_diode_drawn_wide.patch the iip3 row of velqa, and tests/faults/x1_bar_on_m3_drains.patch the LVS of velqa_core.

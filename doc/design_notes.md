@@ -4,13 +4,13 @@ These notes record the sizing of each block and every design failure met on the 
 
 ## Core sizing
 
-M0 to M3 are 96 um / 0.13 um with 32 fingers of 3 um and the kit's RF model (rfmode=1). At tt M0 carries 2.59 mA at a gm/Id of 9.3 per V, and gm2 lies within 1.5% of gm1 (`make record-op`, runs/op_point.txt). MB is one 3 um finger, so the mirror ratio is 32 rather than the 25 that the width ratio of the plan suggests (see the notes below). M0 sits at a drain-source voltage of 0.32 V at tt against a saturation voltage of 0.21 V, and at 0.25 V against 0.18 V at slow_cold, its tightest corner.
+M0 to M3 are 96 um / 0.13 um with 32 fingers of 3 um and the kit's RF model (rfmode=1). At tt M0 carries 2.59 mA at a gm/Id of 9.3 per V, and gm2 lies within 1.5% of gm1 (`make record-op`, runs/op_point.txt). MB is one 3 um finger, drawn between two dummy fingers in a row like the RF rows, so the mirror ratio is 32 rather than the 25 that the width ratio of the plan suggests (see the notes below). M0 sits at a drain-source voltage of 0.32 V at tt against a saturation voltage of 0.21 V, and at 0.25 V against 0.18 V at slow_cold, its tightest corner.
 
 The input network has Cex0 at 0.29 pF, Lg at 8 nH and Ls0 at 1.1 nH, which puts the input Q near 1.3. Cin (4.1 pF) adds about 16 ohm of reactance, which Lg absorbs. Lg was 9 nH on the schematic and was retuned for the 50 fF of wiring that the drawn core puts on g0 (see 'Noise figure after extraction').
 
 Every capacitor above the 5,625 um2 that one MIM device may hold (MIM.g) is split into equal devices in the schematic and the layout alike: Cvb1 is four devices of 50 um by 50 um and Cdec two of 58 um by 58 um.
 
-The drain loads are set by the 161 ohm rsil de-Q resistors. Ld0 and Ld1 are 15 nH with Q of 10, the largest value that a spiral of that Q gives in the band. They no longer resonate the 0.14 pF on each drain node but leave about 450 ohm of inductive reactance in parallel with the resistor, so the gain stays flat over the band and across corners. On the schematic core at 15 nH (commit 71266d7, the last before the core was drawn, run with the rshunt option of the present configurations) the ac and noise benches at all five corners give a lowest gain of 18.6 dB at tt and 16.5 dB at fast_cold, an NF of 4.46 dB at slow_hot, and a worst balance of -26.1 dB at slow_cold over 30 mismatch samples a corner. With 27 nH the sign-off run of commit 7a50927 gave 19.2 dB, 16.8 dB, 4.38 dB and -26.6 dB. A 0.14 pF tuning capacitor on each drain (cap_cmim of 9.5 um square), which brings the tank back to resonance in the band, recovered only 0.3 dB of gain and 0.03 dB of NF at 15 nH and was not kept. On the extracted core the lowest gain is 18.9 dB at tt and 16.8 dB at fast_cold (ac bench).
+The drain loads are set by the 212 ohm rsil de-Q resistors (59.5 um of 0.5 um rsil, raised from 161 ohm for the noise figure, see 'Stretch noise figure'). Ld0 and Ld1 are 15 nH with Q of 10, the largest value that a spiral of that Q gives in the band. They no longer resonate the 0.14 pF on each drain node but leave about 450 ohm of inductive reactance in parallel with the resistor, so the gain stays flat over the band and across corners. On the schematic core at 15 nH (commit 71266d7, the last before the core was drawn, run with the rshunt option of the present configurations) the ac and noise benches at all five corners give a lowest gain of 18.6 dB at tt and 16.5 dB at fast_cold, an NF of 4.46 dB at slow_hot, and a worst balance of -26.1 dB at slow_cold over 30 mismatch samples a corner. With 27 nH the sign-off run of commit 7a50927 gave 19.2 dB, 16.8 dB, 4.38 dB and -26.6 dB. A 0.14 pF tuning capacitor on each drain (cap_cmim of 9.5 um square), which brings the tank back to resonance in the band, recovered only 0.3 dB of gain and 0.03 dB of NF at 15 nH and was not kept. On the extracted core the lowest gain is 18.9 dB at tt and 16.8 dB at fast_cold (ac bench).
 
 ### Balance network
 
@@ -20,20 +20,20 @@ The sensitivity run steps one element at a time from the nominal on the whole LN
 
 | step | balance (dB) | lowest gain (dB) |
 |---|---|---|
-| nominal | -35.5 | 18.9 |
-| Cx -5% / +5% | -34.3 / -34.4 | 18.9 / 18.9 |
-| Cex1 -5.5% | -35.8 | 19.0 |
-| Lg1 -1.6% / -3.2% | -36.4 / -33.8 | 18.9 / 18.9 |
-| Ls1 -0.1 nH / +0.1 nH | -36.1 / -35.0 | 19.0 / 18.8 |
-| vcas 0.87 V / 1.06 V, from 0.97 V | -30.8 / -36.3 | 18.5 / 19.1 |
-| 20 fF / 40 fF more on x1 | -35.0 / -34.4 | 18.9 / 18.9 |
-| 40 fF more on x0 | -35.5 | 18.9 |
+| nominal | -38.9 | 21.4 |
+| Cx -5% / +5% | -35.9 / -35.7 | 21.4 / 21.4 |
+| Cex1 -5.5% | -34.4 | 21.5 |
+| Lg1 -1.6% / -3.2% | -36.1 / -33.4 | 21.4 / 21.4 |
+| Ls1 -0.1 nH / +0.1 nH | -39.1 / -38.0 | 21.5 / 21.3 |
+| vcas 0.87 V / 1.06 V, from 0.97 V | -32.8 / -35.4 | 21.0 / 21.6 |
+| 20 fF / 40 fF more on x1 | -37.2 / -35.8 | 21.4 / 21.4 |
+| 40 fF more on x0 | -38.9 | 21.3 |
 
-Cx sits at the minimum, and so does Lg1 within about 1.6%. Cex1 and Ls1 move balance by less than 1 dB. vcas moves it most, because 0.1 V less brings M0 and M1 close to the edge of saturation, where their output conductance rises.
+Cx and Lg1 sit at the minimum, and Ls1 within 0.1 nH of it. A 5.5% step of Cex1 costs 4.5 dB at tt, the most of any passive step, because the repaired core sits deeper in the null than the first drawn core (-35.5 dB nominal), so any step shows larger. vcas moves it most of all, because 0.1 V less brings M0 and M1 close to the edge of saturation, where their output conductance rises.
 
 Balance depends only on the transfer from x0 onwards, because x0 drives both d0 (through M2) and d1 (through Cx, M1 and M3), and 40 fF more on x0 leaves it unchanged. The extraction puts 54.4 fF on x0 and 55.9 fF on x1, so x1 carries 1.5 fF more than x0, against the 20 fF step that costs 0.5 dB. The steps reach the core only through x0, x1 and its ports, so the run needs no change between schematic and extraction. A net missing from the extraction leaves its step element with no DC path, and the run then fails at the operating point.
 
-The crossings of transistors against MIM are in the crossed-corners run on the extracted core (`make crossings`, runs/crossings.txt). Balance is -33.7 dB with ss transistors and bcs MIM at -40 C and 1.08 V, and -34.0 dB with ff transistors and wcs MIM at 85 C and 1.32 V, before mismatch.
+The crossings of transistors against MIM are in the crossed-corners run on the repaired core (`make crossings`, runs/crossings.txt). Balance is -35.0 dB with ss transistors and bcs MIM at -40 C and 1.08 V, and -35.8 dB with ff transistors and wcs MIM at 85 C and 1.32 V, before mismatch.
 
 ## Drawn core
 
@@ -166,36 +166,36 @@ The vcas drop resistor was tried first, drawn 5 um wide instead of 0.5 um, which
 
 lna_bias takes the 50 uA reference in an NMOS diode that stays connected in power-down, so the reference current always has a path to vss (the pin sits at 0.50 V at tt before release). A PMOS mirror with a low-voltage cascode, in 20 uA units, sources 100 uA into MB, 20 uA into the follower-sink diode (vbf), 20 uA into the vcas stack and 20 uA into the vfg stack. The mirror's NMOS sinks are cut at their sources in power-down, every PMOS gate is pulled to vdd, and nbias, vcas, vfg and vbf are pulled to vss.
 
-vcas is a replica of MB at its current density plus a 14.5 kohm rsil drop of 0.29 V, so that x0 keeps a similar margin over the saturation voltage of M0 at every corner. vfg is a replica of the follower at its current density on a triode device, so the follower output sits at 0.40 V at tt (0.29 V at slow_cold, 0.51 V at fast_hot).
+vcas is a replica of MB at its current density plus a 14.5 kohm rsil drop of 0.29 V, so that x0 keeps a similar margin over the saturation voltage of M0 at every corner. vfg is a replica of the follower at its current density (4 um at 20 uA, 5 uA per um) on a triode device of 0.5 um / 1.4 um, so the follower output sits at 0.40 V at tt (0.29 V at slow_cold, 0.51 V at fast_hot).
 
 The one-shot charges a 1.35 pF cap_cmim from a 2 uA copy of the reference. A long, narrow inverter detects the threshold, and fc is high while pd is high or the capacitor has not tripped. In the whole LNA fc falls 345 ns after the pd edge at fast_cold, 391 ns at tt and 429 ns at slow_hot, against the 250 ns minimum at slow_cold (plot_wake bench of runs/plots.toml, `make plots`).
 
-Each follower is AC-coupled through Cc (1.35 pF) with a 1.45 kohm rsil gate feed from vfg. The NMOS follower is 60 um / 0.13 um, and the sink is 60 fingers of 1 um at L = 0.5 um, which mirrors the 1 um / 0.5 um diode at 60 to 1 (1.2 mA). Its gain into the mixer pair is 0.78 at tt (`make record-op`), limited by body effect and output conductance.
+Each follower is AC-coupled through Cc (1.35 pF) with a 1.45 kohm rsil gate feed from vfg. The NMOS follower is 240 um / 0.13 um in 48 fingers of 5 um, which runs at 5 uA per um, and the sink is 60 fingers of 1 um at L = 0.5 um, which mirrors the 1 um / 0.5 um diode at 60 to 1 (1.2 mA). Its gain into the mixer pair is 0.74 at tt and 0.73 to 0.75 over the corners (`make record-op`, runs/op_point.txt), limited by body effect, output conductance and the 240 um gate on the feed. The 60 um follower of the first cut gave 0.78, but its noise took 0.23 of noise factor at slow_hot against 0.10 now (see 'Stretch noise figure').
 
 ## Noise at slow_hot
 
-The noise figure at slow_hot is 4.72 dB at its worst band point, the band's upper edge (noise bench, extracted core). The split below comes from `make noise-split` (runs/noise_split.txt), which runs one noise point at 2.44 GHz, finds every device by its nets in the netlist that signoff assembled, and refers each contribution to the source as noise factor. Its groups add up to 1.91, which is 4.64 dB at 2.44 GHz, against 1.74 (4.37 dB) for the schematic core and the 2.2 of the plan's budget less one.
+The noise figure at slow_hot is 4.23 dB at its worst band point, the band's upper edge (noise bench on the repaired core, `make record-rc`, runs/rc_extraction.txt, capacitance-only column). The split below comes from `make noise-split` (runs/noise_split.txt), which runs one noise point at 2.44 GHz, finds every device by its nets in the netlist that signoff assembled, and refers each contribution to the source as noise factor. On the repaired core its groups add up to 1.60, which is 4.15 dB at 2.44 GHz. The first drawn core (the same target on commit ddcd7b1) gave 1.91 (4.64 dB), and the schematic core (commit 71266d7, with Lg at 9 nH and Lg1 at 6.2 nH) 1.74 (4.37 dB), against the 2.2 of the plan's budget less one.
 
-| source | extracted core | schematic |
-|---|---|---|
-| M0 | 0.64 | 0.55 |
-| of which channel | 0.24 | 0.21 |
-| of which gate resistance | 0.22 | 0.18 |
-| of which substrate | 0.14 | 0.12 |
-| of which induced gate noise | 0.04 | 0.03 |
-| Lg loss | 0.25 | 0.28 |
-| followers and their sinks | 0.23 | 0.22 |
-| M1 | 0.22 | 0.21 |
-| RD0 and RD1 | 0.21 | 0.19 |
-| M2 | 0.13 | 0.12 |
-| RB0 | 0.08 | 0.04 |
-| Lg1 loss | 0.05 | 0.05 |
-| Ls0 loss | 0.03 | 0.03 |
-| M3 | 0.02 | 0.02 |
-| Ld0, Ld1 and Ls1 loss | 0.04 | 0.03 |
-| the rest | 0.01 | 0.01 |
+| source | repaired core | first drawn core | schematic |
+|---|---|---|---|
+| M0 | 0.61 | 0.64 | 0.55 |
+| of which channel | 0.23 | 0.24 | 0.21 |
+| of which gate resistance | 0.20 | 0.22 | 0.18 |
+| of which substrate | 0.14 | 0.14 | 0.12 |
+| of which induced gate noise | 0.04 | 0.04 | 0.03 |
+| Lg loss | 0.25 | 0.25 | 0.28 |
+| M1 | 0.21 | 0.22 | 0.21 |
+| RD0 and RD1 | 0.16 | 0.21 | 0.19 |
+| M2 | 0.12 | 0.13 | 0.12 |
+| followers and their sinks | 0.10 | 0.23 | 0.22 |
+| Lg1 loss | 0.05 | 0.05 | 0.05 |
+| Ls0 loss | 0.03 | 0.03 | 0.03 |
+| Ld0, Ld1 and Ls1 loss | 0.03 | 0.04 | 0.03 |
+| M3 | 0.02 | 0.02 | 0.02 |
+| RB0 | 0.02 | 0.08 | 0.04 |
+| the rest | 0.01 | 0.01 | 0.01 |
 
-The schematic column is the same target run on commit 71266d7, with Lg at 9 nH and Lg1 at 6.2 nH. The extracted core loses most on M0, whose gate sees the drawn g0 wiring, and on RB0 (see 'RB0 noise on the drawn core').
+The repaired core gains on the followers (240 um against 60 um), on the de-Q resistors (212 ohm against 161 ohm, with more gain ahead of everything after them) and on RB0 (rppd, see 'RB0 noise on the drawn core'). M0, whose gate sees the drawn g0 wiring, still loses most against the schematic.
 
 ## Design failures
 
@@ -307,4 +307,4 @@ The layout reached zero DRC errors and an LVS match after these fixes.
 
 ## Crossed corners
 
-Every row's bench ran once at the crossed corners on the extracted core (`make crossings`, runs/crossings.txt): fast transistors hot at 1.08 V, slow transistors with fast passives at -40 C and 85 C, and fast transistors with slow passives at -40 C and 85 C. Every figure stayed within its row there. The lowest gain was 16.1 dB and the worst balance -28.2 dB (nominal), the highest NF 4.79 dB, the slowest supply-current settling 387 ns and common-mode settling 526 ns, and the largest power-down current 0.37 uA. S11 stayed at -13.6 dB or lower.
+Every row's bench ran once at the crossed corners on the repaired core (`make crossings`, runs/crossings.txt): fast transistors hot at 1.08 V, slow transistors with fast passives at -40 C and 85 C, and fast transistors with slow passives at -40 C and 85 C. Every figure stayed within its row there, the 4.5 dB stretch row of the noise figure included. The lowest gain was 18.5 dB and the worst balance -29.9 dB (nominal), the highest NF 4.16 dB, the slowest supply-current settling 462 ns and common-mode settling 484 ns, and the largest power-down current 0.63 uA. S11 stayed at -13.4 dB or lower.
