@@ -49,28 +49,35 @@ build/model/velqa_lna.osdi: model/velqa_lna.va
 	openvaf $< -o $@
 
 # Drawn core, built from its script into build/layout
+# Drawn blocks, each from layout/BLOCK.tcl; the inductors stay off the layout
+BLOCKS := lna_core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
-	@echo "magic layout/lna_core.tcl, full log in build/layout/lna_core.log"
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >lna_core.log 2>&1 \
-	  || { tail -n 40 lna_core.log; echo "magic failed on layout/lna_core.tcl"; exit 1; }
-	@grep -E '^lna_core:' build/layout/lna_core.log || true
-	@grep -iE 'error|warning|can.t|not found' build/layout/lna_core.log || true
-	@echo "magic wrote $$(wc -l < build/layout/lna_core.log) log lines"
-	@test -s build/layout/lna_core.gds && test -s build/layout/lna_core.cif
-	tclsh scripts/resistor_marks.tcl build/layout/lna_core.gds
+	@for cell in $(BLOCKS); do \
+	  echo "magic layout/$$cell.tcl, full log in build/layout/$$cell.log"; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl </dev/null >$$cell.log 2>&1) \
+	    || { tail -n 40 build/layout/$$cell.log; echo "magic failed on layout/$$cell.tcl"; exit 1; }; \
+	  grep -E "^$$cell:" build/layout/$$cell.log || true; \
+	  grep -iE 'error|warning|can.t|not found' build/layout/$$cell.log || true; \
+	  echo "magic wrote $$(wc -l < build/layout/$$cell.log) log lines for $$cell"; \
+	  test -s build/layout/$$cell.gds && test -s build/layout/$$cell.cif \
+	    || { echo "magic wrote no GDS or CIF of $$cell"; exit 1; }; \
+	  tclsh scripts/resistor_marks.tcl build/layout/$$cell.gds || exit 1; \
+	done
 
 # Extracted core with its RF fingers merged back into the schematic's devices
 extract:
 	@rm -rf build/extracted build/extracted_rf && mkdir -p build/extracted_rf
-	$(SIGNOFF) extract layout/extract.toml lna_core
+	$(SIGNOFF) extract layout/extract.toml $(BLOCKS)
 	tclsh scripts/merge_fingers.tcl build/extracted/lna_core.spice cells/lna_core.sp build/extracted_rf/lna_core.spice
 
-# Own measurement of LU.b and the wide-metal spacing on the built core
+# Own measurement of LU.b and the wide-metal spacing on every built block
 rules:
-	tclsh scripts/layout_rules.tcl build/layout/lna_core.cif | tee build/layout/rules.txt
+	@for cell in $(BLOCKS); do \
+	  tclsh scripts/layout_rules.tcl build/layout/$$cell.cif | tee build/layout/rules_$$cell.txt || exit 1; \
+	done
 
 # One bench at one corner while designing: make sim BENCH=ac CORNER=tt
 sim:
