@@ -13,13 +13,13 @@ XMf vdd gf out vss sg13_lv_nmos w=240u l=0.13u ng=48 $ 5 uA per um, gm against i
 * The 1 um fingers match the bias diode, so the 60:1 ratio holds without a narrow-width offset.
 XMs out vbf vss vss sg13_lv_nmos w=60u l=0.5u ng=60 $ 60 x the 20 uA diode
 
+* dummy fingers at the ends of the sink row, drain and source on vss
+* Their gates share the vbf strap, so LVS sees them as devices.
+XMsD0 vss vbf vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ left end
+XMsD1 vss vbf vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ right end
+
 * sink gate bypass
 * Cb holds vbf still against the sink's drain-gate coupling, which otherwise costs 5% of gain.
 XCb vbf vss cap_cmim w=30u l=30u $ 1.35 pF, well above the sink's Cgd
 
-* estimated wire loads
-* Cw_out is the wiring inside the block, along the 60 sink fingers to the
-* follower source. The route on to the pin is loaded in lna.
-Cw_gf gf vss 25f $ Cc plate to the 48 follower gates
-Cw_out out vss 20f
 .ends lna_follower
