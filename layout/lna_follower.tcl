@@ -64,8 +64,8 @@ set out_low 0.5
 set out_high 1.7
 set vss_low 4.7
 set vss_high 7.1
-set vdd_low [expr {$mf_y + 4.7}]
-set vdd_high [expr {$mf_y + 6.2}]
+set vdd_low [expr {$mf_y + 5.0}]
+set vdd_high [expr {$mf_y + 6.5}]
 set left_channel [list [expr {$mf_x - 16.8}] [expr {$mf_x - 14.6}]]
 set right_channel [list [expr {$mf_x + 14.6}] [expr {$mf_x + 16.8}]]
 
@@ -78,50 +78,52 @@ set mf_ring_x 13.4
 set mf_ring_y 3.9
 ptap_ring [expr {$mf_x - $mf_ring_x}] [expr {$mf_y - $mf_ring_y}] [expr {$mf_x + $mf_ring_x}] [expr {$mf_y + $mf_ring_y}]
 
-# Strap the follower gates at both ends and lift each rail at both ends
-# Cut rows along the rails up to TopMetal1 would add about 16 fF from gf to
-# vdd and vss, so each rail is fed through a stack at either end instead.
+# Strap the follower gates at both ends and lift both rails on the Cc side
+# Cut rows along the rails, or lifts at the far end too, add 9 to 16 fF from
+# gf to vdd and vss, which costs more gain than the rail resistance does.
+# The rails are joined at the far end instead.
 set gate_y [expr {$mf_width / 2.0 + 0.22}]
 set first_gate [expr {$mf_x - $mf_fingers * 0.255 + 0.255}]
 set last_gate [expr {$mf_x + $mf_fingers * 0.255 - 0.255}]
 set lift_inner 12.55
 set lift_outer 14.25
+set join_inner 12.6
+set join_outer 12.9
 foreach side {-1 1} {
     set y [expr {$mf_y + $side * $gate_y}]
     rect metal1 [expr {$first_gate - 0.215}] [expr {$y - 0.105}] [expr {$last_gate + 0.215}] [expr {$y + 0.105}]
-    rect metal2 [expr {$mf_x - $lift_outer}] [expr {$y - 0.145}] [expr {$mf_x + $lift_outer}] [expr {$y + 0.145}]
-    foreach end {-1 1} {
-        stack 2 6 [expr {$mf_x + $end * $lift_inner}] [expr {$mf_y + $side * 2.68}] \
-            [expr {$mf_x + $end * $lift_outer}] [expr {$mf_y + $side * 4.2}]
-    }
+    rect metal2 [expr {$mf_x - $lift_outer}] [expr {$y - 0.145}] [expr {$mf_x + $join_outer}] [expr {$y + 0.145}]
+    rect metal2 [expr {$mf_x - $lift_outer - 0.06}] $y [expr {$mf_x - $lift_inner + 0.06}] [expr {$mf_y + $side * 3.0}]
+    stack 2 6 [expr {$mf_x - $lift_inner}] [expr {$mf_y + $side * 3.0}] [expr {$mf_x - $lift_outer}] [expr {$mf_y + $side * 4.6}]
 }
+rect metal2 [expr {$mf_x + $join_inner}] [expr {$mf_y - $gate_y - 0.145}] [expr {$mf_x + $join_outer}] [expr {$mf_y + $gate_y + 0.145}]
 
-# Join the four lifts to the top plate of Cc with a TopMetal1 frame
-# The frame leaves the middle of the row open, over the drain and source bars.
-set frame_x [expr {$lift_outer + 0.45}]
-foreach side {-1 1} {
-    rect metal6 [expr {$mf_x - $frame_x}] [expr {$mf_y + $side * 2.23}] [expr {$mf_x + $frame_x}] [expr {$mf_y + $side * 4.65}]
-}
-rect metal6 30.0 [expr {$mf_y - 4.65}] [expr {$mf_x - $lift_inner + 0.45}] [expr {$mf_y + 4.65}]
+# Join the lifts to the top plate of Cc on TopMetal1
+rect metal6 30.0 [expr {$mf_y - 5.05}] [expr {$mf_x - $lift_inner + 0.45}] [expr {$mf_y + 5.05}]
 
 # Strap the drains (vdd) and sources (out) with bars doubled on metal4
-# Both bars run out into the channels at either end of the row.
+# The bars stand 0.8 um apart, which lowers the out to vdd coupling, and
+# run out into the channels at either end of the row.
 set bar_left [lindex $left_channel 0]
 set bar_right [lindex $right_channel 1]
+set bar_gap 0.4
 set bar_half [expr {$mf_width / 2.0 - 0.185}]
-mos_bar $mf_x $mf_y $mf_fingers $mf_width drain $bar_left $bar_right 2.2
-mos_bar $mf_x $mf_y $mf_fingers $mf_width source $bar_left $bar_right 2.2
 set inner_from [expr {$mf_x - 12.0}]
 set inner_to [expr {$mf_x + 12.0}]
-foreach {low high} [list [expr {$mf_y + 0.15}] [expr {$mf_y + $bar_half}] [expr {$mf_y - $bar_half}] [expr {$mf_y - 0.15}]] {
-    rect metal4 $bar_left $low $bar_right $high
-    rect via3 $inner_from [expr {$low + 0.06}] $inner_to [expr {$high - 0.06}]
+foreach sign {1 -1} start {0 1} {
+    set low [expr {$mf_y + $sign * $bar_gap}]
+    set high [expr {$mf_y + $sign * $bar_half}]
+    double_bar $bar_left $low $bar_right $high
+    for {set k $start} {$k <= $mf_fingers} {incr k 2} {
+        set x [expr {$mf_x + [mos_stripe_x $mf_fingers $k]}]
+        rect via2 [expr {$x - 0.1}] [expr {$mf_y + $sign * ($bar_gap + 0.06)}] [expr {$x + 0.1}] [expr {$mf_y + $sign * 2.2}]
+    }
 }
 
 # Raise vdd from both ends of the drain bar to the bus above the row
 foreach channel [list $left_channel $right_channel] {
     lassign $channel x1 x2
-    double_bar $x1 [expr {$mf_y + 0.15}] $x2 $vdd_high
+    double_bar $x1 [expr {$mf_y + $bar_gap}] $x2 $vdd_high
 }
 double_bar $bar_left $vdd_low $bar_right $vdd_high
 rect metal4 [expr {$mf_x - 3.0}] $vdd_high [expr {$mf_x + 3.0}] $edge_top
@@ -131,9 +133,9 @@ pin vdd metal4 [expr {$mf_x - 3.0}] [expr {$edge_top - 1.0}] [expr {$mf_x + 3.0}
 # The drops cross the sink's vss bar, so below Mf they are metal4 only.
 foreach channel [list $left_channel $right_channel] {
     lassign $channel x1 x2
-    rect metal3 $x1 [expr {$vss_high + 0.6}] $x2 [expr {$mf_y - 0.15}]
-    rect metal4 $x1 $out_low $x2 [expr {$mf_y - 0.15}]
-    rect via3 [expr {$x1 + 0.06}] [expr {$vss_high + 0.66}] [expr {$x2 - 0.06}] [expr {$mf_y - 0.21}]
+    rect metal3 $x1 [expr {$vss_high + 0.6}] $x2 [expr {$mf_y - $bar_gap}]
+    rect metal4 $x1 $out_low $x2 [expr {$mf_y - $bar_gap}]
+    rect via3 [expr {$x1 + 0.06}] [expr {$vss_high + 0.66}] [expr {$x2 - 0.06}] [expr {$mf_y - $bar_gap - 0.06}]
 }
 
 # Place the sink row with a dummy finger at each end
