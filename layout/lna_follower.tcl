@@ -141,22 +141,26 @@ foreach channel [list $left_channel $right_channel] {
 # Place the sink row with a dummy finger at each end
 # Stripes 0 and 62 join the vss sources, so the end fingers are shorted
 # dummies. Metal2 covers only the middle 70% of each stripe, to keep the
-# gate rails clear of it.
+# gate rail clear of it. The gates are contacted on the top only, so the
+# drains reach the out bar without crossing vbf. The generator's own ring
+# comes too close to the gates without the bottom contacts (pSD.j), so the
+# ring is drawn here, and the cell is placed by its top edge.
 set ms_x $mf_x
-place XMs sg13_lv_nmos $ms_x $ms_y w 1 l 0.5 nf $ms_fingers guard 1 viasrc 70 viadrn 70
+place XMs sg13_lv_nmos $ms_x $ms_y w 1 l 0.5 nf $ms_fingers guard 0 viasrc 70 viadrn 70 botc 0
+select cell XMs
+lassign [box values] x1 y1 x2 y2
+shift XMs 0 [snap [expr {$ms_y + 0.87 - $y2}]]
+set ms_ring [expr {$ms_half_row + 0.51}]
+ptap_ring [expr {$ms_x - $ms_ring}] [expr {$ms_y - 1.09}] [expr {$ms_x + $ms_ring}] [expr {$ms_y + 1.09}]
 
-# Strap the sink gates at both ends and join the rails beyond the ring
+# Strap the sink gates and run the rail out beyond the ring
 set ms_gate_y 0.72
 set ms_first [expr {$ms_x - $ms_half_row + $ms_pitch / 2.0}]
 set ms_last [expr {$ms_x + $ms_half_row - $ms_pitch / 2.0}]
-set ms_ring [expr {$ms_half_row + 0.51}]
 set join_x [expr {$ms_x + $ms_ring + 0.35}]
-foreach side {-1 1} {
-    set y [expr {$ms_y + $side * $ms_gate_y}]
-    rect metal1 [expr {$ms_first - 0.215}] [expr {$y - 0.105}] [expr {$ms_last + 0.215}] [expr {$y + 0.105}]
-    rect metal2 [expr {$ms_first - 0.14}] [expr {$y - 0.145}] [expr {$join_x + 0.5}] [expr {$y + 0.145}]
-}
-rect metal2 $join_x [expr {$ms_y - $ms_gate_y - 0.145}] [expr {$join_x + 0.5}] [expr {$ms_y + $ms_gate_y + 0.145}]
+set y [expr {$ms_y + $ms_gate_y}]
+rect metal1 [expr {$ms_first - 0.215}] [expr {$y - 0.105}] [expr {$ms_last + 0.215}] [expr {$y + 0.105}]
+rect metal2 [expr {$ms_first - 0.14}] [expr {$y - 0.145}] [expr {$join_x + 0.5}] [expr {$y + 0.145}]
 
 # Run the sink drains down to the out bar and the sources up to the vss bar
 # Each stripe's metal2 is widened to the minimum metal2 area.
