@@ -211,9 +211,9 @@ set cap_top [expr {$cap_bottom + 31.2}]
 
 # Lift vbf from the sink gates to the top plate of Cb
 set vbf_x [expr {$join_x + 1.0}]
-rect metal2 $join_x [expr {$ms_y - 0.8}] [expr {$vbf_x + 2.0}] [expr {$ms_y + 0.8}]
-stack 2 6 [expr {$vbf_x + 0.05}] [expr {$ms_y - 0.7}] [expr {$vbf_x + 1.95}] [expr {$ms_y + 0.7}]
-rect metal6 [expr {$vbf_x - 0.4}] [expr {$ms_y - 1.15}] [expr {$vbf_x + 2.4}] [expr {$cap_bottom + 2.0}]
+rect metal2 $join_x [expr {$ms_y - 0.9}] [expr {$vbf_x + 2.0}] [expr {$ms_y + 0.9}]
+stack 2 6 [expr {$vbf_x + 0.05}] [expr {$ms_y - 0.85}] [expr {$vbf_x + 1.95}] [expr {$ms_y + 0.85}]
+rect metal6 [expr {$vbf_x - 0.4}] [expr {$ms_y - 1.3}] [expr {$vbf_x + 2.4}] [expr {$cap_bottom + 2.0}]
 rect metal6 94.0 18.0 $edge_right 21.0
 pin vbf metal6 [expr {$edge_right - 2.0}] 18.0 $edge_right 21.0
 
