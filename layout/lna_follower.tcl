@@ -154,13 +154,14 @@ set ms_ring [expr {$ms_half_row + 0.51}]
 ptap_ring [expr {$ms_x - $ms_ring}] [expr {$ms_y - 1.09}] [expr {$ms_x + $ms_ring}] [expr {$ms_y + 1.09}]
 
 # Strap the sink gates and run the rail out beyond the ring
+# The rail is widened outward over the ring, since it feeds 62 gates from one end.
 set ms_gate_y 0.72
 set ms_first [expr {$ms_x - $ms_half_row + $ms_pitch / 2.0}]
 set ms_last [expr {$ms_x + $ms_half_row - $ms_pitch / 2.0}]
 set join_x [expr {$ms_x + $ms_ring + 0.35}]
 set y [expr {$ms_y + $ms_gate_y}]
 rect metal1 [expr {$ms_first - 0.215}] [expr {$y - 0.105}] [expr {$ms_last + 0.215}] [expr {$y + 0.105}]
-rect metal2 [expr {$ms_first - 0.14}] [expr {$y - 0.145}] [expr {$join_x + 0.5}] [expr {$y + 0.145}]
+rect metal2 [expr {$ms_first - 0.14}] [expr {$y - 0.145}] [expr {$join_x + 0.5}] [expr {$ms_y + 1.5}]
 
 # Run the sink drains down to the out bar and the sources up to the vss bar
 # Each stripe's metal2 is widened to the minimum metal2 area.
@@ -179,7 +180,7 @@ set drain_last [expr {$ms_x + $ms_half_row - 2 * $ms_pitch}]
 double_bar [expr {$drain_first - 0.3}] $out_low [expr {$drain_last + 0.3}] $out_high
 pin out metal4 [expr {$ms_x - 2.0}] 0.0 [expr {$ms_x + 2.0}] $out_high
 
-# Run the vss bar over the sink, doubled on metal5 between the out drops
+# Run the vss bar over the sink, doubled on metal5 from the left drop into Cb
 set vss_left [expr {$ms_x - $ms_ring - 0.9}]
 set vss_right [expr {$ms_x + $ms_half_row + 0.15}]
 rect metal3 $vss_left $vss_low $vss_right $vss_high
@@ -190,7 +191,7 @@ foreach {x1 x2} [list [expr {[lindex $left_channel 1] + 1.6}] [expr {[lindex $ri
 }
 
 # Tie the guard rings to the vss bar
-# The straps leave from the ring sides, away from the gate bars (M1.e).
+# The straps leave from the ring sides, away from the sink's gate bar (M1.e).
 foreach side {-1 1} {
     set x [expr {$mf_x + $side * $mf_ring_x}]
     rect metal1 [expr {$x - 0.08}] [expr {$vss_low + 0.2}] [expr {$x + 0.08}] [expr {$mf_y - $mf_ring_y}]
