@@ -42,6 +42,10 @@ XMpc_up pc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ gate pull-up only
 
 * source 100 uA into nbias
 XMnb nb1 pg vdd vdd sg13_lv_pmos w=50u l=1u ng=10 $ five reference units
+
+* dummy fingers at both ends of the mirror row
+* They share the row's gate, with drain and source on vdd, so LVS sees them.
+XMpg_d vdd pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ one 5 um finger at each end
 XMnb_c nbias pc nb1 vdd sg13_lv_pmos w=50u l=0.5u ng=10 $ five cascode units
 XMnb_dn nbias pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds nbias low against leakage
 
@@ -49,6 +53,9 @@ XMnb_dn nbias pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds nbias low again
 XMbf bf1 pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ one unit, 20 uA
 XMbf_c vbf pc bf1 vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ one cascode unit
 XMbf_d vbf vbf vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ 1/60 of a follower sink
+* dummy finger on the source side of XMbf_d, drain and source shorted
+* The one on the drain side has every terminal on vbf and drops out of LVS.
+XMbf_dd vss vbf vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ gate shared with XMbf_d
 XMbf_dn vbf pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 
 * make vcas
@@ -57,6 +64,8 @@ XMbf_dn vbf pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 XMcs vcas pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ one unit, 20 uA
 XRcs vcas cs1 vss rsil w=0.5u l=51u b=19 $ 14.5 kohm, 0.29 V at 20 uA
 XMcs_d cs1 cs1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ MB current density
+* dummy finger on the source side of XMcs_d, as MB has in the core
+XMcs_dd vss cs1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ gate shared with XMcs_d
 XMcs_dn vcas pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 
 * make vfg
@@ -87,26 +96,5 @@ XMfc_n1 fc pdb fcn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives core switch gates
 XMfc_n2 fcn tch vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked pair
 XMfc_p1 fc pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives core switch gates
 XMfc_p2 fc tch vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives core switch gates
-
-* estimated wire loads
-* pg and pc run from the reference to every mirror output and the gate caps,
-* pdb and pdi to switches spread over the whole block.
-Cw_pg pg vss 25f
-Cw_pc pc vss 20f
-Cw_pdb pdb vss 15f
-Cw_pdi pdi vss 15f
-Cw_nref0 nref0 vss 2f
-Cw_nsink_p nsink_p vss 2f
-Cw_nsink_c nsink_c vss 2f
-Cw_pref1 pref1 vss 2f
-Cw_nb1 nb1 vss 4f $ across the 50 um pair
-Cw_bf1 bf1 vss 2f
-Cw_cs1 cs1 vss 3f
-Cw_fg1 fg1 vss 2f
-Cw_os1 os1 vss 2f
-Cw_tc tc vss 5f
-Cw_tcb tcb vss 3f
-Cw_tch tch vss 3f
-Cw_fcn fcn vss 2f
 
 .ends lna_bias
