@@ -50,7 +50,7 @@ build/model/velqa_lna.osdi: model/velqa_lna.va
 
 # Drawn core, built from its script into build/layout
 # Drawn blocks, each from layout/BLOCK.tcl; the inductors stay off the layout
-BLOCKS := lna_core
+BLOCKS := lna_core lna_bias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:

@@ -425,6 +425,122 @@ foreach channel $channel_order {
     }
 }
 
+# Give each riser its column
+set west_risers {pg pc iref pdb pdi tc tcb tch vbf vfg cs1 pd vdd}
+set east_risers {nbias vcas fc}
+set column 0
+foreach net $west_risers {
+    set riser_x($net) [expr {$ring_west - 1.6 - $column * 1.1}]
+    incr column
+}
+set column 0
+foreach net $east_risers {
+    set riser_x($net) [expr {$ring_east + 1.6 + $column * 1.1}]
+    incr column
+}
+
+# Tie a capacitor's top plate to a metal5 island beside it
+# The TopMetal1 tab leaves the plate at y and ends over the island, where
+# a TopVia1 pair drops to metal5.
+proc plate_tab {x_plate x_island y} {
+    set half 1.2
+    rect metal6 $x_plate [expr {$y - $half}] $x_island [expr {$y + $half}]
+    set x1 [expr {$x_island - 0.75}]
+    set x2 [expr {$x_island + 0.75}]
+    stack 5 6 $x1 [expr {$y - 0.75}] $x2 [expr {$y + 0.75}]
+}
+
+# Place the vfg, tc and pg capacitors west of the risers
+# Each top plate runs on metal5 to its riser, each bottom plate to a ring
+# side at a row, where no track crosses the ring.
+puts "lna_bias: placing the capacitors and the resistor"
+set riser_x_far [expr {$ring_west - 1.6 - ([llength $west_risers] - 1) * 1.1}]
+set cap_east [expr {$riser_x_far - 4.0}]
+set west_caps [list XCt 30 tc vss N2 0.5 XCfg 36 vfg vss N1 33.3 XCpg 20 pg vdd P3 [expr {$top_y - 23.0}]]
+foreach {inst size top bottom tie_row cap_y} $west_caps {
+    set span [expr {$size + 1.2}]
+    set west [expr {$cap_east - $span}]
+    place_corner $inst cap_cmim $west $cap_y w $size l $size wmax 75 lmax 75
+    set middle [expr {$cap_y + $span / 2.0}]
+    set island [expr {$cap_east + 1.8}]
+    plate_tab [expr {$cap_east - 1.0}] $island $middle
+    rect metal5 [expr {$island - 0.8}] [expr {$middle - 0.5}] $riser_x($top) [expr {$middle + 0.5}]
+    pad 4 $riser_x($top) $middle
+    lappend riser_extra($top) $middle
+
+    # run the bottom plate to the ring
+    set tie_y [expr {$row_low($tie_row) + $row_height($tie_row) / 2.0}]
+    set tie_y [expr {max($cap_y + 1.0, min($tie_y, $cap_y + $span - 1.0))}]
+    set ring $ring_west
+    rect metal5 [expr {$cap_east - 0.5}] [expr {$tie_y - 0.5}] [expr {$ring + 0.4}] [expr {$tie_y + 0.5}]
+    if {abs($tie_y - $middle) < 3.0} {
+        error "$inst: bottom plate tie too close to the top plate tab"
+    }
+    stack 1 5 [expr {$ring - 0.32}] [expr {$tie_y - 0.32}] [expr {$ring + 0.32}] [expr {$tie_y + 0.32}]
+    puts "lna_bias: $inst from [format %.2f $cap_y] um, tie at [format %.2f $tie_y] um"
+}
+set block_west [expr {$cap_east - 37.2 - 0.5}]
+
+# Draw the vcas drop resistor XRcs as 20 straight segments in series
+# The kit's model takes l as one segment when b is set, so each segment
+# is 51 um. The two free ends sit on top, below channel C3.
+set rcs_pitch 0.8
+set rcs_count 20
+set rcs_length 51
+set rcs_west [expr {$riser_x(fc) + 2.0}]
+set rcs_top [expr {$channel_low(C3) - 0.4}]
+set rcs_bottom [expr {$rcs_top - $rcs_length - 0.7}]
+for {set i 0} {$i < $rcs_count} {incr i} {
+    place_corner XRcs_$i rsil [expr {$rcs_west + $rcs_pitch * $i}] $rcs_bottom w 0.5 l $rcs_length bar 0 guard 0 vias 0
+}
+for {set i 0} {$i < $rcs_count - 1} {incr i} {
+    set left [expr {$rcs_west + $rcs_pitch * $i}]
+    set y [expr {$i % 2 == 0 ? $rcs_bottom + 0.15 : $rcs_top - 0.15}]
+    rect metal1 [expr {$left + 0.02}] [expr {$y - 0.105}] [expr {$left + $rcs_pitch + 0.48}] [expr {$y + 0.105}]
+}
+
+# Lift the ends to vcas and cs1 on metal4
+foreach net {vcas cs1} i [list 0 [expr {$rcs_count - 1}]] {
+    set x [expr {$rcs_west + $rcs_pitch * $i + 0.25}]
+    set lift [expr {$rcs_top + 0.9}]
+    rect metal1 [expr {$x - 0.23}] [expr {$rcs_top - 0.255}] [expr {$x + 0.23}] $lift
+    set x_stack [expr {$x + ($net eq "vcas" ? 0.13 : -0.13)}]
+    rect metal1 [expr {$x_stack - 0.38}] [expr {$lift - 0.38}] [expr {$x_stack + 0.38}] [expr {$lift + 0.38}]
+    stack 1 4 [expr {$x_stack - 0.32}] [expr {$lift - 0.32}] [expr {$x_stack + 0.32}] [expr {$lift + 0.32}]
+    set index [track_index C3 $net low]
+    set y [track_y C3 $index]
+    rect metal4 [expr {$x_stack - $riser_width / 2.0}] $lift [expr {$x_stack + $riser_width / 2.0}] $y
+    pad 3 $x_stack $y
+    reach C3 $index $x_stack
+}
+set block_east [expr {$rcs_west + $rcs_pitch * ($rcs_count - 1) + 2.0}]
+
+# Place XCpc above the resistor with its top plate on the pc track of C3
+set pc_index [track_index C3 pc any]
+set pc_y [track_y C3 $pc_index]
+set pc_west [expr {$rcs_west + 1.6}]
+set pc_bottom [expr {$pc_y - 14.0}]
+place_corner XCpc cap_cmim $pc_west $pc_bottom w 20 l 20 wmax 75 lmax 75
+set block_east [expr {max($block_east, $pc_west + 21.2 + 0.5)}]
+set island [expr {$pc_west - 1.8}]
+rect metal6 $island [expr {$pc_y - 1.2}] [expr {$pc_west + 1.0}] [expr {$pc_y + 1.2}]
+stack 5 6 [expr {$island - 0.75}] [expr {$pc_y - 0.75}] [expr {$island + 0.75}] [expr {$pc_y + 0.75}]
+pad 4 $island $pc_y
+pad 3 $island $pc_y
+reach C3 $pc_index $island
+
+# Run the XCpc bottom plate to the ntap ring beside P1
+set tie_y [expr {$row_low(P1) + $row_height(P1) / 2.0}]
+rect metal5 [expr {$pc_west + 3.0}] [expr {$pc_bottom + 20.0}] [expr {$pc_west + 6.0}] [expr {$tie_y + 0.5}]
+rect metal5 [expr {$ring_east - 0.4}] [expr {$tie_y - 0.5}] [expr {$pc_west + 6.0}] [expr {$tie_y + 0.5}]
+stack 1 5 [expr {$ring_east - 0.32}] [expr {$tie_y - 0.32}] [expr {$ring_east + 0.32}] [expr {$tie_y + 0.32}]
+
+# Take vfg and vbf to the north edge
+set block_north [expr {$top_y + 0.5}]
+foreach net {vfg vbf} {
+    lappend riser_extra($net) $block_north
+}
+
 # Join the tracks of a net in different channels with a metal4 riser
 # Risers stand in columns west of the rings, and east of them for the nets
 # that leave toward the core. A riser may reach further for a port or a
@@ -445,21 +561,36 @@ proc riser {net x {extra {}}} {
     set riser_y($net) $ys
 }
 
-set west_risers {pg pc iref pdb pdi tc tcb tch vbf vfg cs1 pd vdd}
-set east_risers {nbias vcas fc}
-set column 0
-foreach net $west_risers {
-    set riser_x($net) [expr {$ring_west - 1.6 - $column * 1.1}]
-    incr column
-}
-set column 0
-foreach net $east_risers {
-    set riser_x($net) [expr {$ring_east + 1.6 + $column * 1.1}]
-    incr column
-}
 foreach net [concat $west_risers $east_risers] {
-    riser $net $riser_x($net)
+    set extra [expr {[info exists riser_extra($net)] ? $riser_extra($net) : {}}]
+    riser $net $riser_x($net) $extra
 }
+
+# Label the ports on the edges
+puts "lna_bias: labelling the ports"
+set block_south [expr {$channel_low(C0) - 0.5}]
+foreach {net channel edge} [list iref C2 $block_west pd C2 $block_west nbias C3 $block_east vcas C3 $block_east fc C3 $block_east] {
+    set index [track_index $channel $net any]
+    set y [track_y $channel $index]
+    reach $channel $index $edge
+    set inward [expr {$edge < 0 ? 1.0 : -1.0}]
+    pin $net metal3 $edge [expr {$y - $track_width / 2.0}] [expr {$edge + $inward}] [expr {$y + $track_width / 2.0}]
+}
+foreach net {vfg vbf} {
+    set x $riser_x($net)
+    pin $net metal4 [expr {$x - $riser_width / 2.0}] [expr {$block_north - 1.0}] [expr {$x + $riser_width / 2.0}] $block_north
+}
+
+# Strap the outer tap strips on metal3 for vdd and vss
+foreach {net y} [list vdd [lindex $ntap_strips end] vss [lindex $ptap_strips 0]] {
+    rect metal3 $ring_west [expr {$y - 0.38}] $ring_east [expr {$y + 0.38}]
+    for {set x [expr {$ring_west + 0.5}]} {$x < $ring_east - 0.5} {set x [expr {$x + 5.0}]} {
+        stack 1 3 [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
+    }
+    set middle [expr {($ring_west + $ring_east) / 2.0}]
+    pin $net metal3 [expr {$middle - 2.0}] [expr {$y - 0.38}] [expr {$middle + 2.0}] [expr {$y + 0.38}]
+}
+puts "lna_bias: block [format %.1f [expr {$block_east - $block_west}]] um by [format %.1f [expr {$block_north - $block_south}]] um"
 
 # Draw the tracks
 foreach key [array names track_span] {
