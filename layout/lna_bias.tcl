@@ -430,7 +430,7 @@ set west_risers {pg pc iref pdb pdi tc tcb tch vbf vfg cs1 pd vdd}
 set east_risers {nbias vcas fc}
 set column 0
 foreach net $west_risers {
-    set riser_x($net) [expr {$ring_west - 1.6 - $column * 1.1}]
+    set riser_x($net) [expr {$ring_west - 2.6 - $column * 1.1}]
     incr column
 }
 set column 0
@@ -450,36 +450,31 @@ proc plate_tab {x_plate x_island y} {
     stack 5 6 $x1 [expr {$y - 0.75}] $x2 [expr {$y + 0.75}]
 }
 
-# Place the vfg, tc and pg capacitors west of the risers
-# Each top plate runs on metal5 to its riser, each bottom plate to a ring
-# side at a row, where no track crosses the ring.
+# Place the capacitors over the rows
+# Their bottom plates on vss and vdd shield the rows from the top plates.
+# Each bottom plate drops to the ring's west side at a row, where no track
+# crosses the ring, and each top plate leaves on TopMetal1 to its riser.
 puts "lna_bias: placing the capacitors and the resistor"
-set riser_x_far [expr {$ring_west - 1.6 - ([llength $west_risers] - 1) * 1.1}]
-set cap_east [expr {$riser_x_far - 4.0}]
-set west_caps [list XCt 30 tc vss N2 0.5 XCfg 36 vfg vss N1 33.3 XCpg 20 pg vdd P3 [expr {$top_y - 23.0}]]
-foreach {inst size top bottom tie_row cap_y} $west_caps {
+set cap_west [expr {$ring_west - 0.1}]
+set west_caps [list XCt 30 tc N2 1.0 XCfg 36 vfg N1 33.3 XCpc 20 pc P2 74.0 XCpg 20 pg P3 [expr {$top_y - 23.0}]]
+foreach {inst size top tie_row cap_y} $west_caps {
     set span [expr {$size + 1.2}]
-    set west [expr {$cap_east - $span}]
-    place_corner $inst cap_cmim $west $cap_y w $size l $size wmax 75 lmax 75
+    place_corner $inst cap_cmim $cap_west $cap_y w $size l $size wmax 75 lmax 75
     set middle [expr {$cap_y + $span / 2.0}]
-    set island [expr {$cap_east + 1.8}]
-    plate_tab [expr {$cap_east - 1.0}] $island $middle
-    rect metal5 [expr {$island - 0.8}] [expr {$middle - 0.5}] $riser_x($top) [expr {$middle + 0.5}]
+    plate_tab [expr {$cap_west + 1.0}] $riser_x($top) $middle
     pad 4 $riser_x($top) $middle
     lappend riser_extra($top) $middle
 
-    # run the bottom plate to the ring
+    # drop the bottom plate to the ring
     set tie_y [expr {$row_low($tie_row) + $row_height($tie_row) / 2.0}]
     set tie_y [expr {max($cap_y + 1.0, min($tie_y, $cap_y + $span - 1.0))}]
-    set ring $ring_west
-    rect metal5 [expr {$cap_east - 0.5}] [expr {$tie_y - 0.5}] [expr {$ring + 0.4}] [expr {$tie_y + 0.5}]
     if {abs($tie_y - $middle) < 3.0} {
         error "$inst: bottom plate tie too close to the top plate tab"
     }
-    stack 1 5 [expr {$ring - 0.32}] [expr {$tie_y - 0.32}] [expr {$ring + 0.32}] [expr {$tie_y + 0.32}]
+    stack 1 5 [expr {$ring_west - 0.32}] [expr {$tie_y - 0.32}] [expr {$ring_west + 0.32}] [expr {$tie_y + 0.32}]
     puts "lna_bias: $inst from [format %.2f $cap_y] um, tie at [format %.2f $tie_y] um"
 }
-set block_west [expr {$cap_east - 37.2 - 0.5}]
+set block_west [expr {$riser_x([lindex $west_risers end]) - 2.0}]
 
 # Draw the vcas drop resistor XRcs as 20 straight segments in series
 # The kit's model takes l as one segment when b is set, so each segment
@@ -514,26 +509,6 @@ foreach net {vcas cs1} i [list 0 [expr {$rcs_count - 1}]] {
     reach C3 $index $x_stack
 }
 set block_east [expr {$rcs_west + $rcs_pitch * ($rcs_count - 1) + 2.0}]
-
-# Place XCpc above the resistor with its top plate on the pc track of C3
-set pc_index [track_index C3 pc any]
-set pc_y [track_y C3 $pc_index]
-set pc_west [expr {$rcs_west + 1.6}]
-set pc_bottom [expr {$pc_y - 14.0}]
-place_corner XCpc cap_cmim $pc_west $pc_bottom w 20 l 20 wmax 75 lmax 75
-set block_east [expr {max($block_east, $pc_west + 21.2 + 0.5)}]
-set island [expr {$pc_west - 1.8}]
-rect metal6 $island [expr {$pc_y - 1.2}] [expr {$pc_west + 1.0}] [expr {$pc_y + 1.2}]
-stack 5 6 [expr {$island - 0.75}] [expr {$pc_y - 0.75}] [expr {$island + 0.75}] [expr {$pc_y + 0.75}]
-pad 4 $island $pc_y
-pad 3 $island $pc_y
-reach C3 $pc_index $island
-
-# Run the XCpc bottom plate to the ntap ring beside P1
-set tie_y [expr {$row_low(P1) + $row_height(P1) / 2.0}]
-rect metal5 [expr {$pc_west + 3.0}] [expr {$pc_bottom + 20.0}] [expr {$pc_west + 6.0}] [expr {$tie_y + 0.5}]
-rect metal5 [expr {$ring_east - 0.4}] [expr {$tie_y - 0.5}] [expr {$pc_west + 6.0}] [expr {$tie_y + 0.5}]
-stack 1 5 [expr {$ring_east - 0.32}] [expr {$tie_y - 0.32}] [expr {$ring_east + 0.32}] [expr {$tie_y + 0.32}]
 
 # Take vfg and vbf to the north edge
 set block_north [expr {$top_y + 0.5}]
