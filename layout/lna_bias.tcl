@@ -100,22 +100,37 @@ proc reach {channel index x} {
 }
 
 # Find the track of NET in a channel
-# Tracks left of the bar serve the row below the channel and tracks right
-# of it the row above, so stubs from the two rows never overlap. A net on
-# both sides has two tracks, linked at the end of the channel.
-proc track_index {channel net part} {
+# A channel lists its tracks from south to north in three groups split by
+# bars: tracks for the row below, tracks that both rows reach, and tracks
+# for the row above. Stubs from the two rows then overlap only on shared
+# tracks, where the stubs keep apart in x. A net in the first and the last
+# group has two tracks, linked at the west end of the channel.
+proc channel_groups {channel} {
     global channel_tracks
-    set tracks $channel_tracks($channel)
-    set bar [lsearch -exact $tracks |]
-    set low [lsearch -exact [lrange $tracks 0 [expr {$bar - 1}]] $net]
-    set high [lsearch -exact [lrange $tracks [expr {$bar + 1}] end] $net]
-    if {$high >= 0} {
-        set high [expr {$high + $bar}]
+    set tracks {}
+    set bars {}
+    foreach name $channel_tracks($channel) {
+        if {$name eq "|"} {
+            lappend bars [llength $tracks]
+        } else {
+            lappend tracks $name
+        }
     }
-    if {$part eq "low" || ($part eq "any" && $low >= 0)} {
-        set index $low
-    } else {
-        set index $high
+    if {[llength $bars] == 1} {
+        lappend bars [lindex $bars 0]
+    }
+    return [list $tracks {*}$bars]
+}
+
+proc track_index {channel net part} {
+    lassign [channel_groups $channel] tracks shared_start shared_end
+    set index -1
+    for {set k 0} {$k < [llength $tracks]} {incr k} {
+        if {[lindex $tracks $k] ne $net} continue
+        if {$part eq "low" && $k >= $shared_end} continue
+        if {$part eq "high" && $k < $shared_start} continue
+        set index $k
+        if {$part ne "high" || $k < $shared_end} break
     }
     if {$index < 0} {
         error "no $part track for $net in $channel"
@@ -214,16 +229,15 @@ proc row {name x devices} {
 if {[catch {
 
 # Rows and channels, from south to north
-# Each channel lists its tracks from south to north. The first track sits
-# clear of the pads or gate contacts of the row below, the last one clear
-# of the row above.
+# The first track of a channel sits clear of the pads or gate contacts of
+# the row below, the last one clear of the row above.
 set channel_order {C0 C1 C2 C3 C4 C5 C6}
 array set channel_tracks {
     C0 {| pdb tch vdd}
-    C1 {fc fcn vss nref0 nsink_p nsink_c | nsink_c nsink_p nref0 vss iref pg pc}
+    C1 {fc fcn | vss nref0 nsink_p nsink_c | iref pg pc}
     C2 {vss iref | pd pdb pdi tc tcb vbf cs1 vfg}
-    C3 {vss nbias vbf vcas vfg cs1 fg1 pdb pdi tc tcb tch | tch tcb tc pdi pdb vdd pg pc fc os1}
-    C4 {pd pdb tch tcb tc pg pc | pc vdd}
+    C3 {vss nbias vbf vcas vfg cs1 fg1 | pdb pdi tc tcb tch | vdd pg pc fc os1}
+    C4 {pd pdb tch tcb tc pg | pc | vdd}
     C5 {pg nbias vbf vdd pref1 nb1 bf1 | bf1 nb1 pref1 vdd vcas vfg}
     C6 {pg |}
 }
@@ -245,7 +259,7 @@ foreach channel $channel_order row [concat $row_order {{}}] {
     set margin_high [expr {$above eq "sd" ? $sd_margin : ($above eq "gate" ? $gate_margin : $edge_margin)}]
     set channel_low($channel) $y
     set channel_base($channel) [expr {$y + $margin_low}]
-    set y [expr {$channel_base($channel) + ([llength $channel_tracks($channel)] - 2) * $track_pitch + $margin_high}]
+    set y [expr {$channel_base($channel) + ([llength [lindex [channel_groups $channel] 0]] - 1) * $track_pitch + $margin_high}]
     set channel_high($channel) $y
     if {$row eq ""} break
     if {$row_side($row) eq "up"} {
@@ -265,7 +279,7 @@ foreach row $row_order {
 # Place the source switches and the fc driver, gates down
 puts "lna_bias: placing the NMOS rows"
 set device_x 0.0
-row N2 [expr {$device_x + 9.0}] {
+row N2 [expr {$device_x + 10.0}] {
     {XMref_sw n 10 0.13 1 vdd {nref0 vss}}
     {XMsink_p_sw n 4 0.13 1 pdb {nsink_p vss}}
     {XMsink_c_sw n 2 0.13 1 pdb {nsink_c vss}}
@@ -389,13 +403,9 @@ rect nwell [expr {$ring_west - 1.3}] $nwell_y [expr {$ring_east + 1.3}] [expr {[
 # Tie the supply tracks to the rings on the east side
 foreach channel $channel_order {
     foreach supply {vss vdd} {
-        set tracks $channel_tracks($channel)
-        for {set index 0} {$index < [llength $tracks]} {incr index} {
-            if {[lindex $tracks $index] ne $supply} continue
-            set track $index
-            if {$index > [lsearch -exact $tracks |]} {
-                incr track -1
-            }
+        set tracks [lindex [channel_groups $channel] 0]
+        for {set track 0} {$track < [llength $tracks]} {incr track} {
+            if {[lindex $tracks $track] ne $supply} continue
             set y [track_y $channel $track]
             if {($supply eq "vss") != ($y < $nwell_y)} continue
             stack 1 3 [expr {$ring_east - 0.32}] [expr {$y - 0.32}] [expr {$ring_east + 0.32}] [expr {$y + 0.32}]
@@ -407,14 +417,12 @@ foreach channel $channel_order {
 # Link the two tracks of a net that serves both rows of a channel
 # The links stand in a column each west of the rows.
 foreach channel $channel_order {
-    set tracks $channel_tracks($channel)
-    set bar [lsearch -exact $tracks |]
+    lassign [channel_groups $channel] tracks shared_start shared_end
     set column 0
-    foreach net [lrange $tracks 0 [expr {$bar - 1}]] {
-        set high [lsearch -exact [lrange $tracks [expr {$bar + 1}] end] $net]
+    for {set low 0} {$low < $shared_start} {incr low} {
+        set net [lindex $tracks $low]
+        set high [lsearch -exact -start $shared_end $tracks $net]
         if {$high < 0} continue
-        set low [track_index $channel $net low]
-        set high [expr {$high + $bar}]
         set x [expr {$link_x - $column * 1.05}]
         rect metal2 [expr {$x - $stub_width / 2.0}] [track_y $channel $low] [expr {$x + $stub_width / 2.0}] [track_y $channel $high]
         foreach index [list $low $high] {
@@ -456,34 +464,52 @@ proc plate_tab {x_plate x_island y} {
 # crosses the ring, and each top plate leaves on TopMetal1 to its riser.
 puts "lna_bias: placing the capacitors and the resistor"
 set cap_west [expr {$ring_west - 0.1}]
-set west_caps [list XCt 30 tc N2 1.0 XCfg 36 vfg N1 33.3 XCpc 20 pc P2 74.0 XCpg 20 pg P3 [expr {$top_y - 23.0}]]
-foreach {inst size top tie_row cap_y} $west_caps {
+set cap_y 1.0
+foreach {inst size top} {XCt 30 tc XCfg 36 vfg XCpc 20 pc XCpg 20 pg} {
     set span [expr {$size + 1.2}]
     place_corner $inst cap_cmim $cap_west $cap_y w $size l $size wmax 75 lmax 75
+
+    # drop the bottom plate to the ring beside a row under the plate
+    set tie_y ""
+    foreach row $row_order {
+        set y [expr {$row_low($row) + $row_height($row) / 2.0}]
+        if {$y > $cap_y + 1.0 && $y < $cap_y + $span - 1.0} {
+            set tie_y $y
+            break
+        }
+    }
+    if {$tie_y eq ""} {
+        error "$inst has no row under its bottom plate"
+    }
+
+    # take the top plate out at its middle, or beside the tie if that is near
     set middle [expr {$cap_y + $span / 2.0}]
+    if {abs($middle - $tie_y) < 3.0} {
+        set middle [expr {$tie_y + ($tie_y < $middle ? 4.0 : -4.0)}]
+    }
     plate_tab [expr {$cap_west + 1.0}] $riser_x($top) $middle
     pad 4 $riser_x($top) $middle
     lappend riser_extra($top) $middle
-
-    # drop the bottom plate to the ring
-    set tie_y [expr {$row_low($tie_row) + $row_height($tie_row) / 2.0}]
-    set tie_y [expr {max($cap_y + 1.0, min($tie_y, $cap_y + $span - 1.0))}]
-    if {abs($tie_y - $middle) < 3.0} {
-        error "$inst: bottom plate tie too close to the top plate tab"
-    }
     stack 1 5 [expr {$ring_west - 0.32}] [expr {$tie_y - 0.32}] [expr {$ring_west + 0.32}] [expr {$tie_y + 0.32}]
     puts "lna_bias: $inst from [format %.2f $cap_y] um, tie at [format %.2f $tie_y] um"
+    set cap_y [expr {$cap_y + $span + 1.0}]
+}
+if {$cap_y > $top_y + 1.0} {
+    error "the capacitors reach above the rows"
 }
 set block_west [expr {$riser_x([lindex $west_risers end]) - 2.0}]
 
 # Draw the vcas drop resistor XRcs as 20 straight segments in series
 # The kit's model takes l as one segment when b is set, so each segment
-# is 51 um. The two free ends sit on top, below channel C3.
+# is 51 um. The two free ends sit on top and climb to metal4 on the level
+# of the vbf track of C3, which ends west of the rings, so no track crosses
+# the climbs.
 set rcs_pitch 0.8
 set rcs_count 20
 set rcs_length 51
 set rcs_west [expr {$riser_x(fc) + 2.0}]
-set rcs_top [expr {$channel_low(C3) - 0.4}]
+set lift [track_y C3 [track_index C3 vbf low]]
+set rcs_top [expr {$lift - 0.9}]
 set rcs_bottom [expr {$rcs_top - $rcs_length - 0.7}]
 for {set i 0} {$i < $rcs_count} {incr i} {
     place_corner XRcs_$i rsil [expr {$rcs_west + $rcs_pitch * $i}] $rcs_bottom w 0.5 l $rcs_length bar 0 guard 0 vias 0
@@ -497,7 +523,6 @@ for {set i 0} {$i < $rcs_count - 1} {incr i} {
 # Lift the ends to vcas and cs1 on metal4
 foreach net {vcas cs1} i [list 0 [expr {$rcs_count - 1}]] {
     set x [expr {$rcs_west + $rcs_pitch * $i + 0.25}]
-    set lift [expr {$rcs_top + 0.9}]
     rect metal1 [expr {$x - 0.23}] [expr {$rcs_top - 0.255}] [expr {$x + 0.23}] $lift
     set x_stack [expr {$x + ($net eq "vcas" ? 0.13 : -0.13)}]
     rect metal1 [expr {$x_stack - 0.38}] [expr {$lift - 0.38}] [expr {$x_stack + 0.38}] [expr {$lift + 0.38}]
@@ -509,6 +534,9 @@ foreach net {vcas cs1} i [list 0 [expr {$rcs_count - 1}]] {
     reach C3 $index $x_stack
 }
 set block_east [expr {$rcs_west + $rcs_pitch * ($rcs_count - 1) + 2.0}]
+if {$rcs_bottom < $channel_low(C0) - 0.5} {
+    error "XRcs reaches below the block"
+}
 
 # Take vfg and vbf to the north edge
 set block_north [expr {$top_y + 0.5}]
