@@ -42,10 +42,6 @@ XMpc_up pc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ gate pull-up only
 
 * source 100 uA into nbias
 XMnb nb1 pg vdd vdd sg13_lv_pmos w=50u l=1u ng=10 $ five reference units
-
-* dummy fingers at both ends of the mirror row
-* They share the row's gate, with drain and source on vdd, so LVS sees them.
-XMpg_d vdd pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ one 5 um finger at each end
 XMnb_c nbias pc nb1 vdd sg13_lv_pmos w=50u l=0.5u ng=10 $ five cascode units
 XMnb_dn nbias pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds nbias low against leakage
 
@@ -53,9 +49,6 @@ XMnb_dn nbias pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds nbias low again
 XMbf bf1 pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ one unit, 20 uA
 XMbf_c vbf pc bf1 vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ one cascode unit
 XMbf_d vbf vbf vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ 1/60 of a follower sink
-* dummy finger on the source side of XMbf_d, drain and source shorted
-* The one on the drain side has every terminal on vbf and drops out of LVS.
-XMbf_dd vss vbf vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ gate shared with XMbf_d
 XMbf_dn vbf pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 
 * make vcas
@@ -64,8 +57,6 @@ XMbf_dn vbf pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 XMcs vcas pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ one unit, 20 uA
 XRcs vcas cs1 vss rsil w=0.5u l=51u b=19 $ 14.5 kohm, 0.29 V at 20 uA
 XMcs_d cs1 cs1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ MB current density
-* dummy finger on the source side of XMcs_d, as MB has in the core
-XMcs_dd vss cs1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ gate shared with XMcs_d
 XMcs_dn vcas pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pull-down only
 
 * make vfg
@@ -96,5 +87,12 @@ XMfc_n1 fc pdb fcn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives core switch gates
 XMfc_n2 fcn tch vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked pair
 XMfc_p1 fc pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives core switch gates
 XMfc_p2 fc tch vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives core switch gates
+
+* dummy fingers beside matched devices
+* Each shares the gate of the device beside it and has drain and source on
+* one net, so LVS sees it. A dummy with every terminal on one net drops out.
+XMpg_d vdd pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ one 5 um finger at each end of the mirror row
+XMbf_dd vss vbf vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ source side of XMbf_d
+XMcs_dd vss cs1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ source side of XMcs_d, as beside MB in the core
 
 .ends lna_bias
