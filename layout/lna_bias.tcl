@@ -7,16 +7,14 @@ load lna_bias
 # Shared helpers: snap, rect, stack, pin, place_corner, write_cell
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# The block sits west of the core and south of the followers. nbias, vcas
-# and fc leave on the east edge, vfg and vbf on the north edge, iref and pd
-# on the west edge, vdd along the north edge and vss along the south edge.
-#
-# Every device row is drawn with its gates contacted on one side only and
-# its source and drain stripes run out on metal1 on the other side to pads
-# of four via1 cuts. Metal2 stubs drop from the pads to metal3 tracks in the
-# channel between two rows, and metal4 risers join a net's tracks in
-# different channels. Facing rows share a channel, so rows alternate in
-# orientation, and the devices of a matched group always share one row.
+# Ports: nbias, vcas and fc on the east edge toward the core, vfg and vbf
+# on the north edge toward the followers, iref and pd on the west edge,
+# vdd along the north edge and vss along the south edge.
+
+# Every row has its gates contacted on one side and its source and drain
+# stripes run out on metal1 to pads on the other. Metal2 stubs drop from
+# the pads to metal3 tracks in the channel between two rows, and metal4
+# risers join the tracks of a net in different channels.
 
 set track_pitch 1.05
 set track_width 0.36
@@ -32,10 +30,7 @@ proc pad {low x y} {
     stack $low [expr {$low + 1}] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Device geometry
-# Offsets hold for the generator's MOS with its gate contact on one side:
-# x of the first stripe, the stripe end on the contact-free side, and the
-# bounding box height above w.
+# Measure the generator's MOS with its gate contact on one side
 proc mos_pitch {l} {
     return [expr {$l + 0.38}]
 }
@@ -159,7 +154,7 @@ proc stub {channel net part x y_from} {
 # Place one MOS and wire its stripes and gate to the channels
 # A row of orientation "up" has its gates on top and its pads below; a row
 # "down" is the mirror image. Returns the right edge of the device.
-proc device {row inst kind w l nf gate stripes x args} {
+proc device {row inst kind w l nf gate stripes x} {
     global row_base row_side row_sd row_gate pad_half
     set side $row_side($row)
     set height [mos_height $kind $w]
@@ -178,7 +173,7 @@ proc device {row inst kind w l nf gate stripes x args} {
         set gate_edge [expr {$y0 + 0.15}]
     }
     set device sg13_lv_[expr {$kind eq "p" ? "pmos" : "nmos"}]
-    place_corner $inst $device $x $y0 w $w l $l nf $nf conn_gates 1 viasrc 0 viadrn 0 {*}$contacts {*}$args
+    place_corner $inst $device $x $y0 w $w l $l nf $nf conn_gates 1 viasrc 0 viadrn 0 {*}$contacts
 
     # run the stripes out to their pads
     set pitch [mos_pitch $l]
@@ -207,23 +202,21 @@ proc device {row inst kind w l nf gate stripes x args} {
     return [expr {$x + [mos_width $kind $l $nf]}]
 }
 
-# Place a row of devices from x, spaced so that neighbouring pads keep apart
+# Place a row of devices from x, with neighbouring pads and stripes apart
 proc row {name x devices} {
     global row_right
     set metal_right -1e9
     foreach entry $devices {
         lassign $entry inst kind w l nf gate stripes
-        set args [lrange $entry 7 end]
         set groups [mos_pads $kind $l $nf $stripes]
         set first [mos_first $kind]
         set left [expr {min($first - 0.13, [lindex $groups 0 3] - 0.38)}]
         set x [expr {max($x, $metal_right + 0.3 - $left)}]
-        set right [device $name $inst $kind $w $l $nf $gate $stripes $x {*}$args]
+        set right [device $name $inst $kind $w $l $nf $gate $stripes $x]
         set metal_right [expr {$x + max($first + [mos_pitch $l] * $nf + 0.13, [lindex $groups end 3] + 0.38)}]
         set x [expr {$right + 0.6}]
     }
     set row_right($name) [expr {max($right, $metal_right)}]
-    return $x
 }
 
 if {[catch {
@@ -379,7 +372,18 @@ set device_right 0.0
 foreach row $row_order {
     set device_right [expr {max($device_right, $row_right($row))}]
 }
-set ring_west [expr {$link_x - 6 * 1.05}]
+set links 0
+foreach channel $channel_order {
+    lassign [channel_groups $channel] tracks shared_start shared_end
+    set count 0
+    foreach net [lrange $tracks 0 [expr {$shared_start - 1}]] {
+        if {[lsearch -exact -start $shared_end $tracks $net] >= 0} {
+            incr count
+        }
+    }
+    set links [expr {max($links, $count)}]
+}
+set ring_west [expr {$link_x - $links * 1.05 - 1.1}]
 set ring_east [expr {$device_right + 1.5}]
 set nwell_y [expr {($channel_low(C3) + $channel_high(C3)) / 2.0}]
 set ptap_strips [list [expr {$channel_low(C0) + 0.8}] \
@@ -549,7 +553,7 @@ foreach net {vfg vbf} {
 # that leave toward the core. A riser may reach further for a port or a
 # capacitor plate, given as extra y values.
 proc riser {net x {extra {}}} {
-    global channel_order channel_tracks riser_width riser_y
+    global channel_order channel_tracks riser_width
     set ys $extra
     foreach channel $channel_order {
         if {[lsearch -exact $channel_tracks($channel) $net] < 0} continue
@@ -561,7 +565,6 @@ proc riser {net x {extra {}}} {
     }
     set ys [lsort -real $ys]
     rect metal4 [expr {$x - $riser_width / 2.0}] [lindex $ys 0] [expr {$x + $riser_width / 2.0}] [lindex $ys end]
-    set riser_y($net) $ys
 }
 
 foreach net [concat $west_risers $east_risers] {
