@@ -58,7 +58,7 @@ it now. Where the run is not built yet, the case stands in the pending list.
        parasitics, which act in the extracted core.
      - Rows balance and balance_all_corners with 30 mismatch samples on the
        extracted core, and the balance row of the drawn core's configuration.
-       The extraction puts 54.4 fF on x0 and 55.9 fF on x1.
+       The repaired extraction puts 66.3 fF on x0 and 68.9 fF on x1.
    * - R5
      - Plain capacitive coupling from x0 to g1 gave a branch ratio of 0.36 to
        0.46, and resonating Lg1 with g1 gave 45 to 57 degrees of phase error.
@@ -69,7 +69,10 @@ it now. Where the run is not built yet, the case stands in the pending list.
      - Row balance with 30 samples at tt, and the project's row
        balance_all_corners with 30 samples at every corner. Every row's bench
        at the crossed corners of transistors and passives, ``make crossings``.
-       The planted fault lg1_takes_lg_value fails balance_all_corners.
+       The planted fault lg1_returned_to_vss fails balance_all_corners
+       (-6.1 dB at tt). lg1_takes_lg_value no longer fails it on the repaired
+       core (-20.1 dB at slow_cold) and stands in signoff/pending as a
+       listed miss.
    * - R6
      - Fast-charge could not reach g0 or vb1, and a timed charging current
        overshoots at one corner and stops short at another. vb1 alone needed
@@ -229,9 +232,9 @@ was checked against the files it cites.
        cells/lna_core.sp no longer reaches the netlist, so the planted Cxd
        fault would stop moving balance and the faults check would fail.
      - high
-     - Circuit faults go in cells that stay schematic. One planted circuit
-       fault gives Lg1 the value of Lg in cells/lna.sp, the other draws the
-       vbf diode of lna_bias ten times wide. The Cxd slip becomes the
+     - Circuit faults go in cells that stay schematic. Two planted circuit
+       faults in cells/lna.sp give Lg1 the value of Lg and return Lg1 to vss,
+       and a third draws the vbf diode of lna_bias ten times wide. The Cxd slip becomes the
        layout fault.
      - Faults check of both configurations. The vbf fault is caught by row
        iip3 at every corner (-15.7 dBm at tt).

@@ -16,27 +16,27 @@ The input device M0 is an inductively degenerated common-source stage. Its casco
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/velqa.toml`, which CI makes on every landing, and which was also recorded with the release bars (`make release`, runs/release_velqa.txt). lna_core is simulated from its extracted layout (Magic's extraction with the RF fingers merged back into the schematic's devices), and lna_bias, lna_follower and the inductors from their schematics with estimated wire loads. The source column calls this the extracted core with schematic bias and followers. The two model rows come from the Verilog-A model, which the model bench fits on that netlist at each corner and then runs.
+Every figure below comes from the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), which CI makes on every landing. lna_core is simulated from its extracted layout (Magic's extraction with the RF fingers merged back into the schematic's devices), and lna_bias, lna_follower and the inductors from their schematics with estimated wire loads. The source column calls this the extracted core with schematic bias and followers. The two model rows come from the Verilog-A model, which the model bench fits on that netlist at each corner and then runs.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| differential gain, pin to mixer, lowest in band | at least 10 dB | 18.9 dB at tt, 16.8 dB worst | fast_cold | extracted core, schematic bias and followers |
-| noise figure, highest in band | at most 5.0 dB | 3.93 dB at tt, 4.72 dB worst | slow_hot | extracted core, schematic bias and followers |
-| common mode over differential, 30 mismatch samples at every corner | at most -20 dB | -33.3 dB at tt, -26.3 dB worst | slow_cold | extracted core, schematic bias and followers |
-| supply power at tt | at most 12 mW | 9.25 mW | tt | extracted core, schematic bias and followers |
-| supply current settled after release | at most 1000 ns | 277 ns at tt, 513 ns worst | slow_cold | extracted core, schematic bias and followers |
-| output common mode settled after release | at most 1000 ns | 405 ns at tt, 435 ns worst | fast_hot | extracted core, schematic bias and followers |
-| power-down supply current | at most 2 uA | 0.37 uA | fast_hot | extracted core, schematic bias and followers |
-| whole LNA in transient, -30 dBm tone | at least 10 dB | 19.0 dB at tt, 16.8 dB worst | fast_cold | extracted core, schematic bias and followers |
-| late over early ringing | at most 0.05 | 0.013 | fast_cold | extracted core, schematic bias and followers |
-| two-tone IIP3, tones at 2.40 and 2.42 GHz | at least -10 dBm | -3.2 dBm at tt, -5.4 dBm worst | slow_cold | model fitted on the extracted core |
-| model gain against transistors, every band point | at most 1 dB | 0.0011 dB at tt, 0.0021 dB worst | slow_hot | model against the extracted core |
-| S11 (stretch) | at most -10 dB | -18.3 dB at tt, -14.3 dB worst | fast_hot | extracted core, schematic bias and followers |
-| noise figure (stretch) | at most 4.5 dB | 4.72 dB, missed | slow_hot | extracted core, schematic bias and followers |
+| differential gain, pin to mixer, lowest in band | at least 10 dB | 21.4 dB at tt, 19.1 dB worst | fast_cold | extracted core, schematic bias and followers |
+| noise figure, highest in band | at most 5.0 dB | 3.39 dB at tt, 4.23 dB worst | slow_hot | extracted core, schematic bias and followers |
+| common mode over differential, 30 mismatch samples at every corner | at most -20 dB | -35.3 dB at tt, -27.7 dB worst | fast_hot | extracted core, schematic bias and followers |
+| supply power at tt | at most 12 mW | 9.26 mW | tt | extracted core, schematic bias and followers |
+| supply current settled after release | at most 1000 ns | 273 ns at tt, 624 ns worst | slow_cold | extracted core, schematic bias and followers |
+| output common mode settled after release | at most 1000 ns | 397 ns at tt, 411 ns worst | slow_hot | extracted core, schematic bias and followers |
+| power-down supply current | at most 2 uA | 0.63 uA | fast_hot | extracted core, schematic bias and followers |
+| whole LNA in transient, -30 dBm tone | at least 10 dB | 21.5 dB at tt, 19.1 dB worst | fast_cold | extracted core, schematic bias and followers |
+| late over early ringing | at most 0.05 | 0.015 | fast_cold | extracted core, schematic bias and followers |
+| two-tone IIP3, tones at 2.40 and 2.42 GHz | at least -10 dBm | -3.8 dBm at tt, -6.0 dBm worst | slow_cold | model fitted on the extracted core |
+| model gain against transistors, every band point | at most 1 dB | 0.0012 dB at tt, 0.0030 dB worst | slow_hot | model against the extracted core |
+| S11 (stretch) | at most -10 dB | -17.9 dB at tt, -14.2 dB worst | fast_hot | extracted core, schematic bias and followers |
+| noise figure (stretch) | at most 4.5 dB | 4.23 dB, met | slow_hot | extracted core, schematic bias and followers |
 
 The drawn core has its own sign-off, `signoff run signoff/velqa_core.toml`: zero DRC errors in the kit's deck, an LVS match, and the balance row on the extracted core with 30 mismatch samples at every corner. The core is 190 um by 205 um, 38,950 um2 (lna_core.area_um2 from its LVS check). The project's own measurement of the core (`make rules`) puts every N+ area within 1.94 um of a substrate tie, against the 20 um of LU.b, and finds no space beside a wide line below its rule.
 
-A transistor two-tone run on the extracted core (`make record-two-tone`, runs/two_tone.txt) gives an intercept of -3.2 dBm at tt and -5.4 dBm at slow_cold, within 0.1 dB of the model at both corners. The model's input P1dB at tt is -12.8 dBm (`make compression`). The datasheet in doc/datasheet.md gives every corner and shows how to use the model in a system simulation, and doc/design_notes.md gives the sizing, the layout, the model fit and the failures met on the way.
+A transistor two-tone run on the extracted core (`make record-two-tone`, runs/two_tone.txt) gives an intercept of -3.7 dBm at tt and -5.8 dBm at slow_cold, 0.13 dB above the model at both corners. The model's input P1dB at tt is -13.4 dBm (`make compression`). The datasheet in doc/datasheet.md gives every corner and shows how to use the model in a system simulation, and doc/design_notes.md gives the sizing, the layout, the model fit and the failures met on the way.
 
 ## Getting started
 
@@ -102,4 +102,4 @@ These make targets run outside CI and write their output to runs/.
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it. Every row of both configurations is met at every corner, the 4.5 dB stretch row of the noise figure included. The pending list holds the project's own figures of the rc record that are still missed after three recorded attempts: the noise figure at slow_hot moves by 0.11 dB from the capacitance-only extraction to the one with wiring resistance (budget 0.05 dB) and balance at tt by 1.2 dB (budget 1 dB), because the s0 and s1 paths measure 1.44 and 1.41 ohm against 0.5 ohm and g1 1.07 ohm against 1 ohm. It also lists the parts of the second release that are not built yet: the drawn bias and followers with their own configurations, the model's behaviour outside its fitting fixture, and the gain-step mode. Three planted faults are in place: tests/faults/lg1_takes_lg_value.patch must fail the balance_all_corners row of velqa, tests/faults/vbf_diode_drawn_wide.patch the iip3 row of velqa, and tests/faults/x1_bar_on_m3_drains.patch the LVS of velqa_core.
+signoff/pending lists what is not met or not built yet, and CI prints it. Every row of both configurations is met at every corner, the 4.5 dB stretch row of the noise figure included. The pending list holds the project's own figures of the rc record that are still missed after three recorded attempts: the noise figure at slow_hot moves by 0.11 dB from the capacitance-only extraction to the one with wiring resistance (budget 0.05 dB) and balance at tt by 1.2 dB (budget 1 dB), because the s0 and s1 paths measure 1.44 and 1.41 ohm against 0.5 ohm and g1 1.07 ohm against 1 ohm. It also lists the parts of the second release that are not built yet: the drawn bias and followers with their own configurations, the model's behaviour outside its fitting fixture, and the gain-step mode. Four planted faults are in place: tests/faults/lg1_returned_to_vss.patch must fail the balance_all_corners row of velqa, tests/faults/vbf_diode_drawn_wide.patch the iip3 row of velqa, and tests/faults/x1_bar_on_m3_drains.patch the LVS of velqa_core. The fourth, tests/faults/lg1_takes_lg_value.patch, no longer fails balance_all_corners on the repaired core (-20.1 dB at its worst), so it stands in signoff/pending as a listed miss, and velqa ends in SIGNOFF OPEN rather than SIGNOFF PASS until it is resolved.

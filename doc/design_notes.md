@@ -10,7 +10,7 @@ The input network has Cex0 at 0.29 pF, Lg at 8 nH and Ls0 at 1.1 nH, which puts 
 
 Every capacitor above the 5,625 um2 that one MIM device may hold (MIM.g) is split into equal devices in the schematic and the layout alike: Cvb1 is four devices of 50 um by 50 um and Cdec two of 58 um by 58 um.
 
-The drain loads are set by the 212 ohm rsil de-Q resistors (59.5 um of 0.5 um rsil, raised from 161 ohm for the noise figure, see 'Stretch noise figure'). Ld0 and Ld1 are 15 nH with Q of 10, the largest value that a spiral of that Q gives in the band. They no longer resonate the 0.14 pF on each drain node but leave about 450 ohm of inductive reactance in parallel with the resistor, so the gain stays flat over the band and across corners. On the schematic core at 15 nH (commit 71266d7, the last before the core was drawn, run with the rshunt option of the present configurations) the ac and noise benches at all five corners give a lowest gain of 18.6 dB at tt and 16.5 dB at fast_cold, an NF of 4.46 dB at slow_hot, and a worst balance of -26.1 dB at slow_cold over 30 mismatch samples a corner. With 27 nH the sign-off run of commit 7a50927 gave 19.2 dB, 16.8 dB, 4.38 dB and -26.6 dB. A 0.14 pF tuning capacitor on each drain (cap_cmim of 9.5 um square), which brings the tank back to resonance in the band, recovered only 0.3 dB of gain and 0.03 dB of NF at 15 nH and was not kept. On the extracted core the lowest gain is 18.9 dB at tt and 16.8 dB at fast_cold (ac bench).
+The drain loads are set by the 212 ohm rsil de-Q resistors (59.5 um of 0.5 um rsil, raised from 161 ohm for the noise figure, see 'Stretch noise figure'). Ld0 and Ld1 are 15 nH with Q of 10, the largest value that a spiral of that Q gives in the band. They no longer resonate the 0.14 pF on each drain node but leave about 450 ohm of inductive reactance in parallel with the resistor, so the gain stays flat over the band and across corners. On the schematic core at 15 nH (commit 71266d7, the last before the core was drawn, run with the rshunt option of the present configurations) the ac and noise benches at all five corners give a lowest gain of 18.6 dB at tt and 16.5 dB at fast_cold, an NF of 4.46 dB at slow_hot, and a worst balance of -26.1 dB at slow_cold over 30 mismatch samples a corner. With 27 nH the sign-off run of commit 7a50927 gave 19.2 dB, 16.8 dB, 4.38 dB and -26.6 dB. A 0.14 pF tuning capacitor on each drain (cap_cmim of 9.5 um square), which brings the tank back to resonance in the band, recovered only 0.3 dB of gain and 0.03 dB of NF at 15 nH and was not kept. On the repaired extracted core, with the 212 ohm loads and the 240 um followers, the lowest gain is 21.4 dB at tt and 19.1 dB at fast_cold (ac bench of the sign-off run).
 
 ### Balance network
 
@@ -31,7 +31,7 @@ The sensitivity run steps one element at a time from the nominal on the whole LN
 
 Cx and Lg1 sit at the minimum, and Ls1 within 0.1 nH of it. A 5.5% step of Cex1 costs 4.5 dB at tt, the most of any passive step, because the repaired core sits deeper in the null than the first drawn core (-35.5 dB nominal), so any step shows larger. vcas moves it most of all, because 0.1 V less brings M0 and M1 close to the edge of saturation, where their output conductance rises.
 
-Balance depends only on the transfer from x0 onwards, because x0 drives both d0 (through M2) and d1 (through Cx, M1 and M3), and 40 fF more on x0 leaves it unchanged. The extraction puts 54.4 fF on x0 and 55.9 fF on x1, so x1 carries 1.5 fF more than x0, against the 20 fF step that costs 0.5 dB. The steps reach the core only through x0, x1 and its ports, so the run needs no change between schematic and extraction. A net missing from the extraction leaves its step element with no DC path, and the run then fails at the operating point.
+Balance depends only on the transfer from x0 onwards, because x0 drives both d0 (through M2) and d1 (through Cx, M1 and M3), and 40 fF more on x0 leaves it unchanged. The repaired extraction puts 66.3 fF on x0 and 68.9 fF on x1, so x1 carries 2.6 fF more than x0, against the 20 fF step on x1 that costs 1.6 dB at tt. The steps reach the core only through x0, x1 and its ports, so the run needs no change between schematic and extraction. A net missing from the extraction leaves its step element with no DC path, and the run then fails at the operating point.
 
 The crossings of transistors against MIM are in the crossed-corners run on the repaired core (`make crossings`, runs/crossings.txt). Balance is -35.0 dB with ss transistors and bcs MIM at -40 C and 1.08 V, and -35.8 dB with ff transistors and wcs MIM at 85 C and 1.32 V, before mismatch.
 
@@ -49,18 +49,20 @@ RB1 is drawn as ten straight rsil segments in series and RB0 as two straight rpp
 
 Magic extracts each finger of a multi-finger transistor as its own device, and signoff carries rfmode=1 over to each. The kit's RF model computes the gate resistance of an instance as a whole (its RGO term of 40 ohm belongs to the instance), so 32 single-finger instances in parallel show far less gate resistance than one instance of 32 fingers. On that netlist the noise figure at slow_hot read 3.88 dB, and the noise split gave M0's gate resistance as 0.012 of noise factor against 0.18 on the schematic. `make extract` therefore runs Magic's extraction and then scripts/merge_fingers.tcl, which writes each group of fingers back as the schematic's device (its name, terminal order, total width and ng=32, with rfmode=1). The junction areas and perimeters of the fingers are summed onto the drain and source by net, because the generator puts drains at both ends of the row where the kit's formulas for even ng put sources. Both configurations simulate this netlist through their extracted key, and signoff's pex check holds it against Magic's capacitance.
 
+The table sums every capacitance that the merged netlist of `make extract` puts on each net, on the repaired core (616.6 fF of wiring in all, lna_core.wiring_fF of the pex check).
+
 | net | extracted wiring (fF) | schematic estimate (fF) |
 |---|---|---|
-| x0 | 54.4 | 8 |
-| x1 | 55.9 | 8 |
-| g0 | 50.1 | 8 |
-| g1 | 46.5 | 5 |
-| s0 | 35.7 | |
-| s1 | 39.9 | |
-| d0 | 29.3 | |
-| d1 | 29.8 | |
+| x0 | 66.3 | 8 |
+| x1 | 68.9 | 8 |
+| g0 | 65.6 | 8 |
+| g1 | 64.8 | 5 |
+| s0 | 50.7 | |
+| s1 | 59.6 | |
+| d0 | 42.7 | |
+| d1 | 43.5 | |
 
-About 36 fF of x0 and of x1 is coupling between the drain and source stripes inside the transistors, which the estimates left out. About 13 fF of g0 to vss comes from the 32-finger device itself, and the rest from plate fringes and straps.
+About 43 fF of x0 and of x1 is coupling to the source and drain of the same branch (21.5 fF to s0 and 21.2 fF to d0 on x0), mostly between the stripes inside the transistors and between the doubled bars, which the estimates left out. Of the 65.6 fF on g0, 27.4 fF is to vss and 15.3 fF to s0, from the 32-finger device, the gate straps and the plate fringes.
 
 ### Layout repairs
 
@@ -128,19 +130,19 @@ model/velqa_lna.va describes the LNA at its pins. The input is a 50 ohm resistor
 
 The model bench (benches/model.tcl, bench model of signoff/velqa.toml) runs at each corner on the extracted core with schematic bias and followers. It runs the transistor AC over 23 band points, the noise over the band, the power-down current from a 2 us transient and a single tone at 2.44 GHz from -35 to -20 dBm in 3 dB steps. The gain throughout is vdm over half the source EMF, which is the model's reference too (case C2). It fits the resonance from the magnitudes at 2.400, 2.44175 and 2.4835 GHz only: 1/|H|^2 is linear in 1, f^2 and 1/f^2, so the three points give a1, fc and q exactly. It fits the complex fundamental gain of the sweep as g0 + g2 A^2, and a3 takes the magnitude of -4/3 g2 a1/g0 (case C1). The noise figure is the band's highest, the supply current that of the -35 dBm run. It then runs the compiled model in the same mixer fixture and prints the largest gain difference over all 23 points, so 20 of them judge the fit, and the model's two-tone intercept at -30 dBm a tone. The arithmetic is in scripts/model_fit.tcl, with tests in tests/model_fit.tcl. `make model-cards` writes the fitted cards of the last sign-off run into model/velqa_lna.lib.
 
-Model bench, `signoff run --release signoff/velqa.toml` (runs/release_velqa.txt):
+Model bench of the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), on the repaired core:
 
 | corner | gain at fc (dB) | fc (GHz) | q | gain error (dB) | model IIP3 (dBm) | sweep IIP3 (dBm) | fit residual (%) | cubic phase (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 18.96 | 2.245 | 1.70 | 0.0011 | -3.23 | -3.17 | 0.33 | -176.0 |
-| slow_cold | 18.26 | 2.180 | 1.80 | 0.0016 | -5.44 | -5.36 | 0.61 | -171.0 |
-| slow_hot | 19.36 | 2.254 | 1.73 | 0.0021 | -5.13 | -5.06 | 0.46 | -176.6 |
-| fast_hot | 18.74 | 2.328 | 1.70 | 0.0008 | -2.52 | -2.49 | 0.11 | -177.2 |
-| fast_cold | 17.01 | 2.245 | 1.72 | 0.0005 | -4.09 | -4.03 | 0.22 | -170.9 |
+| tt | 21.29 | 2.263 | 1.90 | 0.0012 | -3.84 | -3.78 | 0.72 | -166.6 |
+| slow_cold | 20.65 | 2.210 | 1.98 | 0.0019 | -5.95 | -5.86 | 0.82 | -167.3 |
+| slow_hot | 21.88 | 2.271 | 2.08 | 0.0030 | -5.20 | -5.13 | 0.55 | -176.2 |
+| fast_hot | 20.98 | 2.327 | 1.86 | 0.0008 | -3.04 | -3.00 | 0.30 | -167.6 |
+| fast_cold | 19.18 | 2.258 | 1.79 | 0.0005 | -4.40 | -4.34 | 0.45 | -167.3 |
 
-The resonance of the transducer gain lies below the band at every corner, with q near 1.7, because the input match and the de-Q'd drain load are both broad. Over a band 3.4% wide a second-order shape describes the gain to within 0.0021 dB. The fit residual is the RMS miss of the cubic over the six sweep points as a share of the gain change at -20 dBm. The model's intercept lies 0.03 to 0.09 dB below the sweep's, because its resonance shapes the products at 2.38 and 2.44 GHz a little differently from the tones.
+The resonance of the transducer gain lies below the band at every corner, with q near 1.9, because the input match and the de-Q'd drain load are both broad. Over a band 3.4% wide a second-order shape describes the gain to within 0.0030 dB. The fit residual is the RMS miss of the cubic over the six sweep points as a share of the gain change at -20 dBm. The model's intercept lies 0.04 to 0.10 dB below the sweep's, because its resonance shapes the products at 2.38 and 2.44 GHz a little differently from the tones.
 
-The model's intercept at tt is -3.23 dBm and the transistor two-tone run on the extracted core gives -3.25 dBm (`make record-two-tone`, runs/two_tone.txt). At slow_cold they are -5.44 dBm and -5.37 dBm. Both differences are below 0.1 dB. On the model at tt (`make iip3`, runs/iip3.txt) the four tone pairs of the band differ by at most 0.01 dB at each tone power. The intercept is -3.20 dBm at -40 dBm tones and falls to -3.48 dBm at -20 dBm and -4.15 dBm at -15 dBm tones, where the clipped cubic adds products. The input P1dB of the tt card is -12.8 dBm at every frequency (`make compression`, runs/compression.txt), about 9.6 dB below the intercept, as a cubic gives.
+The model's intercept at tt is -3.84 dBm and the transistor two-tone run on the extracted core gives -3.71 dBm (`make record-two-tone`, runs/two_tone.txt). At slow_cold they are -5.95 dBm and -5.82 dBm. Both differences are 0.13 dB, with the model on the cautious side. On the model at tt (`make iip3`, runs/iip3.txt) the four tone pairs of the band differ by at most 0.03 dB at each tone power. The intercept is -3.81 dBm at -40 dBm tones and falls to -4.13 dBm at -20 dBm and -4.88 dBm at -15 dBm tones, where the clipped cubic adds products. The input P1dB of the tt card is -13.4 dBm at every frequency (`make compression`, runs/compression.txt), about 9.6 dB below the intercept, as a cubic gives.
 
 ### Headroom of M0 at the top of the sweep
 
@@ -166,7 +168,7 @@ The vcas drop resistor was tried first, drawn 5 um wide instead of 0.5 um, which
 
 lna_bias takes the 50 uA reference in an NMOS diode that stays connected in power-down, so the reference current always has a path to vss (the pin sits at 0.50 V at tt before release). A PMOS mirror with a low-voltage cascode, in 20 uA units, sources 100 uA into MB, 20 uA into the follower-sink diode (vbf), 20 uA into the vcas stack and 20 uA into the vfg stack. The mirror's NMOS sinks are cut at their sources in power-down, every PMOS gate is pulled to vdd, and nbias, vcas, vfg and vbf are pulled to vss.
 
-vcas is a replica of MB at its current density plus a 14.5 kohm rsil drop of 0.29 V, so that x0 keeps a similar margin over the saturation voltage of M0 at every corner. vfg is a replica of the follower at its current density (4 um at 20 uA, 5 uA per um) on a triode device of 0.5 um / 1.4 um, so the follower output sits at 0.40 V at tt (0.29 V at slow_cold, 0.51 V at fast_hot).
+vcas is a replica of MB at its current density plus a 14.5 kohm rsil drop of 0.29 V, so that x0 keeps a similar margin over the saturation voltage of M0 at every corner. vfg is a replica of the follower at its current density (4 um at 20 uA, 5 uA per um) on a triode device of 0.5 um / 1.4 um, so the follower output sits at 0.40 V at tt (0.31 V at slow_cold, 0.50 V at fast_hot).
 
 The one-shot charges a 1.35 pF cap_cmim from a 2 uA copy of the reference. A long, narrow inverter detects the threshold, and fc is high while pd is high or the capacitor has not tripped. In the whole LNA fc falls 345 ns after the pd edge at fast_cold, 391 ns at tt and 429 ns at slow_hot, against the 250 ns minimum at slow_cold (plot_wake bench of runs/plots.toml, `make plots`).
 
@@ -264,6 +266,10 @@ More fingers on M0 do not help in this kit's model. On the schematic at slow_hot
 ### Noise figure after the layout repairs
 
 The first repaired core read 4.82 dB at slow_hot against 4.72 dB before the repairs, on the capacitance-only extraction. The cut rows that feed the gate rails ran 0.25 um from the drain and source bars on Metal3 and Metal4 and added about 7 fF from g0 to x0, 9 fF from g0 to s0 and 10 fF from d0 to vcas. The rows now stand 0.6 um outward of the rails and the lower cascode rails have none, which brought 0.03 dB back. Via1 over the whole source stripe lowered the s0 path from 1.61 to 1.44 ohm but added stripe capacitance that cost as much noise figure, so the source vias cover half the stripe again.
+
+### Balance fault that no longer fails
+
+On the repaired core the planted slip that gives Lg1 the 8 nH of Lg moved balance only to -22.2 dB at tt and -20.1 dB at slow_cold over 30 samples, inside the -20 dB row, so the faults check of the sign-off run failed on it. The repairs and the new loads left the balance network less sensitive to Lg1 than the first core. The slip stays as a listed miss in signoff/pending, and a second slip in the same file, Lg1 returned to vss instead of vb1, gives -6.1 dB at tt and at fast_hot (ac bench, one corner each), so balance_all_corners catches it.
 
 ### Operating point with the segmented resistors
 
