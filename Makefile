@@ -48,7 +48,6 @@ build/model/velqa_lna.osdi: model/velqa_lna.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# Drawn core, built from its script into build/layout
 # Drawn blocks, each from layout/BLOCK.tcl; the inductors stay off the layout
 BLOCKS := lna_core lna_bias lna_follower
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -67,7 +66,7 @@ layout:
 	  tclsh scripts/resistor_marks.tcl build/layout/$$cell.gds || exit 1; \
 	done
 
-# Extracted core with its RF fingers merged back into the schematic's devices
+# Extracted blocks, with the RF fingers of the core merged back into the schematic's devices
 extract:
 	@rm -rf build/extracted build/extracted_rf && mkdir -p build/extracted_rf
 	$(SIGNOFF) extract layout/extract.toml $(BLOCKS)
