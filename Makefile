@@ -66,11 +66,14 @@ layout:
 	  tclsh scripts/resistor_marks.tcl build/layout/$$cell.gds || exit 1; \
 	done
 
-# Extracted blocks, with the RF fingers of the core merged back into the schematic's devices
+# Extracted blocks, with their fingers merged back into the schematic's devices
 extract:
 	@rm -rf build/extracted build/extracted_rf && mkdir -p build/extracted_rf
 	$(SIGNOFF) extract layout/extract.toml $(BLOCKS)
 	tclsh scripts/merge_fingers.tcl build/extracted/lna_core.spice cells/lna_core.sp build/extracted_rf/lna_core.spice
+	for cell in lna_bias lna_follower; do \
+	  tclsh scripts/merge_fingers.tcl -plain build/extracted/$$cell.spice cells/$$cell.sp build/extracted_rf/$$cell.spice || exit 1; \
+	done
 
 # Own measurement of LU.b and the wide-metal spacing on every built block
 rules:

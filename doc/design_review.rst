@@ -266,8 +266,10 @@ was checked against the files it cites.
        loads, and rows on a mix of extracted core and schematic cells would
        be called extracted.
      - medium
-     - Both cells carry estimated wire loads, and these figures are called
-       the extracted core with schematic bias and followers.
+     - While schematic, both cells carried estimated wire loads, and the
+       figures were called the extracted core with schematic bias and
+       followers. Both are now drawn, have lost their wire loads and are
+       simulated from their extractions.
      - Every row of the sign-off run.
 
 Review of the drawn core with wiring resistance
@@ -341,3 +343,17 @@ its capacitance-only sign-off stands for the drawn silicon.
        TopMetal1 return under the rows, so no bar carries more than half its
        branch.
      - The path budgets in the design notes ('Layout repairs').
+   * - Q2
+     - The fault that moves a model figure drew the vbf diode wide in
+       cells/lna_bias.sp. Once the bias is simulated from its own
+       extraction, no simulated netlist holds that file, so the faults
+       check would fail. The corners of the block configurations were not
+       in the lock either.
+     - high
+     - The slip is drawn in layout/lna_bias.tcl and in the schematic alike
+       (ten 1 um fingers in place of one), so LVS still matches, and its
+       fault entry rebuilds and extracts every block with
+       ``make layout extract``. The block configurations include the locked
+       signoff/velqa_blocks.limits.toml.
+     - Faults check of signoff/velqa.toml, where row iip3 catches the slip
+       at every corner.

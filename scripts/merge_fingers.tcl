@@ -9,7 +9,11 @@
 # junction areas and perimeters of the fingers are summed onto the schematic's
 # drain and source, since the kit's formulas assume sources at both ends.
 #
-# usage: tclsh scripts/merge_fingers.tcl EXTRACTED SCHEMATIC OUTPUT
+# With -plain, every multi-finger MOS of the schematic is merged the same
+# way without rfmode. A block of plain devices then simulates as one device
+# a finger group rather than one a finger, which its transient benches need.
+#
+# usage: tclsh scripts/merge_fingers.tcl [-plain] EXTRACTED SCHEMATIC OUTPUT
 
 proc fail {message} {
     puts stderr "merge_fingers: $message"
@@ -57,36 +61,54 @@ proc parameters {words} {
     return $found
 }
 
-# RF transistor key: gate, bulk and the unordered pair of channel nets
-proc key {drain gate source bulk} {
-    return [list $gate $bulk {*}[lsort [list $drain $source]]]
+# Transistor key: model, gate, bulk and the unordered pair of channel nets
+proc key {model drain gate source bulk} {
+    return [list $model $gate $bulk {*}[lsort [list $drain $source]]]
 }
 
+set plain 0
+if {[lindex $argv 0] eq "-plain"} {
+    set plain 1
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] != 3} {
-    fail "usage: tclsh scripts/merge_fingers.tcl EXTRACTED SCHEMATIC OUTPUT"
+    fail "usage: tclsh scripts/merge_fingers.tcl \[-plain\] EXTRACTED SCHEMATIC OUTPUT"
 }
 lassign $argv extracted_path schematic_path output_path
+set models [expr {$plain ? {sg13_lv_nmos sg13_lv_pmos} : {sg13_lv_nmos}}]
+set kind [expr {$plain ? "multi-finger" : "RF"}]
+set merged_what [expr {$plain ? "the fingers of multi-finger devices" : "RF fingers"}]
 
-# Collect the schematic's RF transistors
+# Finger groups that the merge takes
+proc taken {setting} {
+    global plain
+    if {$plain} {
+        return [expr {[dict exists $setting ng] && [dict get $setting ng] > 1}]
+    }
+    return [expr {[dict exists $setting rfmode] && [dict get $setting rfmode] == 1}]
+}
+
+# Collect the schematic's transistors to merge
 puts "reading $schematic_path"
 set schematic [dict create]
 foreach line [read_lines $schematic_path] {
     set words [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
     if {[llength $words] < 6 || [string index [lindex $words 0] 0] ni {X x}} continue
-    if {[lindex $words 5] ne "sg13_lv_nmos"} continue
+    set model [lindex $words 5]
+    if {$model ni $models} continue
     set setting [parameters [lrange $words 6 end]]
-    if {![dict exists $setting rfmode] || [dict get $setting rfmode] != 1} continue
+    if {![taken $setting]} continue
     foreach name {w l ng} {
         if {![dict exists $setting $name]} { fail "[lindex $words 0] has no $name" }
     }
-    set device_key [key {*}[lrange $words 1 4]]
+    set device_key [key $model {*}[lrange $words 1 4]]
     if {[dict exists $schematic $device_key]} {
-        fail "two RF devices of the schematic share the nets $device_key"
+        fail "two $kind devices of the schematic share the nets $device_key"
     }
     dict set schematic $device_key [list [lindex $words 0] [lrange $words 1 4] $setting]
 }
-if {[dict size $schematic] == 0} { fail "$schematic_path has no RF transistor" }
-puts "found [dict size $schematic] RF transistors in the schematic"
+if {[dict size $schematic] == 0} { fail "$schematic_path has no $kind transistor" }
+puts "found [dict size $schematic] $kind transistors in the schematic"
 
 # Group the extracted fingers by their nets
 puts "reading $extracted_path"
@@ -96,10 +118,10 @@ set subcircuit_seen 0
 foreach line [read_lines $extracted_path] {
     set words [regexp -all -inline {\S+} $line]
     if {[string tolower [lindex $words 0]] eq ".subckt"} { set subcircuit_seen 1 }
-    if {[llength $words] >= 6 && [lindex $words 5] eq "sg13_lv_nmos"} {
+    if {[llength $words] >= 6 && [lindex $words 5] in $models} {
         set setting [parameters [lrange $words 6 end]]
-        if {[dict exists $setting rfmode] && [dict get $setting rfmode] == 1} {
-            set device_key [key {*}[lrange $words 1 4]]
+        set device_key [key [lindex $words 5] {*}[lrange $words 1 4]]
+        if {$plain ? [dict exists $schematic $device_key] : [taken $setting]} {
             if {![dict exists $schematic $device_key]} {
                 fail "the RF finger [lindex $words 0] on $device_key has no device in the schematic"
             }
@@ -153,15 +175,17 @@ dict for {device_key entry} $schematic {
         fail "$name is [format %.4g [expr {$width * 1e6}]] um wide in the layout and [format %.4g [expr {$schematic_width * 1e6}]] um in the schematic"
     }
     if {abs($length - [value [dict get $setting l]]) > 1e-12} { fail "$name has another length in the layout" }
-    dict set merged $device_key [format "%s %s sg13_lv_nmos w=%.6gu l=%.6gu ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu rfmode=1" \
-        $name [join $nets] [expr {$width * 1e6}] [expr {$length * 1e6}] $count \
+    set line [format "%s %s %s w=%.6gu l=%.6gu ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu" \
+        $name [join $nets] [lindex $device_key 0] [expr {$width * 1e6}] [expr {$length * 1e6}] $count \
         [expr {$junction(ad) * 1e12}] [expr {$junction(as) * 1e12}] [expr {$junction(pd) * 1e6}] [expr {$junction(ps) * 1e6}]]
+    if {!$plain} { append line " rfmode=1" }
+    dict set merged $device_key $line
     puts "merged $count fingers into $name"
 }
 
 # Write the netlist with one line a device
 set handle [open $output_path w]
-puts $handle "* Generated by scripts/merge_fingers.tcl from $extracted_path: RF fingers merged into the schematic's devices"
+puts $handle "* Generated by scripts/merge_fingers.tcl from $extracted_path: $merged_what merged into the schematic's devices"
 foreach item $kept {
     lassign $item kind content
     if {$kind eq "device"} {

@@ -43,6 +43,31 @@ foreach kept {
 }
 tally::record renumbered $problems
 
+# Merge plain multi-finger devices of both types without rfmode
+puts "case plain"
+set output [file join $work plain.spice]
+file delete -force $output
+lassign [tally::run $script -plain [file join $cases plain.spice] [file join $cases plain_schematic.sp] $output] code values log
+set problems {}
+if {$code != 0} { lappend problems "exit $code: $log" }
+set text ""
+if {[file exists $output]} {
+    set handle [open $output]
+    set text [read $handle]
+    close $handle
+}
+set lines [split $text \n]
+foreach expected {
+    "XMf vdd in out vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=5p as=6p pd=14u ps=16u"
+    "XMs out in vdd vdd sg13_lv_pmos w=3u l=0.5u ng=3 ad=3p as=3p pd=6u ps=6u"
+    "X5 vss in vss vss sg13_lv_nmos ad=0.2p pd=1u as=0.2p ps=1u w=1u l=0.5u pre_layout=0"
+    "Cw0 out vss 2e-15"
+} {
+    if {[lsearch -exact $lines $expected] < 0} { lappend problems "no line '$expected'" }
+}
+if {[llength [lsearch -all $lines *rfmode*]] != 0} { lappend problems "rfmode written on a plain device" }
+tally::record plain $problems
+
 # Refuse netlists that do not hold the schematic's devices
 foreach {name file} {
     three_fingers three_fingers.spice

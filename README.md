@@ -16,23 +16,23 @@ The input device M0 is an inductively degenerated common-source stage. Its casco
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), which CI makes on every landing. lna_core is simulated from its extracted layout (Magic's extraction with the RF fingers merged back into the schematic's devices), and lna_bias, lna_follower and the inductors from their schematics with estimated wire loads. The source column calls this the extracted core with schematic bias and followers. The two model rows come from the Verilog-A model, which the model bench fits on that netlist at each corner and then runs.
+Every figure below comes from the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), which CI makes on every landing. lna_core, lna_bias and lna_follower are simulated from their extracted layouts (Magic's extraction with the fingers merged back into the schematic's devices, the RF model's gate resistance kept on the core's RF devices), and the inductors as lumped models. The routes between the blocks are not drawn yet, so cells/lna.sp holds estimated loads on them. The source column calls this the extracted blocks. The two model rows come from the Verilog-A model, which the model bench fits on that netlist at each corner and then runs.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| differential gain, pin to mixer, lowest in band | at least 10 dB | 21.4 dB at tt, 19.1 dB worst | fast_cold | extracted core, schematic bias and followers |
-| noise figure, highest in band | at most 5.0 dB | 3.39 dB at tt, 4.23 dB worst | slow_hot | extracted core, schematic bias and followers |
-| common mode over differential, 30 mismatch samples at every corner | at most -20 dB | -35.3 dB at tt, -27.7 dB worst | fast_hot | extracted core, schematic bias and followers |
-| supply power at tt | at most 12 mW | 9.26 mW | tt | extracted core, schematic bias and followers |
-| supply current settled after release | at most 1000 ns | 273 ns at tt, 624 ns worst | slow_cold | extracted core, schematic bias and followers |
-| output common mode settled after release | at most 1000 ns | 397 ns at tt, 411 ns worst | slow_hot | extracted core, schematic bias and followers |
-| power-down supply current | at most 2 uA | 0.63 uA | fast_hot | extracted core, schematic bias and followers |
-| whole LNA in transient, -30 dBm tone | at least 10 dB | 21.5 dB at tt, 19.1 dB worst | fast_cold | extracted core, schematic bias and followers |
-| late over early ringing | at most 0.05 | 0.015 | fast_cold | extracted core, schematic bias and followers |
+| differential gain, pin to mixer, lowest in band | at least 10 dB | 21.4 dB at tt, 19.1 dB worst | fast_cold | extracted blocks |
+| noise figure, highest in band | at most 5.0 dB | 3.39 dB at tt, 4.23 dB worst | slow_hot | extracted blocks |
+| common mode over differential, 30 mismatch samples at every corner | at most -20 dB | -35.3 dB at tt, -27.7 dB worst | fast_hot | extracted blocks |
+| supply power at tt | at most 12 mW | 9.26 mW | tt | extracted blocks |
+| supply current settled after release | at most 1000 ns | 273 ns at tt, 624 ns worst | slow_cold | extracted blocks |
+| output common mode settled after release | at most 1000 ns | 397 ns at tt, 411 ns worst | slow_hot | extracted blocks |
+| power-down supply current | at most 2 uA | 0.63 uA | fast_hot | extracted blocks |
+| whole LNA in transient, -30 dBm tone | at least 10 dB | 21.5 dB at tt, 19.1 dB worst | fast_cold | extracted blocks |
+| late over early ringing | at most 0.05 | 0.015 | fast_cold | extracted blocks |
 | two-tone IIP3, tones at 2.40 and 2.42 GHz | at least -10 dBm | -3.8 dBm at tt, -6.0 dBm worst | slow_cold | model fitted on the extracted core |
 | model gain against transistors, every band point | at most 1 dB | 0.0012 dB at tt, 0.0030 dB worst | slow_hot | model against the extracted core |
-| S11 (stretch) | at most -10 dB | -17.9 dB at tt, -14.2 dB worst | fast_hot | extracted core, schematic bias and followers |
-| noise figure (stretch) | at most 4.5 dB | 4.23 dB, met | slow_hot | extracted core, schematic bias and followers |
+| S11 (stretch) | at most -10 dB | -17.9 dB at tt, -14.2 dB worst | fast_hot | extracted blocks |
+| noise figure (stretch) | at most 4.5 dB | 4.23 dB, met | slow_hot | extracted blocks |
 
 The drawn core has its own sign-off, `signoff run signoff/velqa_core.toml`: zero DRC errors in the kit's deck, an LVS match, and the balance row on the extracted core with 30 mismatch samples at every corner. The core is 190 um by 205 um, 38,950 um2 (lna_core.area_um2 from its LVS check). The project's own measurement of the core (`make rules`) puts every N+ area within 1.94 um of a substrate tie, against the 20 um of LU.b, and finds no space beside a wide line below its rule.
 
@@ -42,7 +42,7 @@ A transistor two-tone run on the extracted core (`make record-two-tone`, runs/tw
 
 You need `signoff`, ngspice 45, OpenVAF, Magic, netgen, KLayout, tclsh, make and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and gnuplot for the datasheet plots. `signoff` is the sign-off command of the project. Its last line decides the outcome, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
-Compile the model, build the core, extract it, measure its layout rules, run the sign-off on every configuration and print the open items:
+Compile the model, build the drawn blocks, extract them, measure their layout rules, run the sign-off on every configuration and print the open items:
 
     make
 
@@ -69,9 +69,9 @@ While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt`
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: lna (top level), lna_core, lna_bias, lna_follower, inductor |
 | model/ | the Verilog-A model velqa_lna.va and its fitted cards, velqa_lna.lib (written by `make model-cards`) |
-| layout/ | the Magic Tcl script that draws lna_core, the extraction configuration that `make extract` uses and the one with wiring resistance that `make record-rc` uses |
+| layout/ | one Magic Tcl script a drawn block (lna_core, lna_bias, lna_follower) with the helpers they share (common.tcl), the extraction configuration that `make extract` uses and the one with wiring resistance that `make record-rc` uses |
 | benches/ | ngspice testbenches, the model bench (model.tcl), the mixer fixture, the shared harness and the measurement fragments in benches/measure |
-| signoff/ | the locked limits, the two configurations (velqa for the whole LNA, velqa_core for the drawn core) and the pending list |
+| signoff/ | the locked limits, the configurations (velqa for the whole LNA, velqa_core, velqa_bias and velqa_follower for the drawn blocks) and the pending list |
 | tests/ | tests of the project's measurements and scripts on inputs with known answers (tests/cases), and the planted faults (tests/faults) |
 | runs/ | recorded runs outside CI and their configurations |
 | scripts/ | the model fit and its card writer, the model sweeps, the layout rule measurement, the RF finger merge, the noise split and the plot scripts |
@@ -91,14 +91,14 @@ These make targets run outside CI and write their output to runs/.
 | crossings | every row's bench at the crossed corners of transistors, passives, supply and temperature |
 | sensitivity | balance and gain at tt with one element of the balance network stepped at a time |
 | noise-split | noise-factor contribution of each device group at slow_hot and 2.44 GHz |
-| plots | the datasheet curves in doc/img, from the extracted core with schematic bias and followers |
+| plots | the datasheet curves in doc/img, from the extracted core, bias and followers |
 | release | `signoff run --release` of each configuration |
 | compression | gain of the model against input power from -40 to 0 dBm at 2.400, 2.44 and 2.4835 GHz, with P1dB (CORNER=tt by default) |
 | iip3 | two-tone intercept of the model for four tone pairs across the band at tone powers from -40 to -15 dBm |
 
 `make model-cards` writes model/velqa_lna.lib from the model bench of the last sign-off run in build/signoff/velqa, and `make model-plots` draws the compression and IIP3 curves from the last sweeps.
 
-`tclsh scripts/core_picture.tcl` draws doc/img/core.png from the built core.
+`tclsh scripts/block_picture.tcl CELL` draws the picture of a built block into doc/img (core.png, bias.png and follower.png for lna_core, lna_bias and lna_follower).
 
 ## Open items
 

@@ -54,19 +54,19 @@ The specification judges IIP3 on the model, which the model bench fits on the ex
 
 ## Curves
 
-Gain and balance over frequency (extracted core with schematic bias and followers, `make plots`):
+Gain and balance over frequency (extracted core, bias and followers, `make plots`):
 
 ![gain and balance](img/gain.png)
 
-Noise figure over frequency (extracted core with schematic bias and followers, `make plots`):
+Noise figure over frequency (extracted core, bias and followers, `make plots`):
 
 ![noise figure](img/noise.png)
 
-Input reflection (extracted core with schematic bias and followers, `make plots`):
+Input reflection (extracted core, bias and followers, `make plots`):
 
 ![S11](img/match.png)
 
-Supply current after power-down release (extracted core with schematic bias and followers, `make plots`):
+Supply current after power-down release (extracted core, bias and followers, `make plots`):
 
 ![wake-up](img/wake.png)
 

@@ -128,7 +128,7 @@ scripts/layout_rules.tcl reads the flattened core that the layout script writes 
 
 model/velqa_lna.va describes the LNA at its pins. The input is a 50 ohm resistor, so v(rfin) is half the source EMF. The input voltage, with the input-referred noise added, passes through the cubic a1 x - a3 x^3, which is held at its peak beyond the turning point, and then through a band-pass resonance of unit gain at fc with quality factor q. The resonance is a parallel RLC written with ddt on two internal nodes. The outputs split the differential signal with the fitted amplitude and phase imbalance, where the phase part uses the inductor current of the resonance, which leads the tank voltage by 90 degrees in the band. The pd input moves an internal enable through a first-order lag of 100 ns, and the enable scales the gain, the output common mode and the supply current between its two fitted values. `make model` compiles it with OpenVAF into build/model.
 
-The model bench (benches/model.tcl, bench model of signoff/velqa.toml) runs at each corner on the extracted core with schematic bias and followers. It runs the transistor AC over 23 band points, the noise over the band, the power-down current from a 2 us transient and a single tone at 2.44 GHz from -35 to -20 dBm in 3 dB steps. The gain throughout is vdm over half the source EMF, which is the model's reference too (case C2). It fits the resonance from the magnitudes at 2.400, 2.44175 and 2.4835 GHz only: 1/|H|^2 is linear in 1, f^2 and 1/f^2, so the three points give a1, fc and q exactly. It fits the complex fundamental gain of the sweep as g0 + g2 A^2, and a3 takes the magnitude of -4/3 g2 a1/g0 (case C1). The noise figure is the band's highest, the supply current that of the -35 dBm run. It then runs the compiled model in the same mixer fixture and prints the largest gain difference over all 23 points, so 20 of them judge the fit, and the model's two-tone intercept at -30 dBm a tone. The arithmetic is in scripts/model_fit.tcl, with tests in tests/model_fit.tcl. `make model-cards` writes the fitted cards of the last sign-off run into model/velqa_lna.lib.
+The model bench (benches/model.tcl, bench model of signoff/velqa.toml) runs at each corner on the extracted core, bias and followers. It runs the transistor AC over 23 band points, the noise over the band, the power-down current from a 2 us transient and a single tone at 2.44 GHz from -35 to -20 dBm in 3 dB steps. The gain throughout is vdm over half the source EMF, which is the model's reference too (case C2). It fits the resonance from the magnitudes at 2.400, 2.44175 and 2.4835 GHz only: 1/|H|^2 is linear in 1, f^2 and 1/f^2, so the three points give a1, fc and q exactly. It fits the complex fundamental gain of the sweep as g0 + g2 A^2, and a3 takes the magnitude of -4/3 g2 a1/g0 (case C1). The noise figure is the band's highest, the supply current that of the -35 dBm run. It then runs the compiled model in the same mixer fixture and prints the largest gain difference over all 23 points, so 20 of them judge the fit, and the model's two-tone intercept at -30 dBm a tone. The arithmetic is in scripts/model_fit.tcl, with tests in tests/model_fit.tcl. `make model-cards` writes the fitted cards of the last sign-off run into model/velqa_lna.lib.
 
 Model bench of the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), on the repaired core:
 
@@ -173,6 +173,35 @@ vcas is a replica of MB at its current density plus a 14.5 kohm rsil drop of 0.2
 The one-shot charges a 1.35 pF cap_cmim from a 2 uA copy of the reference. A long, narrow inverter detects the threshold, and fc is high while pd is high or the capacitor has not tripped. In the whole LNA fc falls 345 ns after the pd edge at fast_cold, 391 ns at tt and 429 ns at slow_hot, against the 250 ns minimum at slow_cold (plot_wake bench of runs/plots.toml, `make plots`).
 
 Each follower is AC-coupled through Cc (1.35 pF) with a 1.45 kohm rsil gate feed from vfg. The NMOS follower is 240 um / 0.13 um in 48 fingers of 5 um, which runs at 5 uA per um, and the sink is 60 fingers of 1 um at L = 0.5 um, which mirrors the 1 um / 0.5 um diode at 60 to 1 (1.2 mA). Its gain into the mixer pair is 0.74 at tt and 0.73 to 0.75 over the corners (`make record-op`, runs/op_point.txt), limited by body effect, output conductance and the 240 um gate on the feed. The 60 um follower of the first cut gave 0.78, but its noise took 0.23 of noise factor at slow_hot against 0.10 now (see 'Stretch noise figure').
+
+## Drawn bias and follower
+
+layout/lna_bias.tcl and layout/lna_follower.tcl draw the two blocks in Magic from the kit's generators, in the manner of the core, and `make layout` builds them with it. One follower layout serves both outputs. Each block has its own configuration (signoff/velqa_bias.toml, signoff/velqa_follower.toml) that judges DRC, LVS, extraction and one row on the block alone at the five corners of the blocks' locked limits, and signoff/velqa.toml simulates both from signoff's own extraction, since neither has RF devices whose gate resistance a finger split would hide.
+
+### Bias
+
+The bias is drawn as six rows of single-sided devices with routing channels between them. Each row has its gate contacts on one side, and its source and drain stripes run out on Metal1 to pads with 2 by 2 Via1 cuts on the other, from which Metal2 stubs drop to Metal3 tracks in the channel. Metal4 risers join a net's tracks across channels. From south to north:
+
+| row | gates | devices |
+|---|---|---|
+| N2 | down | the source switches of the iref diode and its sinks, the fc NMOS pair |
+| N1 | up | the iref diode XMref (5 fingers of 1 um, L = 1 um) and its sinks XMsink_p (2) and XMsink_c (1), with a dummy at each end |
+| N3 | down | the pd buffer NMOS, the pull-downs, the one-shot reset, the detector NMOS and the replicas XMbf_d, XMcs_d, XMfg_r and XMfg_d |
+| P1 | up | the pd buffer PMOS, the gate pull-ups, the fc PMOS, the detector PMOS, the one-shot source and XMpcas |
+| P2 | down | the cascodes (5 um fingers, L = 0.5 um) with a dummy at each end |
+| P3 | up | the reference and its copies as one row of 20 fingers of 5 um (L = 1 um) |
+
+The P3 row holds nine units of two fingers in the order nbias, nbias, vbf, vcas, reference, vfg, nbias, nbias, nbias, with the reference in the middle and a dummy finger at each end, so every copy sees the reference's environment. XMbf_d and XMcs_d are each the middle finger of three, with dummy fingers beside them as MB has in the core, and XMcs_d runs at MB's current density. A ptap ring closes around the NMOS rows and an ntap ring around the PMOS rows inside one nwell, with tap strips across every channel, so no N+ area is more than 10.8 um from a tie (`make rules`). XRcs is drawn as 20 straight rsil segments in series east of the ring, and the four MIM capacitors sit over the rows. nbias, vcas and fc leave on the east edge toward the core, vfg and vbf on the north edge toward the followers, and iref and pd on the west edge.
+
+The three dummies whose gates sit on a signal net (pg, vbf, cs1) are in the schematic, because LVS keeps a shorted device whose gate is on another net. Dummies with every terminal on one net drop out.
+
+The mirror-current row runs benches/bias_mirror.sp, in which the extracted bias feeds a copy of the core's mirror: MB between its two dummies, and one M0 finger under one M2 finger on vcas, with 32 times RD0 and the loss of Ld0 as the drain load, so the finger sits at the x0 voltage of the core. The band is 58 to 110 uA. Its ends are 0.8 of the lowest nominal corner (72.9 uA at slow_cold) and 1.2 of the highest (91.8 uA at fast_hot). The band was set by shifting the branch current a fifth either way, with the nbias source built from four and from six units in place of five in a scratch copy of the whole LNA (ac, noise and wakeup benches, one corner each). At four units nf at slow_hot is 4.41 dB against 4.23 dB, under the 4.5 dB stretch row, and the lowest gain is 18.8 dB at fast_cold. At six units nf at slow_hot is 4.14 dB, and the supply power at fast_cold is 12.0 mW (the row holds power at tt only). A single MB finger sets all 32 fingers of M0, so its mismatch moves the whole branch, and the 30 samples a corner spread by about 6 uA (one sigma).
+
+### Follower
+
+The follower is 109.5 um by 39.5 um, with the core above it and the mixer below. Mf (48 fingers of 5 um) sits over the sink row, Cc on the left and Cb on the right, and Rg runs along the top edge as one straight segment. Both rows of Mf's gate contacts are strapped on Metal1 and Metal2, and the two rails climb to TopMetal1 on the Cc side and are joined at the far end. The drain (vdd) and source (out) bars are doubled on Metal3 and Metal4, 1.915 um wide on each metal and 0.8 um apart, and leave at both ends, so the worst bar carries about 0.5 mA per um at fast_hot (1.2 mA). The sink Ms is one row of 62 fingers of 1 um at L = 0.5 um, with a shorted dummy at each end in the schematic as well, and its gates are contacted on the top side only, which keeps the out bar away from vbf. in and vdd leave on the top edge, out and vss on the bottom edge, and vfg and vbf on the right edge toward the bias.
+
+The gate node gf is a high-impedance RF node, so every femtofarad on it divides the gain. The first layout put 34.5 fF on gf and gave 0.696 at slow_hot against the 0.70 row. Cut rows along the rails under a TopMetal1 plate (16 fF), the generator's guard ring with Metal2 over it (8 fF) and lifts at the far end (9 fF) took most of it. The lifts now sit on the Cc side only, the rails are joined at the far end, and the ring is drawn by the script clear of the gate bars, which leaves 19.5 fF on gf to vss. Mf's own stripes put 37 fF between out and vdd, which the 20 fF estimate left out, so the extracted gain at tt is 0.719 against 0.739 on the schematic.
 
 ## Noise at slow_hot
 
@@ -294,6 +323,26 @@ The layout reached zero DRC errors and an LVS match after these fixes.
 - The rppd had no EXTBlock in the GDS, so LVS saw no resistor. `make layout` adds the mark (scripts/resistor_marks.tcl).
 - With MB between two dummies whose gates share its contact bar, LVS dropped the dummy on nbias but kept the one with drain and source on vss and its gate on nbias. Both dummies are now in the schematic.
 - Once the bars of M3 were doubled and linked at both ends, the planted layout fault that cut the x1 bar short left x1 joined through Metal4, so LVS would no longer catch it. The fault now draws the bar of M3's sources as a drain bar, which leaves the sources open, and LVS fails on it.
+
+### Bias and follower layout failures
+
+The two blocks reached zero DRC errors and an LVS match after these fixes.
+- A Metal1 notch of 0.07 um between a stripe pad and its bar in the bias (M1.b). The first pad row now sits 0.68 um from the row edge, so the pad meets the bar.
+- A single-finger pad pushed sideways with no link to its stripe (M1.b). The bar now runs from the stripe to the pad.
+- Notches between a gate stub and the generator's gate via pads (M2.b). Each stub is centred on one finger's pad.
+- A 0.12 um corner gap between two neighbouring devices' Metal1 in row N3 (M1.b). Devices are spaced by their Metal1 extent, not by their pad centres.
+- Latch-up and well rules (LU.a, LU.b, NW.b1, NBL.d) before the rings were drawn. Tap strips now cross every channel, and one nwell covers the PMOS rows.
+- Ports without labels, so LVS matched no pin. Every port is labelled with `pin`.
+- Extra NMOS and PMOS devices in the extracted bias: dummies with drain and source shorted and their gate on a signal. They are in the schematic.
+- The sink's end dummies in the follower, counted by LVS as a third device. They are in the schematic.
+- The follower sink stripes' Metal2 under the via cover was 0.138 um2 (M2.d). It is 0.24 um wide.
+- The follower's vss bar ended in the middle of the last source finger (M3.a). It runs past it.
+- The generator's guard ring moves 0.19 um toward the gates when the bottom contacts are off (pSD.j). The follower's rings are drawn by the script at the usual spacing.
+- The first placement of a dummy line beside XMbf_d stopped the planted vbf fault from applying. The dummy lines sit at the end of the cell.
+
+### Sign-off time with the drawn followers
+
+The first sign-off run on the drawn bias and followers took 1,231 s for its rows against 210 s with the schematic blocks, because Magic extracts every finger as its own device, so each follower became 110 transistors and the bias 103. The transient benches (model tones, whole, wakeup, stability) carry the cost. `make extract` now also merges the fingers of every multi-finger device of lna_bias and lna_follower back into the schematic's device (scripts/merge_fingers.tcl -plain, the same merge as the core's without rfmode, junction areas summed by net), and signoff/velqa.toml simulates those netlists. The rows then took 316 s. Against the merged netlist, the split one gave 0.08 to 0.14 dB less gain and 0.005 to 0.009 dB more noise figure at the five corners, and the intercept within 0.02 dB. Balance with mismatch moved by up to 0.7 dB, because each finger of the split netlist draws its own mismatch sample. Both rows keep wide margins, so the sign-off stands on the merged netlist, and its gain figures may read up to 0.14 dB high. The block configurations still judge signoff's own split extraction.
 
 ### Model and model bench failures
 
