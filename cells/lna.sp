@@ -22,7 +22,9 @@ XLs1 s1 vss inductor l=1.5n q=10 $ set with the balance network
 XLd0 vdd d0 inductor l=15n q=10 $ largest that a Q-10 spiral gives in the band; RD0 sets the gain
 XLd1 vdd d1 inductor l=15n q=10 $ as Ld0
 
-* estimated wire loads
+* estimated route loads
+* The blocks are not placed into one macro yet, so the routes between them
+* and to the pins are estimates.
 Cw_rfin rfin vss 40f $ pad route to Lg
 Cw_in in vss 15f
 Cw_g1 g1 vss 10f

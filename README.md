@@ -20,23 +20,31 @@ Every figure below comes from the sign-off run `signoff run signoff/velqa.toml` 
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| differential gain, pin to mixer, lowest in band | at least 10 dB | 21.4 dB at tt, 19.1 dB worst | fast_cold | extracted blocks |
-| noise figure, highest in band | at most 5.0 dB | 3.39 dB at tt, 4.23 dB worst | slow_hot | extracted blocks |
-| common mode over differential, 30 mismatch samples at every corner | at most -20 dB | -35.3 dB at tt, -27.7 dB worst | fast_hot | extracted blocks |
-| supply power at tt | at most 12 mW | 9.26 mW | tt | extracted blocks |
-| supply current settled after release | at most 1000 ns | 273 ns at tt, 624 ns worst | slow_cold | extracted blocks |
-| output common mode settled after release | at most 1000 ns | 397 ns at tt, 411 ns worst | slow_hot | extracted blocks |
+| differential gain, pin to mixer, lowest in band | at least 10 dB | 21.3 dB at tt, 19.0 dB worst | fast_cold | extracted blocks |
+| noise figure, highest in band | at most 5.0 dB | 3.39 dB at tt, 4.24 dB worst | slow_hot | extracted blocks |
+| common mode over differential, 30 mismatch samples at every corner | at most -20 dB | -35.8 dB at tt, -27.5 dB worst | slow_cold | extracted blocks |
+| supply power at tt | at most 12 mW | 9.27 mW | tt | extracted blocks |
+| supply current settled after release | at most 1000 ns | 279 ns at tt, 629 ns worst | slow_cold | extracted blocks |
+| output common mode settled after release | at most 1000 ns | 410 ns at tt, 424 ns worst | slow_hot | extracted blocks |
 | power-down supply current | at most 2 uA | 0.63 uA | fast_hot | extracted blocks |
 | whole LNA in transient, -30 dBm tone | at least 10 dB | 21.5 dB at tt, 19.1 dB worst | fast_cold | extracted blocks |
-| late over early ringing | at most 0.05 | 0.015 | fast_cold | extracted blocks |
-| two-tone IIP3, tones at 2.40 and 2.42 GHz | at least -10 dBm | -3.8 dBm at tt, -6.0 dBm worst | slow_cold | model fitted on the extracted core |
-| model gain against transistors, every band point | at most 1 dB | 0.0012 dB at tt, 0.0030 dB worst | slow_hot | model against the extracted core |
-| S11 (stretch) | at most -10 dB | -17.9 dB at tt, -14.2 dB worst | fast_hot | extracted blocks |
-| noise figure (stretch) | at most 4.5 dB | 4.23 dB, met | slow_hot | extracted blocks |
+| late over early ringing | at most 0.05 | 0.014 | fast_cold | extracted blocks |
+| two-tone IIP3, tones at 2.40 and 2.42 GHz | at least -10 dBm | -4.5 dBm at tt, -6.4 dBm worst | slow_cold | model fitted on the extracted blocks |
+| model gain against transistors, every band point | at most 1 dB | 0.0012 dB at tt, 0.0032 dB worst | slow_hot | model against the extracted blocks |
+| S11 (stretch) | at most -10 dB | -17.9 dB at tt, -14.3 dB worst | fast_hot | extracted blocks |
+| noise figure (stretch) | at most 4.5 dB | 4.24 dB, met | slow_hot | extracted blocks |
 
-The drawn core has its own sign-off, `signoff run signoff/velqa_core.toml`: zero DRC errors in the kit's deck, an LVS match, and the balance row on the extracted core with 30 mismatch samples at every corner. The core is 190 um by 205 um, 38,950 um2 (lna_core.area_um2 from its LVS check). The project's own measurement of the core (`make rules`) puts every N+ area within 1.94 um of a substrate tie, against the 20 um of LU.b, and finds no space beside a wide line below its rule.
+Each drawn block has its own sign-off, with zero DRC errors in the kit's deck, an LVS match, its extraction and one row on the block alone at every corner. Every one gives SIGNOFF PASS, and its area comes from its LVS check.
 
-A transistor two-tone run on the extracted core (`make record-two-tone`, runs/two_tone.txt) gives an intercept of -3.7 dBm at tt and -5.8 dBm at slow_cold, 0.13 dB above the model at both corners. The model's input P1dB at tt is -13.4 dBm (`make compression`). The datasheet in doc/datasheet.md gives every corner and shows how to use the model in a system simulation, and doc/design_notes.md gives the sizing, the layout, the model fit and the failures met on the way.
+| block | configuration | area | row on the block alone |
+|---|---|---|---|
+| lna_core | `signoff run signoff/velqa_core.toml` | 38,950 um2 (190 um by 205 um) | balance, 30 mismatch samples a corner: -27.5 dB worst (at most -20 dB) |
+| lna_bias | `signoff run signoff/velqa_bias.toml` | 9,333 um2 | current of one M0 finger in a copy of the core's mirror, 30 samples a corner: 62.4 to 103.8 uA (58 to 110 uA) |
+| lna_follower | `signoff run signoff/velqa_follower.toml` | 4,323 um2 (109.5 um by 39.5 um) | voltage gain into one mixer switch pair at 2.44 GHz: 0.707 worst, at slow_hot (at least 0.70) |
+
+The project's own measurement of the blocks (`make rules`) puts every N+ area within 1.94 um (core), 10.8 um (bias) and 3.75 um (follower) of a substrate tie, against the 20 um of LU.b, and finds no space beside a wide line below its rule.
+
+A transistor two-tone run on the extracted blocks (`make record-two-tone`, runs/two_tone.txt) gives an intercept of -4.3 dBm at tt and -6.2 dBm at slow_cold, 0.18 and 0.13 dB above the model. The model's input P1dB at tt is -14.1 dBm (`make compression`). The datasheet in doc/datasheet.md gives every corner and shows how to use the model in a system simulation, and doc/design_notes.md gives the sizing, the layout, the model fit and the failures met on the way.
 
 ## Getting started
 
@@ -85,7 +93,7 @@ These make targets run outside CI and write their output to runs/.
 |---|---|
 | record-wake | wake-up with iref on, iref at the pd edge, iref 200 ns late, and pd asserted again 200 ns into the fast-charge pulse, at tt, slow_cold and fast_hot |
 | record-pd | power-down current with the LO-high switch on and with both switch gates at vss, at fast_hot and tt |
-| record-two-tone | transistor two-tone intercept on the extracted core at tt and slow_cold |
+| record-two-tone | transistor two-tone intercept on the extracted blocks at tt and slow_cold |
 | record-rc | extraction of the core with wiring resistance (layout/extract_rc.toml), its path resistances in series with the merged RF devices, and nf at slow_hot and balance at tt on both netlists (runs/rc_extraction.txt) |
 | record-op | operating point of M0 to M3 (current, gm/Id, drain-source and saturation voltage of M0), vcas, nbias and the follower gain at every corner, on the extracted and the schematic core |
 | crossings | every row's bench at the crossed corners of transistors, passives, supply and temperature |
@@ -102,4 +110,17 @@ These make targets run outside CI and write their output to runs/.
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it. Every row of both configurations is met at every corner, the 4.5 dB stretch row of the noise figure included. The pending list holds the project's own figures of the rc record that are still missed after three recorded attempts: the noise figure at slow_hot moves by 0.11 dB from the capacitance-only extraction to the one with wiring resistance (budget 0.05 dB) and balance at tt by 1.2 dB (budget 1 dB), because the s0 and s1 paths measure 1.44 and 1.41 ohm against 0.5 ohm and g1 1.07 ohm against 1 ohm. It also lists the parts of the second release that are not built yet: the drawn bias and followers with their own configurations, the model's behaviour outside its fitting fixture, and the gain-step mode. Four planted faults are in place: tests/faults/lg1_returned_to_vss.patch must fail the balance_all_corners row of velqa, tests/faults/vbf_diode_drawn_wide.patch the iip3 row of velqa, and tests/faults/x1_bar_on_m3_drains.patch the LVS of velqa_core. The fourth, tests/faults/lg1_takes_lg_value.patch, no longer fails balance_all_corners on the repaired core (-20.1 dB at its worst), so it stands in signoff/pending as a listed miss, and velqa ends in SIGNOFF OPEN rather than SIGNOFF PASS until it is resolved.
+signoff/pending lists what is not met or not built yet, and CI prints it. Every row of both configurations is met at every corner, the 4.5 dB stretch row of the noise figure included. The pending list holds the project's own figures of the rc record that are still missed after three recorded attempts: the noise figure at slow_hot moves by 0.11 dB from the capacitance-only extraction to the one with wiring resistance (budget 0.05 dB) and balance at tt by 1.2 dB (budget 1 dB), because the s0 and s1 paths measure 1.44 and 1.41 ohm against 0.5 ohm and g1 1.07 ohm against 1 ohm. It also lists the parts that are not built yet: the assembly of the blocks into one macro (their routes carry estimated loads in cells/lna.sp), the model's behaviour outside its fitting fixture, and the gain-step mode.
+
+These planted faults are in place, each a patch that the faults check applies to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/lg1_returned_to_vss.patch | the lower end of Lg1 on vss in place of vb1 | balance_all_corners of velqa |
+| tests/faults/vbf_diode_drawn_wide.patch | the vbf diode drawn as ten fingers in the bias layout and schematic alike | iip3 of velqa, at every corner |
+| tests/faults/x1_bar_on_m3_drains.patch | the bar of M3's sources drawn as a drain bar | LVS of velqa_core |
+| tests/faults/nbias_unit_on_vbf.patch | one nbias mirror unit of the bias wired as a vbf unit | LVS of velqa_bias |
+| tests/faults/follower_source_open.patch | the follower's source left open from its sink | LVS of velqa_follower |
+| tests/faults/lg1_takes_lg_value.patch | Lg1 given the 8 nH of Lg | not caught: balance stays at -20.1 dB at its worst, inside the limit |
+
+The last one stands in signoff/pending as a listed miss, so velqa ends in SIGNOFF OPEN rather than SIGNOFF PASS until it is resolved. velqa_core, velqa_bias and velqa_follower end in SIGNOFF PASS.

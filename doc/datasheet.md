@@ -1,8 +1,8 @@
 # Velqa datasheet
 
-Velqa is a 2.4 GHz quasi-differential LNA for IHP SG13G2. It amplifies a single-ended 50 ohm antenna signal into a differential pair of source-follower outputs that drive a passive mixer, with no balun. It draws 9.26 mW at 1.2 V and 27 C, and less than 0.7 uA in power-down.
+Velqa is a 2.4 GHz quasi-differential LNA for IHP SG13G2. It amplifies a single-ended 50 ohm antenna signal into a differential pair of source-follower outputs that drive a passive mixer, with no balun. It draws 9.27 mW at 1.2 V and 27 C, and less than 0.7 uA in power-down.
 
-Each figure names its source and the run that made it. Most come from the extracted core with schematic bias and followers: lna_core is simulated from its drawn layout, extracted by Magic with the RF fingers merged back into the schematic's devices, and lna_bias, lna_follower and the lumped inductors from their schematics with junction areas and estimated wire loads. The intercept, compression and the model's agreement come from the Verilog-A model, fitted on that same netlist at each corner. The tables come from the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), which CI makes on every landing, and the curves from `make plots` and `make model-plots`.
+Each figure names its source and the run that made it. Most come from the extracted blocks: lna_core, lna_bias and lna_follower are simulated from their drawn layouts, extracted by Magic with the fingers merged back into the schematic's devices (the RF model's gate resistance kept on the core's RF devices), and the inductors as lumped models. The routes between the blocks are not drawn yet, and cells/lna.sp holds estimated loads on them. The intercept, compression and the model's agreement come from the Verilog-A model, fitted on that same netlist at each corner. The tables come from the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), which CI makes on every landing, and the curves from `make plots` and `make model-plots`.
 
 ## Operating conditions
 
@@ -31,26 +31,26 @@ The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 
 
 ## Electrical characteristics
 
-Extracted core with schematic bias and followers except where a row says model, sign-off run. Gain, NF, balance and S11 are the worst point over the band.
+Extracted blocks except where a row says model, sign-off run. Gain, NF, balance and S11 are the worst point over the band.
 
 | figure | tt | slow_cold | slow_hot | fast_hot | fast_cold | limit |
 |---|---|---|---|---|---|---|
-| differential gain (dB) | 21.4 | 20.7 | 22.1 | 20.8 | 19.1 | at least 10 |
-| noise figure (dB) | 3.39 | 2.85 | 4.23 | 3.97 | 2.75 | at most 5.0 (stretch 4.5) |
-| balance, worst of 30 mismatch samples (dB) | -35.3 | -27.7 | -31.6 | -27.7 | -31.1 | at most -20 |
-| S11 (dB) | -17.9 | -17.5 | -18.5 | -14.2 | -14.7 | stretch, at most -10 |
-| whole LNA gain at -30 dBm (dB) | 21.5 | 21.0 | 22.4 | 20.9 | 19.1 | at least 10 |
-| supply current settle (ns) | 273 | 624 | 521 | 234 | 209 | at most 1000 |
-| output common mode settle (ns) | 397 | 384 | 411 | 403 | 287 | at most 1000 |
+| differential gain (dB) | 21.3 | 20.6 | 22.0 | 20.8 | 19.0 | at least 10 |
+| noise figure (dB) | 3.39 | 2.85 | 4.24 | 3.97 | 2.75 | at most 5.0 (stretch 4.5) |
+| balance, worst of 30 mismatch samples (dB) | -35.8 | -27.5 | -31.1 | -28.0 | -30.8 | at most -20 |
+| S11 (dB) | -17.9 | -17.5 | -18.6 | -14.3 | -14.7 | stretch, at most -10 |
+| whole LNA gain at -30 dBm (dB) | 21.5 | 20.9 | 22.3 | 20.9 | 19.1 | at least 10 |
+| supply current settle (ns) | 279 | 629 | 522 | 241 | 214 | at most 1000 |
+| output common mode settle (ns) | 410 | 399 | 424 | 414 | 297 | at most 1000 |
 | power-down current (uA) | 0.021 | 0.0003 | 0.025 | 0.63 | 0.014 | at most 2 |
-| late over early ringing | 0.006 | 0.007 | 0.002 | 0.006 | 0.015 | at most 0.05 |
-| supply power (mW) | 9.26 | 7.37 | 7.66 | 11.2 | 10.7 | at most 12 at tt |
-| two-tone IIP3, tones at 2.40 and 2.42 GHz (dBm), model | -3.8 | -6.0 | -5.2 | -3.0 | -4.4 | at least -10 |
-| model gain against transistors, worst band point (dB), model | 0.0012 | 0.0019 | 0.0030 | 0.0008 | 0.0005 | at most 1 |
+| late over early ringing | 0.006 | 0.006 | 0.002 | 0.006 | 0.014 | at most 0.05 |
+| supply power (mW) | 9.27 | 7.37 | 7.66 | 11.2 | 10.7 | at most 12 at tt |
+| two-tone IIP3, tones at 2.40 and 2.42 GHz (dBm), model | -4.5 | -6.4 | -5.8 | -3.6 | -4.6 | at least -10 |
+| model gain against transistors, worst band point (dB), model | 0.0012 | 0.0019 | 0.0032 | 0.0008 | 0.0006 | at most 1 |
 
-The noise figure meets the 4.5 dB stretch goal at every corner. Supply power is held to the specification at tt only, and the other corners are given for reference. The output common mode is 0.41 V at tt, 0.31 V at slow_cold and 0.50 V at fast_hot (wakeup bench).
+The noise figure meets the 4.5 dB stretch goal at every corner. Supply power is held to the specification at tt only, and the other corners are given for reference. The output common mode is 0.41 V at tt, 0.31 V at slow_cold and 0.50 V at fast_hot (wakeup bench of the sign-off run).
 
-The specification judges IIP3 on the model, which the model bench fits on the extracted core at each corner and then runs with two tones of -30 dBm. A transistor two-tone run on the extracted core with the same tones gives -3.7 dBm at tt and -5.8 dBm at slow_cold (`make record-two-tone`, runs/two_tone.txt), 0.13 dB above the model at both corners. The input P1dB of the model is -13.4 dBm at tt (`make compression`, runs/compression.txt).
+The specification judges IIP3 on the model, which the model bench fits on the extracted core at each corner and then runs with two tones of -30 dBm. A transistor two-tone run on the extracted blocks with the same tones gives -4.3 dBm at tt and -6.2 dBm at slow_cold (`make record-two-tone`, runs/two_tone.txt), 0.18 and 0.13 dB above the model. The input P1dB of the model is -14.1 dBm at tt (`make compression`, runs/compression.txt).
 
 ## Curves
 
@@ -82,7 +82,7 @@ Two-tone IIP3 against the power of each tone, for four tone pairs across the ban
 
 When pd is high, the bias block cuts every mirror output and pulls the bias nodes, the cascode gates and the follower gates to vss. The reference current keeps flowing to vss through its input diode. Each RF branch then has two off devices in series and each follower is off, whatever the LO does.
 
-When pd falls, the mirror charges the bias nodes while the fast-charge switches hold the RF gate and vb1 on the bias diode for 345 ns at fast_cold, 391 ns at tt and 429 ns at slow_hot (plot_wake bench of runs/plots.toml). No current is boosted, so a longer pulse causes no overshoot. The supply current settles within 2% in at most 624 ns and the output common mode within 10 mV in at most 411 ns (sign-off run). With the reference current arriving 200 ns after the pd edge, the settle times from the edge grow by 200 ns (824 ns at slow_cold). Asserting pd again 200 ns into the pulse for 100 ns resets the one-shot, and the settle times from the last release are within 10 ns of those of a first release (`make record-wake`, runs/wake_cases.txt).
+When pd falls, the mirror charges the bias nodes while the fast-charge switches hold the RF gate and vb1 on the bias diode for 370 ns at fast_cold, 421 ns at tt and 466 ns at slow_hot (plot_wake bench of runs/plots.toml). No current is boosted, so a longer pulse causes no overshoot. The supply current settles within 2% in at most 629 ns and the output common mode within 10 mV in at most 424 ns (sign-off run). With the reference current arriving 200 ns after the pd edge, the settle times from the edge grow by 200 ns (830 ns at slow_cold). Asserting pd again 200 ns into the pulse for 100 ns resets the one-shot, and the settle times from the last release are within 8 ns of those of a first release (`make record-wake`, runs/wake_cases.txt).
 
 ## Using the model in a system simulation
 
@@ -98,19 +98,19 @@ The sections are tt, slow_cold, slow_hot, fast_hot and fast_cold. Every paramete
 
 | parameter | meaning | tt card |
 |---|---|---|
-| a1 | differential gain vdm over half the source EMF, at fc | 11.61 (21.29 dB) |
-| a3 | cubic coefficient in 1/V^2, positive compresses | 369 |
-| fc, q | centre and quality factor of the band-pass resonance | 2.263 GHz, 1.90 |
-| imbalance_db, imbalance_deg | outp over -outn, magnitude and phase, at the band centre | -0.0001 dB, -0.30 deg |
+| a1 | differential gain vdm over half the source EMF, at fc | 11.65 (21.32 dB) |
+| a3 | cubic coefficient in 1/V^2, positive compresses | 430 |
+| fc, q | centre and quality factor of the band-pass resonance | 2.258 GHz, 1.96 |
+| imbalance_db, imbalance_deg | outp over -outn, magnitude and phase, at the band centre | 0.07 dB, -0.73 deg |
 | nf_db | noise figure against 50 ohm at 290 K, highest in the band | 3.39 dB |
-| idd_on, idd_pd | supply current amplifying and in power-down | 7.67 mA, 21 nA |
+| idd_on, idd_pd | supply current amplifying and in power-down | 7.68 mA, 21 nA |
 | vcm | output common mode | 0.41 V |
 | t_wake | time constant of the enable after pd falls | 100 ns |
 | rin, rout, riref | input resistance, output source resistance, iref pin resistance | 50 ohm, 1 ohm, 10 kohm |
 
 The input is a plain 50 ohm resistor, so the model gives half the source EMF at rfin and no reflection. Gain and intercept are referred to that half EMF, which is the available power of the source, so a system simulation with a 50 ohm source sees the transducer gain of the real part. The cubic is held at its peak beyond its turning point, so the model saturates smoothly above about -10 dBm at tt. The noise is white and added at the input. The outputs are voltage sources with 1 ohm, fitted with the passive-mixer switch pairs as their load, so drive the same mixer.
 
-The model leaves out what its fit does not measure. The input match is ideal, the wake-up is a single 100 ns lag (the transistors settle in 209 to 624 ns, see above), the gain outside the band follows the fitted second-order shape only, and the iref pin is a resistor. It has no mismatch, so its balance is that of the nominal corner. Use the transistor netlist for anything that depends on these.
+The model leaves out what its fit does not measure. The input match is ideal, the wake-up is a single 100 ns lag (the transistors settle in 214 to 629 ns, see above), the gain outside the band follows the fitted second-order shape only, and the iref pin is a resistor. It has no mismatch, so its balance is that of the nominal corner. Use the transistor netlist for anything that depends on these.
 
 ## Layout and area
 
@@ -118,7 +118,28 @@ The drawn core, lna_core, is 190 um by 205 um, an area of 38,950 um2 (lna_core.a
 
 ![drawn core](img/core.png)
 
-The picture is drawn from the built core by `tclsh scripts/core_picture.tcl`. The project's own measurement of the built core (`make rules`) places every N+ area within 1.94 um of a substrate tie (LU.b allows 20 um) and finds the smallest space beside a wide line to be 0.30 um on Metal1 (0.22 um required), 0.30 um on Metal2 to Metal5 (0.24 um required) and 2.4 um beside lines wider than 10 um (0.6 um required). TopMetal2 carries no line wider than 5 um.
+The pictures are drawn from the built blocks by `tclsh scripts/block_picture.tcl CELL`. The project's own measurement of the built core (`make rules`) places every N+ area within 1.94 um of a substrate tie (LU.b allows 20 um) and finds the smallest space beside a wide line to be 0.30 um on Metal1 (0.22 um required), 0.30 um on Metal2 to Metal5 (0.24 um required) and 2.4 um beside lines wider than 10 um (0.6 um required). TopMetal2 carries no line wider than 5 um.
+
+The bias, lna_bias, has an area of 9,333 um2 and the follower, lna_follower, 4,323 um2 (109.5 um by 39.5 um), each from the LVS check of its own configuration (`signoff run signoff/velqa_bias.toml`, `signoff run signoff/velqa_follower.toml`). Both pass the kit's DRC deck with zero errors and match their schematics. One follower layout serves both outputs. The bias puts nbias, vcas and fc on the edge that faces the core, vfg and vbf on the edge toward the followers, and iref and pd on the far edge. The follower takes in and vdd on its top edge, from the core, and gives out and vss on its bottom edge, toward the mixer. In the bias no N+ area is more than 10.8 um from a substrate tie and in the follower 3.75 um (`make rules`).
+
+![drawn bias](img/bias.png)
+
+![drawn follower](img/follower.png)
+
+The blocks are not yet placed into one macro, so the routes between them and to the pins are yours to draw, and the figures above assume the loads that cells/lna.sp puts on them (10 to 40 fF a route, 40 fF on rfin).
+
+## Outputs
+
+Each output is an NMOS source follower, AC-coupled from its drain node and biased from the bias block. Its figures below come from the follower's own configuration (`signoff run signoff/velqa_follower.toml`), on the extracted follower driving one passive-mixer switch pair with the LO high, its gate and sink biased by copies of the bias block's replicas.
+
+| figure | tt | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| voltage gain into one switch pair at 2.44 GHz | 0.719 | 0.728 | 0.707 | 0.712 | 0.717 |
+| output impedance at 2.44 GHz, switch pair lifted off (ohm) | 47.6 - j10.6 | 45.9 - j10.2 | 49.0 - j11.3 | 48.6 - j10.7 | 46.3 - j10.0 |
+| output DC level with the drain node at vdd - 0.55 V (V) | 0.39 | 0.31 | 0.47 | 0.47 | 0.30 |
+| follower current (mA) | 1.14 | 1.07 | 1.16 | 1.20 | 1.11 |
+
+The gain row of the follower's configuration requires at least 0.70. The output impedance is that of the follower alone with its input held, so a heavier mixer load lowers the gain in proportion to it.
 
 ## Off-core parts
 

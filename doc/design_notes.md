@@ -1,6 +1,6 @@
 # Velqa design notes
 
-These notes record the sizing of each block and every design failure met on the way, with its cause and its fix. Figures come from the whole LNA simulated through signoff with lna_core taken from its extracted layout and lna_bias, lna_follower and the inductors from their schematics (with estimated wire loads), unless a note says otherwise. Each names the bench or make target and the corner that made it. Figures called schematic come from runs of the same benches before the core was drawn. The failures of earlier cuts are described without figures, because the runs that showed them are not kept.
+These notes record the sizing of each block and every design failure met on the way, with its cause and its fix. Figures come from the whole LNA simulated through signoff with lna_core, lna_bias and lna_follower taken from their extracted layouts and the inductors as lumped models, unless a note says otherwise. Figures of earlier sign-off runs, with the bias and followers still schematic, say so. Each names the bench or make target and the corner that made it. Figures called schematic come from runs of the same benches before the core was drawn. The failures of earlier cuts are described without figures, because the runs that showed them are not kept.
 
 ## Core sizing
 
@@ -33,7 +33,7 @@ Cx and Lg1 sit at the minimum, and Ls1 within 0.1 nH of it. A 5.5% step of Cex1 
 
 Balance depends only on the transfer from x0 onwards, because x0 drives both d0 (through M2) and d1 (through Cx, M1 and M3), and 40 fF more on x0 leaves it unchanged. The repaired extraction puts 66.3 fF on x0 and 68.9 fF on x1, so x1 carries 2.6 fF more than x0, against the 20 fF step on x1 that costs 1.6 dB at tt. The steps reach the core only through x0, x1 and its ports, so the run needs no change between schematic and extraction. A net missing from the extraction leaves its step element with no DC path, and the run then fails at the operating point.
 
-The crossings of transistors against MIM are in the crossed-corners run on the repaired core (`make crossings`, runs/crossings.txt). Balance is -35.0 dB with ss transistors and bcs MIM at -40 C and 1.08 V, and -35.8 dB with ff transistors and wcs MIM at 85 C and 1.32 V, before mismatch.
+The crossings of transistors against MIM are in the crossed-corners run on the repaired core (`make crossings`, runs/crossings.txt). On the drawn blocks balance is -35.1 dB with ss transistors and bcs MIM at -40 C and 1.08 V, and -34.0 dB with ff transistors and wcs MIM at 85 C and 1.32 V, before mismatch. Every row's bench passes at all five crossed corners (gain 18.4 dB, NF 4.17 dB and S11 -13.5 dB at their worst).
 
 ## Drawn core
 
@@ -130,23 +130,23 @@ model/velqa_lna.va describes the LNA at its pins. The input is a 50 ohm resistor
 
 The model bench (benches/model.tcl, bench model of signoff/velqa.toml) runs at each corner on the extracted core, bias and followers. It runs the transistor AC over 23 band points, the noise over the band, the power-down current from a 2 us transient and a single tone at 2.44 GHz from -35 to -20 dBm in 3 dB steps. The gain throughout is vdm over half the source EMF, which is the model's reference too (case C2). It fits the resonance from the magnitudes at 2.400, 2.44175 and 2.4835 GHz only: 1/|H|^2 is linear in 1, f^2 and 1/f^2, so the three points give a1, fc and q exactly. It fits the complex fundamental gain of the sweep as g0 + g2 A^2, and a3 takes the magnitude of -4/3 g2 a1/g0 (case C1). The noise figure is the band's highest, the supply current that of the -35 dBm run. It then runs the compiled model in the same mixer fixture and prints the largest gain difference over all 23 points, so 20 of them judge the fit, and the model's two-tone intercept at -30 dBm a tone. The arithmetic is in scripts/model_fit.tcl, with tests in tests/model_fit.tcl. `make model-cards` writes the fitted cards of the last sign-off run into model/velqa_lna.lib.
 
-Model bench of the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), on the repaired core:
+Model bench of the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), on the extracted blocks:
 
 | corner | gain at fc (dB) | fc (GHz) | q | gain error (dB) | model IIP3 (dBm) | sweep IIP3 (dBm) | fit residual (%) | cubic phase (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 21.29 | 2.263 | 1.90 | 0.0012 | -3.84 | -3.78 | 0.72 | -166.6 |
-| slow_cold | 20.65 | 2.210 | 1.98 | 0.0019 | -5.95 | -5.86 | 0.82 | -167.3 |
-| slow_hot | 21.88 | 2.271 | 2.08 | 0.0030 | -5.20 | -5.13 | 0.55 | -176.2 |
-| fast_hot | 20.98 | 2.327 | 1.86 | 0.0008 | -3.04 | -3.00 | 0.30 | -167.6 |
-| fast_cold | 19.18 | 2.258 | 1.79 | 0.0005 | -4.40 | -4.34 | 0.45 | -167.3 |
+| tt | 21.32 | 2.258 | 1.96 | 0.0012 | -4.49 | -4.42 | 0.82 | -162.9 |
+| slow_cold | 20.67 | 2.209 | 2.05 | 0.0019 | -6.38 | -6.28 | 0.79 | -165.9 |
+| slow_hot | 21.93 | 2.264 | 2.19 | 0.0032 | -5.85 | -5.76 | 0.45 | -172.4 |
+| fast_hot | 21.00 | 2.318 | 1.91 | 0.0008 | -3.60 | -3.56 | 0.38 | -163.3 |
+| fast_cold | 19.18 | 2.254 | 1.82 | 0.0006 | -4.56 | -4.50 | 0.45 | -166.6 |
 
-The resonance of the transducer gain lies below the band at every corner, with q near 1.9, because the input match and the de-Q'd drain load are both broad. Over a band 3.4% wide a second-order shape describes the gain to within 0.0030 dB. The fit residual is the RMS miss of the cubic over the six sweep points as a share of the gain change at -20 dBm. The model's intercept lies 0.04 to 0.10 dB below the sweep's, because its resonance shapes the products at 2.38 and 2.44 GHz a little differently from the tones.
+The resonance of the transducer gain lies below the band at every corner, with q near 2, because the input match and the de-Q'd drain load are both broad. Over a band 3.4% wide a second-order shape describes the gain to within 0.0032 dB. The fit residual is the RMS miss of the cubic over the six sweep points as a share of the gain change at -20 dBm. The model's intercept lies 0.04 to 0.11 dB below the sweep's, because its resonance shapes the products at 2.38 and 2.44 GHz a little differently from the tones.
 
-The model's intercept at tt is -3.84 dBm and the transistor two-tone run on the extracted core gives -3.71 dBm (`make record-two-tone`, runs/two_tone.txt). At slow_cold they are -5.95 dBm and -5.82 dBm. Both differences are 0.13 dB, with the model on the cautious side. On the model at tt (`make iip3`, runs/iip3.txt) the four tone pairs of the band differ by at most 0.03 dB at each tone power. The intercept is -3.81 dBm at -40 dBm tones and falls to -4.13 dBm at -20 dBm and -4.88 dBm at -15 dBm tones, where the clipped cubic adds products. The input P1dB of the tt card is -13.4 dBm at every frequency (`make compression`, runs/compression.txt), about 9.6 dB below the intercept, as a cubic gives.
+The model's intercept at tt is -4.49 dBm and the transistor two-tone run on the extracted blocks gives -4.31 dBm (`make record-two-tone`, runs/two_tone.txt). At slow_cold they are -6.38 dBm and -6.25 dBm. The model sits 0.18 and 0.13 dB below the transistors, on the cautious side. On the model at tt (`make iip3`, runs/iip3.txt) the four tone pairs of the band differ by at most 0.03 dB at each tone power. The intercept is -4.46 dBm at -40 dBm tones and falls to -4.84 dBm at -20 dBm and -5.60 dBm at -15 dBm tones, where the clipped cubic adds products. The input P1dB of the tt card is -14.1 dBm at every frequency (`make compression`, runs/compression.txt), about 9.6 dB below the intercept, as a cubic gives.
 
 ### Headroom of M0 at the top of the sweep
 
-The bench takes v(x0) - v(s0) over the -20 dBm run, since extracted devices could be renumbered. The saturation voltage of M0 comes from the schematic operating point (`make record-op`, runs/op_point_schematic.txt), which matches the extracted one to the last digit.
+The bench takes v(x0) - v(s0) over the -20 dBm run, since extracted devices could be renumbered. The saturation voltage of M0 comes from the schematic operating point (`make record-op`, runs/op_point_schematic.txt), which is within 0.01 mV of the extracted one.
 
 | corner | lowest vds of M0 at -20 dBm (V) | quiescent vds (V) | vdsat (V) | gain at -20 dBm against -35 dBm (dB) |
 |---|---|---|---|---|
@@ -170,9 +170,9 @@ lna_bias takes the 50 uA reference in an NMOS diode that stays connected in powe
 
 vcas is a replica of MB at its current density plus a 14.5 kohm rsil drop of 0.29 V, so that x0 keeps a similar margin over the saturation voltage of M0 at every corner. vfg is a replica of the follower at its current density (4 um at 20 uA, 5 uA per um) on a triode device of 0.5 um / 1.4 um, so the follower output sits at 0.40 V at tt (0.31 V at slow_cold, 0.50 V at fast_hot).
 
-The one-shot charges a 1.35 pF cap_cmim from a 2 uA copy of the reference. A long, narrow inverter detects the threshold, and fc is high while pd is high or the capacitor has not tripped. In the whole LNA fc falls 345 ns after the pd edge at fast_cold, 391 ns at tt and 429 ns at slow_hot, against the 250 ns minimum at slow_cold (plot_wake bench of runs/plots.toml, `make plots`).
+The one-shot charges a 1.35 pF cap_cmim from a 2 uA copy of the reference. A long, narrow inverter detects the threshold, and fc is high while pd is high or the capacitor has not tripped. In the whole LNA fc falls 370 ns after the pd edge at fast_cold, 421 ns at tt and 466 ns at slow_hot, against the 250 ns minimum at slow_cold (plot_wake bench of runs/plots.toml, `make plots`).
 
-Each follower is AC-coupled through Cc (1.35 pF) with a 1.45 kohm rsil gate feed from vfg. The NMOS follower is 240 um / 0.13 um in 48 fingers of 5 um, which runs at 5 uA per um, and the sink is 60 fingers of 1 um at L = 0.5 um, which mirrors the 1 um / 0.5 um diode at 60 to 1 (1.2 mA). Its gain into the mixer pair is 0.74 at tt and 0.73 to 0.75 over the corners (`make record-op`, runs/op_point.txt), limited by body effect, output conductance and the 240 um gate on the feed. The 60 um follower of the first cut gave 0.78, but its noise took 0.23 of noise factor at slow_hot against 0.10 now (see 'Stretch noise figure').
+Each follower is AC-coupled through Cc (1.35 pF) with a 1.45 kohm rsil gate feed from vfg. The NMOS follower is 240 um / 0.13 um in 48 fingers of 5 um, which runs at 5 uA per um, and the sink is 60 fingers of 1 um at L = 0.5 um, which mirrors the 1 um / 0.5 um diode at 60 to 1 (1.2 mA). In the whole LNA its gain from the drain node into the mixer pair is 0.73 at tt and 0.72 to 0.74 over the corners on the drawn follower (`make record-op`, runs/op_point.txt), against 0.76 and 0.75 to 0.77 on the schematic follower, which no longer carries wire loads (runs/op_point_schematic.txt), limited by body effect, output conductance and the 240 um gate on the feed. The 60 um follower of the first cut gave 0.78, but its noise took 0.23 of noise factor at slow_hot against 0.11 now (see 'Stretch noise figure').
 
 ## Drawn bias and follower
 
@@ -203,11 +203,13 @@ The follower is 109.5 um by 39.5 um, with the core above it and the mixer below.
 
 The gate node gf is a high-impedance RF node, so every femtofarad on it divides the gain. The first layout put 34.5 fF on gf and gave 0.696 at slow_hot against the 0.70 row. Cut rows along the rails under a TopMetal1 plate (16 fF), the generator's guard ring with Metal2 over it (8 fF) and lifts at the far end (9 fF) took most of it. The lifts now sit on the Cc side only, the rails are joined at the far end, and the ring is drawn by the script clear of the gate bars, which leaves 19.5 fF on gf to vss. Mf's own stripes put 37 fF between out and vdd, which the 20 fF estimate left out, so the extracted gain at tt is 0.719 against 0.739 on the schematic.
 
+In the whole LNA the drawn followers and bias cost little gain: the lowest gain at tt went from 21.38 dB to 21.34 dB between the sign-off runs on the schematic and on the drawn blocks, and the noise figure at slow_hot from 4.234 dB to 4.239 dB. The intercept fell more, from -3.84 to -4.49 dBm at tt and from -5.95 to -6.38 dBm at slow_cold, still 3.6 dB above the -10 dBm row at its worst.
+
 ## Noise at slow_hot
 
-The noise figure at slow_hot is 4.23 dB at its worst band point, the band's upper edge (noise bench on the repaired core, `make record-rc`, runs/rc_extraction.txt, capacitance-only column). The split below comes from `make noise-split` (runs/noise_split.txt), which runs one noise point at 2.44 GHz, finds every device by its nets in the netlist that signoff assembled, and refers each contribution to the source as noise factor. On the repaired core its groups add up to 1.60, which is 4.15 dB at 2.44 GHz. The first drawn core (the same target on commit ddcd7b1) gave 1.91 (4.64 dB), and the schematic core (commit 71266d7, with Lg at 9 nH and Lg1 at 6.2 nH) 1.74 (4.37 dB), against the 2.2 of the plan's budget less one.
+The noise figure at slow_hot is 4.24 dB at its worst band point, the band's upper edge (sign-off run on the drawn blocks; 4.23 dB on the repaired core with the schematic bias and followers, `make record-rc`, runs/rc_extraction.txt, capacitance-only column). The split below comes from `make noise-split` (runs/noise_split.txt), which runs one noise point at 2.44 GHz, finds every device by its nets in the netlist that signoff assembled, and refers each contribution to the source as noise factor. On the drawn blocks its groups add up to 1.60, which is 4.16 dB at 2.44 GHz. The first drawn core (the same target on commit ddcd7b1) gave 1.91 (4.64 dB), and the schematic core (commit 71266d7, with Lg at 9 nH and Lg1 at 6.2 nH) 1.74 (4.37 dB), against the 2.2 of the plan's budget less one.
 
-| source | repaired core | first drawn core | schematic |
+| source | drawn blocks | first drawn core | schematic |
 |---|---|---|---|
 | M0 | 0.61 | 0.64 | 0.55 |
 | of which channel | 0.23 | 0.24 | 0.21 |
@@ -217,8 +219,8 @@ The noise figure at slow_hot is 4.23 dB at its worst band point, the band's uppe
 | Lg loss | 0.25 | 0.25 | 0.28 |
 | M1 | 0.21 | 0.22 | 0.21 |
 | RD0 and RD1 | 0.16 | 0.21 | 0.19 |
-| M2 | 0.12 | 0.13 | 0.12 |
-| followers and their sinks | 0.10 | 0.23 | 0.22 |
+| M2 | 0.11 | 0.13 | 0.12 |
+| followers and their sinks | 0.11 | 0.23 | 0.22 |
 | Lg1 loss | 0.05 | 0.05 | 0.05 |
 | Ls0 loss | 0.03 | 0.03 | 0.03 |
 | Ld0, Ld1 and Ls1 loss | 0.03 | 0.04 | 0.03 |
@@ -226,7 +228,7 @@ The noise figure at slow_hot is 4.23 dB at its worst band point, the band's uppe
 | RB0 | 0.02 | 0.08 | 0.04 |
 | the rest | 0.01 | 0.01 | 0.01 |
 
-The repaired core gains on the followers (240 um against 60 um), on the de-Q resistors (212 ohm against 161 ohm, with more gain ahead of everything after them) and on RB0 (rppd, see 'RB0 noise on the drawn core'). M0, whose gate sees the drawn g0 wiring, still loses most against the schematic.
+The drawn blocks gain on the followers (240 um against 60 um), on the de-Q resistors (212 ohm against 161 ohm, with more gain ahead of everything after them) and on RB0 (rppd, see 'RB0 noise on the drawn core'). M0, whose gate sees the drawn g0 wiring, still loses most against the schematic.
 
 ## Design failures
 
