@@ -209,6 +209,352 @@ proc fit::two_tone_intercept {tone_dbm fund_low_db im3_low_db fund_high_db im3_h
     dict create low $low high $high iip3 [expr {min($low, $high)}]
 }
 
+# Complex product
+proc fit::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+
+# Solve a square linear system by elimination with partial pivoting
+proc fit::solve {m v} {
+    set n [llength $v]
+    set rows {}
+    foreach row $m value $v {
+        lappend rows [concat $row $value]
+    }
+    for {set column 0} {$column < $n} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $n} {incr row} {
+            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $rows $pivot $column] == 0} {
+            error "singular system"
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $swap
+        set lead [lindex $rows $column $column]
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            set factor [expr {[lindex $rows $row $column]/$lead}]
+            for {set k $column} {$k <= $n} {incr k} {
+                lset rows $row $k [expr {[lindex $rows $row $k] - $factor*[lindex $rows $column $k]}]
+            }
+        }
+    }
+    set result [lrepeat $n 0.0]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $rows $row $n]
+        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $rows $row $k]*[lindex $result $k]}]
+        }
+        lset result $row [expr {$sum/[lindex $rows $row $row]}]
+    }
+    return $result
+}
+
+# Input network of the model
+# cpin sits across the pin, and rin, lin and cin run in series from the pin
+# to vss. A network is a dict of those four values in ohm, henry and farad.
+proc fit::series_impedance {network f} {
+    variable pi
+    set w [expr {2*$pi*$f}]
+    list [dict get $network rin] [expr {$w*[dict get $network lin] - 1.0/($w*[dict get $network cin])}]
+}
+
+proc fit::input_impedance {network f} {
+    variable pi
+    set admittance [cadd [list 0.0 [expr {2*$pi*$f*[dict get $network cpin]}]] \
+        [cdiv {1.0 0.0} [series_impedance $network $f]]]
+    cdiv {1.0 0.0} $admittance
+}
+
+proc fit::reflection {network f} {
+    variable source_ohm
+    set z [input_impedance $network $f]
+    cdiv [csub $z [list $source_ohm 0.0]] [cadd $z [list $source_ohm 0.0]]
+}
+
+# Voltage across cin over half the source EMF, with a 50 ohm source
+proc fit::gate_transfer {network f} {
+    variable pi
+    variable source_ohm
+    set w [expr {2*$pi*$f}]
+    set series [series_impedance $network $f]
+    set loaded [cmul $series [list 1.0 [expr {$source_ohm*$w*[dict get $network cpin]}]]]
+    set loop [cmul [list 0.0 [expr {$w*[dict get $network cin]}]] [cadd $loaded [list $source_ohm 0.0]]]
+    cdiv {2.0 0.0} $loop
+}
+
+# Squared misses of a network against measured reflections, real and imaginary parts
+proc fit::network_misses {network points} {
+    set misses {}
+    foreach point $points {
+        lassign $point f s11
+        set miss [csub [reflection $network $f] $s11]
+        lappend misses {*}$miss
+    }
+    return $misses
+}
+
+proc fit::sum_squares {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value*$value}]
+    }
+    return $sum
+}
+
+# Input network fitted to S11 by damped least squares on the logarithms
+# points is a list of {f {re im}}. Several series inductances are tried as
+# starting points, since the reflection circle can be entered on either side.
+proc fit::input_network {points} {
+    variable pi
+    variable source_ohm
+    if {[llength $points] < 8} {
+        error "input network fit needs at least eight S11 points, got [llength $points]"
+    }
+    foreach point $points {
+        if {[llength $point] != 2 || [llength [lindex $point 1]] != 2} {
+            error "S11 point '$point' is not a frequency and a complex pair"
+        }
+        numbers "S11 point" [concat {*}$point]
+        if {[cabs [lindex $point 1]] >= 1.0001} {
+            error "S11 point '$point' reflects more than it receives"
+        }
+    }
+
+    # deepest reflection sets the series resonance
+    set deepest [lindex $points 0]
+    foreach point $points {
+        if {[cabs [lindex $point 1]] < [cabs [lindex $deepest 1]]} {
+            set deepest $point
+        }
+    }
+    lassign $deepest f0 s0
+    set z0 [cscale [cdiv [cadd {1.0 0.0} $s0] [csub {1.0 0.0} $s0]] $source_ohm]
+    set w0 [expr {2*$pi*$f0}]
+    set names {cpin rin lin cin}
+
+    set best {}
+    set best_cost inf
+    foreach lin {2e-9 5e-9 10e-9 20e-9} {
+        set start [list 30e-15 [expr {max([lindex $z0 0], 1.0)}] $lin [expr {1.0/($w0*$w0*$lin)}]]
+        set logs {}
+        foreach value $start {
+            lappend logs [expr {log($value)}]
+        }
+        set misses [network_misses [network_from $names $logs] $points]
+        set cost [sum_squares $misses]
+        set damping 1e-3
+        for {set step 0} {$step < 300 && $damping < 1e12} {incr step} {
+            # Jacobian by forward differences
+            set columns {}
+            foreach index {0 1 2 3} {
+                set moved [lreplace $logs $index $index [expr {[lindex $logs $index] + 1e-6}]]
+                set column {}
+                foreach after [network_misses [network_from $names $moved] $points] before $misses {
+                    lappend column [expr {($after - $before)/1e-6}]
+                }
+                lappend columns $column
+            }
+            set normal {}
+            set gradient {}
+            foreach i {0 1 2 3} {
+                set row {}
+                foreach j {0 1 2 3} {
+                    set sum 0.0
+                    foreach a [lindex $columns $i] b [lindex $columns $j] {
+                        set sum [expr {$sum + $a*$b}]
+                    }
+                    if {$i == $j} {
+                        set sum [expr {$sum*(1 + $damping)}]
+                    }
+                    lappend row $sum
+                }
+                lappend normal $row
+                set sum 0.0
+                foreach a [lindex $columns $i] miss $misses {
+                    set sum [expr {$sum - $a*$miss}]
+                }
+                lappend gradient $sum
+            }
+            if {[catch {solve $normal $gradient} delta]} {
+                set damping [expr {$damping*10}]
+                continue
+            }
+            set trial {}
+            foreach value $logs change $delta {
+                lappend trial [expr {$value + max(-2.0, min(2.0, $change))}]
+            }
+            set trial_misses [network_misses [network_from $names $trial] $points]
+            set trial_cost [sum_squares $trial_misses]
+            if {$trial_cost < $cost} {
+                set done [expr {$cost - $trial_cost < 1e-12*$cost}]
+                set logs $trial
+                set misses $trial_misses
+                set cost $trial_cost
+                set damping [expr {max($damping/3, 1e-9)}]
+                if {$done} {
+                    break
+                }
+            } else {
+                set damping [expr {$damping*4}]
+            }
+        }
+        if {$cost < $best_cost} {
+            set best_cost $cost
+            set best $logs
+        }
+    }
+    set network [network_from $names $best]
+    dict set network rms [expr {sqrt($best_cost/(2*[llength $points]))}]
+    return $network
+}
+
+proc fit::network_from {names logs} {
+    set network [dict create]
+    foreach name $names value $logs {
+        dict set network $name [expr {exp($value)}]
+    }
+    return $network
+}
+
+# Output resonance from gain magnitudes, each with a weight
+# As in fit::resonance, 1/|H|^2 is c0 + c1 f^2 + c2/f^2, here by weighted
+# least squares on the relative miss. Returns {a1 fc q}.
+proc fit::resonance_weighted {points} {
+    if {[llength $points] < 3} {
+        error "weighted resonance fit needs at least three points, got [llength $points]"
+    }
+    set normal {{0.0 0.0 0.0} {0.0 0.0 0.0} {0.0 0.0 0.0}}
+    set right {0.0 0.0 0.0}
+    foreach point $points {
+        if {[llength $point] != 3} {
+            error "resonance point '$point' is not a frequency, a gain and a weight"
+        }
+        numbers "resonance point" $point
+        lassign $point f gain weight
+        if {$f <= 0 || $gain <= 0 || $weight < 0} {
+            error "resonance point $f, $gain, $weight is not positive"
+        }
+        set x [expr {$f/1e9}]
+        set terms [list [expr {$gain*$gain}] [expr {$gain*$gain*$x*$x}] [expr {$gain*$gain/($x*$x)}]]
+        foreach i {0 1 2} {
+            foreach j {0 1 2} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + $weight*[lindex $terms $i]*[lindex $terms $j]}]
+            }
+            lset right $i [expr {[lindex $right $i] + $weight*[lindex $terms $i]}]
+        }
+    }
+    lassign [solve3 $normal $right] c0 c1 c2
+    if {$c1 <= 0 || $c2 <= 0} {
+        error "gain does not bend as a resonance (c1 $c1, c2 $c2)"
+    }
+    set qa [expr {sqrt($c1*$c2)}]
+    set peak [expr {$c0 + 2*$qa}]
+    if {$peak <= 0} {
+        error "resonance fit has no real peak gain"
+    }
+    set a1 [expr {1.0/sqrt($peak)}]
+    list $a1 [expr {pow($c2/$c1, 0.25)*1e9}] [expr {sqrt($qa)*$a1}]
+}
+
+# Saturating transfer of the model, vsat tanh(u/vsat) with u = a1 x + b x^3
+# b makes the whole cubic term a3. Where b is negative, u is held at its
+# turning point, so a card with a3 at or below zero still saturates.
+proc fit::saturate {a1 a3 vsat x} {
+    set b [expr {$a1*$a1*$a1/(3*$vsat*$vsat) - $a3}]
+    if {$b < 0} {
+        set turn [expr {sqrt($a1/(-3*$b))}]
+        set x [expr {max(-$turn, min($turn, $x))}]
+    }
+    expr {$vsat*tanh(($a1*$x + $b*$x*$x*$x)/$vsat)}
+}
+
+# Fundamental of the saturating transfer over amplitude, for a sine of amplitude A
+proc fit::saturation_gain {a1 a3 vsat amplitude} {
+    variable pi
+    set steps 200
+    set sum 0.0
+    for {set k 0} {$k < $steps} {incr k} {
+        set angle [expr {($k + 0.5)*$pi/2/$steps}]
+        set sum [expr {$sum + [saturate $a1 $a3 $vsat [expr {$amplitude*sin($angle)}]]*sin($angle)}]
+    }
+    expr {4.0/$pi*$sum*($pi/2/$steps)/$amplitude}
+}
+
+# Saturation level fitted to the strong tones
+# ratios are the transistors' gain magnitudes over the linear gain at each
+# amplitude. a1 and a3 stay as fitted, and vsat minimises the squared miss in
+# dB by a scan and a golden-section search on its logarithm. Returns a dict.
+proc fit::saturation {a1 a3 amplitudes ratios} {
+    if {[llength $amplitudes] < 2 || [llength $amplitudes] != [llength $ratios]} {
+        error "saturation fit needs at least two strong tones, each with one gain ratio"
+    }
+    numbers "strong tone amplitude" $amplitudes
+    numbers "strong tone gain ratio" $ratios
+    foreach ratio $ratios amplitude $amplitudes {
+        if {$ratio <= 0 || $amplitude <= 0} {
+            error "strong tone $amplitude, $ratio is not positive"
+        }
+    }
+    if {[tcl::mathfunc::min {*}$ratios] > 0.9} {
+        error "strong tones compress by less than 1 dB, so they hold no saturation"
+    }
+    set top [tcl::mathfunc::max {*}$amplitudes]
+    set low [expr {log($a1*$top*0.05)}]
+    set high [expr {log($a1*$top*50)}]
+
+    # coarse scan, then golden sections about the best
+    set best_cost inf
+    set best $low
+    set steps 400
+    for {set k 0} {$k <= $steps} {incr k} {
+        set trial [expr {$low + ($high - $low)*$k/$steps}]
+        set cost [saturation_cost $a1 $a3 [expr {exp($trial)}] $amplitudes $ratios]
+        if {$cost < $best_cost} {
+            set best_cost $cost
+            set best $trial
+        }
+    }
+    set span [expr {($high - $low)/$steps}]
+    set left [expr {$best - $span}]
+    set right [expr {$best + $span}]
+    set golden [expr {(sqrt(5) - 1)/2}]
+    for {set k 0} {$k < 40} {incr k} {
+        set inner_left [expr {$right - $golden*($right - $left)}]
+        set inner_right [expr {$left + $golden*($right - $left)}]
+        if {[saturation_cost $a1 $a3 [expr {exp($inner_left)}] $amplitudes $ratios]
+            < [saturation_cost $a1 $a3 [expr {exp($inner_right)}] $amplitudes $ratios]} {
+            set right $inner_right
+        } else {
+            set left $inner_left
+        }
+    }
+    set vsat [expr {exp(($left + $right)/2)}]
+    if {abs(log($vsat) - $high) < 2*$span} {
+        error "strong tones fit no saturation below [format %.3g [expr {exp($high)}]] V"
+    }
+    set worst 0.0
+    foreach amplitude $amplitudes ratio $ratios {
+        set miss [expr {20*log10([saturation_gain $a1 $a3 $vsat $amplitude]/$a1/$ratio)}]
+        set worst [expr {max($worst, abs($miss))}]
+    }
+    dict create vsat $vsat error_db $worst
+}
+
+proc fit::saturation_cost {a1 a3 vsat amplitudes ratios} {
+    set cost 0.0
+    foreach amplitude $amplitudes ratio $ratios {
+        set miss [expr {20*log10([saturation_gain $a1 $a3 $vsat $amplitude]/$a1/$ratio)}]
+        set cost [expr {$cost + $miss*$miss}]
+    }
+    return $cost
+}
+
 # Read "name = value" figures from an ngspice log
 # Every wanted name must appear once with a number, else the run failed.
 proc fit::read_figures {file names} {

@@ -142,6 +142,105 @@ foreach {name file} {
 puts "case table_short_row"
 tally::record table_short_row [must_fail {fit::read_table [file join $cases band_short_row.txt] 4}]
 
+# input network round trip from its own S11, 0.5 to 6 GHz
+puts "case input_network"
+set network [dict create cpin 41e-15 rin 45.0 lin 8.1e-9 cin 0.51e-12]
+set points {}
+for {set k 0} {$k <= 110} {incr k} {
+    set f [expr {0.5e9 + $k*0.05e9}]
+    lappend points [list $f [fit::reflection $network $f]]
+}
+set fitted [fit::input_network $points]
+set problems {}
+foreach {name want} $network {
+    lappend problems {*}[near $name [expr {[dict get $fitted $name]/$want}] 1.0 1e-4]
+}
+tally::record input_network [concat $problems [near rms [dict get $fitted rms] 0 1e-6]]
+
+# gate voltage of a network with no pin capacitance, at its series resonance
+# The loop then holds rin and the source alone, so vc is vemf/(w cin (rin + 50)).
+puts "case gate_transfer"
+set bare [dict create cpin 0.0 rin 30.0 lin 8e-9 cin 0.5e-12]
+set f0 [expr {1.0/(2*acos(-1)*sqrt(8e-9*0.5e-12))}]
+set want [expr {2.0/(2*acos(-1)*$f0*0.5e-12*80.0)}]
+set transfer [fit::gate_transfer $bare $f0]
+tally::record gate_transfer [concat \
+    [near magnitude [fit::cabs $transfer] $want 1e-9] \
+    [near phase_deg [fit::cdeg $transfer] -90 1e-6] \
+    [near low_frequency [fit::cabs [fit::gate_transfer $network 1e6]] 2.0 1e-3]]
+
+# too few S11 points, and a pin that reflects more than it receives
+puts "case input_network_short"
+tally::record input_network_short [must_fail {fit::input_network [lrange $points 0 5]}]
+puts "case input_network_reflecting"
+set reflecting {}
+set handle [open [file join $cases s11_reflecting.txt]]
+foreach line [split [string trim [read $handle]] \n] {
+    lassign $line f re im
+    lappend reflecting [list $f [list $re $im]]
+}
+close $handle
+tally::record input_network_reflecting [must_fail {fit::input_network $reflecting}]
+puts "case input_network_garbled"
+tally::record input_network_garbled [must_fail {fit::input_network [lreplace $points 3 3 {1.6e9 {0.5 nan}}]}]
+puts "case wide_table_garbled"
+tally::record wide_table_garbled [must_fail {fit::read_table [file join $cases wide_garbled.txt] 8}]
+
+# weighted resonance round trip, a heavy band and a light wide sweep
+puts "case resonance_weighted"
+set points {}
+foreach f {0.5e9 1e9 2e9 3e9 4e9 6e9} {
+    lappend points [list $f [fit::bandpass 11.1 2.45e9 1.47 $f] 1.0]
+}
+foreach f {2.4e9 2.44e9 2.4835e9} {
+    lappend points [list $f [fit::bandpass 11.1 2.45e9 1.47 $f] 1000.0]
+}
+lassign [fit::resonance_weighted $points] a1 fc q
+tally::record resonance_weighted [concat [near a1 $a1 11.1 1e-6] [near fc $fc 2.45e9 10] [near q $q 1.47 1e-6]]
+puts "case resonance_weighted_short"
+tally::record resonance_weighted_short [must_fail {fit::resonance_weighted [lrange $points 0 1]}]
+puts "case resonance_weighted_wrong_bend"
+tally::record resonance_weighted_wrong_bend [must_fail {fit::resonance_weighted {{2.4e9 9.0 1} {2.44e9 8.0 1} {2.48e9 9.0 1}}}]
+
+# the saturating transfer keeps a1 and a3 for small tones
+puts "case saturation_small_signal"
+set problems {}
+foreach vsat {0.5 1.2 3.0} {
+    set amplitude 0.001
+    set gain [fit::saturation_gain 11.1 430.0 $vsat $amplitude]
+    lappend problems {*}[near "a3 at vsat $vsat" [expr {(11.1 - $gain)/(0.75*$amplitude*$amplitude)}] 430.0 2.0]
+}
+tally::record saturation_small_signal $problems
+
+# a card with no cubic or an expanding one still saturates
+puts "case saturation_bounded"
+set problems {}
+foreach a3 {0.0 -300.0 430.0} {
+    set top [fit::saturate 11.1 $a3 1.2 10.0]
+    if {abs($top) > 1.2 || $top <= 0} {
+        lappend problems "a3 $a3 gives $top at x = 10 V, not a level within 1.2 V"
+    }
+}
+tally::record saturation_bounded $problems
+
+# saturation round trip from strong tones of the model's own transfer
+puts "case saturation"
+set amplitudes {}
+set ratios {}
+foreach dbm {-17 -14 -10 -8 -5} {
+    set amplitude [expr {[fit::dbm_to_emf $dbm]/2}]
+    lappend amplitudes $amplitude
+    lappend ratios [expr {[fit::saturation_gain 11.1 430.0 1.2 $amplitude]/11.1}]
+}
+set result [fit::saturation 11.1 430.0 $amplitudes $ratios]
+tally::record saturation [concat [near vsat [dict get $result vsat] 1.2 1e-6] [near error_db [dict get $result error_db] 0 1e-6]]
+
+# strong tones that do not compress, or too few of them
+puts "case saturation_flat"
+tally::record saturation_flat [must_fail {fit::saturation 11.1 430.0 $amplitudes {1.0 1.0 0.99 0.98 0.97}}]
+puts "case saturation_short"
+tally::record saturation_short [must_fail {fit::saturation 11.1 430.0 [lrange $amplitudes 0 0] [lrange $ratios 0 0]}]
+
 # the bench itself fails outside a sign-off run
 puts "case bench_without_corner"
 lassign [tally::run [file join $root benches model.tcl]] code values output
