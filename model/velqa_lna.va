@@ -6,25 +6,33 @@
 module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
     inout rfin, outp, outn, pd, iref, vdd, vss;
     electrical rfin, outp, outn, pd, iref, vdd, vss;
-    electrical noise_in, tank, tank_flux, enable;
+    electrical pin, gate, series_flow, gate_dc, tank, tank_flux, enable;
 
     // Fitted figures, defaults rounded from the typical corner's card
-    parameter real a1 = 8.87 from (0:inf);            // differential gain over half the source EMF, at fc
-    parameter real a3 = 245 from (-inf:inf);          // cubic coefficient, 1/V^2, positive compresses
-    parameter real fc = 2.245e9 from (0:inf);         // resonance centre, Hz
-    parameter real q = 1.70 from (0.1:inf);           // resonance quality factor
+    parameter real a1 = 11.1 from (0:inf);            // differential gain over half the source EMF, at fc with the gate as at f_tone
+    parameter real a3 = 410 from (-inf:inf);          // cubic coefficient, 1/V^2, positive compresses
+    parameter real vsat = 0.74 from (0:inf);          // output level at which the transfer saturates, V
+    parameter real fc = 2.435e9 from (0:inf);         // output resonance centre, Hz
+    parameter real q = 1.47 from (0.1:inf);           // output resonance quality factor
     parameter real imbalance_db = -0.29;              // |outp/outn| in dB
     parameter real imbalance_deg = 0.45;              // phase of outp against -outn
+    parameter real f_imbalance = 2.44175e9 from (0:inf); // frequency at which the imbalance is fitted
     parameter real nf_db = 3.93 from [0:inf);         // noise figure against 50 ohm at 290 K
     parameter real idd_on = 7.67e-3 from [0:inf);     // supply current, amplifying
     parameter real idd_pd = 9e-9 from [0:inf);        // supply current, powered down
     parameter real vcm = 0.4;                         // output common mode, amplifying
     parameter real t_wake = 100e-9 from (0:inf);      // settles within 2% in 0.4 us, as the core at tt
-    parameter real rin = 50 from (0:inf);
+    parameter real rin = 45 from (0:inf);             // input network: series resistance
+    parameter real lin = 8.1e-9 from (0:inf);         // series inductance
+    parameter real cin = 0.51e-12 from (0:inf);       // series capacitance, across which the gate voltage is taken
+    parameter real cpin = 41e-15 from [0:inf);        // shunt capacitance at the pin
+    parameter real f_tone = 2.44e9 from (0:inf);      // single-tone fit frequency, where the gate voltage is scaled to half the EMF
+    parameter real t_couple = 100e-9 from (0:inf);    // time constant of the input's DC block
     parameter real rout = 1 from (0:inf);
     parameter real riref = 10e3 from (0:inf);         // reference input diode, near 0.5 V at 50 uA
 
-    real w0, vclip, x, y;
+    real w0, x, y, u, cubic_inner, x_turn;
+    real w_tone, series_re, series_im, loop_re, loop_im, gate_gain, branch_current;
     real ratio, phase, den, k_re, k_im;
     real pd_level, enabled, d, quad, common;
 
@@ -32,8 +40,18 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
         @(initial_step) begin
             w0 = 2 * `M_PI * fc;
 
-            // clip the cubic at its turning point so large inputs saturate
-            vclip = (a3 > 0) ? sqrt(a1 / (3 * a3)) : 1e9;
+            // inner cubic, so that vsat tanh(u / vsat) has a3 as its whole cubic term
+            // Where the inner cubic compresses, x is held at its turning point.
+            cubic_inner = a1 * a1 * a1 / (3 * vsat * vsat) - a3;
+            x_turn = (cubic_inner < 0) ? sqrt(a1 / (-3 * cubic_inner)) : 1e9;
+
+            // gate voltage over half the EMF of a 50 ohm source at f_tone
+            w_tone = 2 * `M_PI * f_tone;
+            series_re = rin;
+            series_im = w_tone * lin - 1 / (w_tone * cin);
+            loop_re = series_re - series_im * 50 * w_tone * cpin + 50;
+            loop_im = series_im + series_re * 50 * w_tone * cpin;
+            gate_gain = 2 / (w_tone * cin * sqrt(loop_re * loop_re + loop_im * loop_im));
 
             // common-mode share of vdm from the imbalance, r = outp / -outn
             ratio = pow(10, imbalance_db / 20);
@@ -44,13 +62,21 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
             k_im = 4 * ratio * sin(phase) / den;
         end
 
-        // input match and reference diode
-        I(rfin, vss) <+ V(rfin, vss) / rin;
-        I(iref, vss) <+ V(iref, vss) / riref;
+        // input noise in series with the pin, (F - 1) times a 50 ohm source's
+        V(rfin, pin) <+ white_noise((pow(10, nf_db / 10) - 1) * 4 * `P_K * 290 * 50, "input");
 
-        // noise added at the input, (F - 1) times the source noise at half EMF
-        I(noise_in) <+ V(noise_in);
-        I(noise_in) <+ white_noise((pow(10, nf_db / 10) - 1) * `P_K * 290 * 50, "input");
+        // input network, series current held as volts across 50 ohm
+        branch_current = V(series_flow) / 50;
+        I(pin, vss) <+ ddt(cpin * V(pin, vss)) + branch_current;
+        I(gate, vss) <+ ddt(cin * V(gate, vss)) - branch_current;
+        I(series_flow) <+ (V(pin, vss) - V(gate, vss) - rin * branch_current - ddt(lin * branch_current)) / 50;
+
+        // DC block ahead of the nonlinearity
+        I(gate_dc) <+ V(gate_dc) - V(gate, vss);
+        I(gate_dc) <+ ddt(t_couple * V(gate_dc));
+
+        // reference diode
+        I(iref, vss) <+ V(iref, vss) / riref;
 
         // power-down state, first order toward the pd level
         pd_level = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / 0.03));
@@ -58,21 +84,22 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
         I(enable) <+ ddt(t_wake * V(enable));
         enabled = V(enable);
 
-        // cubic transfer, a1 x - a3 x^3
-        x = V(rfin, vss) + V(noise_in);
-        if (abs(x) < vclip)
-            y = a1 * x - a3 * x * x * x;
-        else
-            y = (x > 0 ? 1.0 : -1.0) * 2.0 / 3.0 * a1 * vclip;
+        // saturating transfer, a1 x - a3 x^3 for small x
+        x = (V(gate, vss) - V(gate_dc)) / gate_gain;
+        if (abs(x) > x_turn)
+            x = (x > 0 ? 1.0 : -1.0) * x_turn;
+        u = a1 * x + cubic_inner * x * x * x;
+        y = vsat * tanh(u / vsat);
 
         // band-pass resonance, unity at fc
         I(tank) <+ V(tank) + ddt(V(tank) * q / w0) + V(tank_flux) - enabled * y;
         I(tank_flux) <+ ddt(V(tank_flux) / (q * w0)) - V(tank);
 
         // split into outp and outn with the fitted imbalance
-        // -tank_flux / q leads the tank by 90 degrees in the band.
+        // -tank_flux / q leads the tank by 90 degrees with a size of fc / f,
+        // so it is scaled to be exact at f_imbalance.
         d = V(tank);
-        quad = -V(tank_flux) / q;
+        quad = -V(tank_flux) / q * f_imbalance / fc;
         common = enabled * vcm + k_re * d + k_im * quad;
         I(outp, vss) <+ (V(outp, vss) - (common + d / 2)) / rout;
         I(outn, vss) <+ (V(outn, vss) - (common - d / 2)) / rout;
