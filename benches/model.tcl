@@ -5,8 +5,14 @@ source [file join $root scripts model_fit.tcl]
 
 set band {2.4e9 2.4835e9}
 set band_points 23
-set fit_points {0 11 22}
 set sweep_dbm {-35 -32 -29 -26 -23 -20}
+set strong_dbm {-17 -14 -10 -8 -5}
+set compare_dbm {-10 -5}
+set wide {0.5e9 6e9}
+set wide_points 111
+set band_weight 1000
+set parallel_runs 4
+set queued {}
 set sweep_hz 2.44e9
 set sweep_settle 8e-9
 set sweep_cycles 49
@@ -24,6 +30,7 @@ set netlist $env(SIGNOFF_NETLIST)
 set dir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set osdi [file join $root build model velqa_lna.osdi]
+set small_signal [expr {[info exists env(VELQA_FIT_SMALL_SIGNAL)] && $env(VELQA_FIT_SMALL_SIGNAL) eq "1"}]
 
 proc say {text} {
     puts "model bench $::corner: $text"
@@ -44,21 +51,52 @@ proc without_includes {from to} {
     close $out
 }
 
-# Write a deck, run ngspice on it and return its log
-proc simulate {name text} {
-    global dir
-    set deck [file join $dir $name.sp]
-    set log [file join $dir $name.log]
-    set handle [open $deck w]
+# Queue a deck for run_queue
+proc queue {name text} {
+    global dir queued
+    set handle [open [file join $dir $name.sp] w]
     puts $handle $text
     close $handle
-    say "running $name"
-    if {[catch {exec ngspice -b -o $log $deck 2>@1} message]} {
-        if {![file exists $log]} {
-            error "$name: ngspice did not run ($message)"
+    lappend queued $name
+}
+
+# Run the queued decks side by side, at most parallel_runs at once
+# Each log is checked afterwards by whoever reads its figures.
+proc run_queue {} {
+    global dir queued running parallel_runs
+    set waiting $queued
+    set queued {}
+    set running 0
+    while {[llength $waiting] > 0 || $running > 0} {
+        while {$running < $parallel_runs && [llength $waiting] > 0} {
+            set name [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            set deck [file join $dir $name.sp]
+            set log [file join $dir $name.log]
+            file delete $log
+            say "running $name"
+            set channel [open [list | ngspice -b -o $log $deck 2>@1] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list run_ended $channel $name]
+            incr running
         }
+        vwait running
     }
-    return $log
+}
+
+# Count a run as ended once ngspice closes its output
+proc run_ended {channel name} {
+    global dir running
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    if {![file exists [file join $dir $name.log]]} {
+        say "$name: ngspice wrote no log"
+    }
+    incr running -1
 }
 
 # Transistor deck head, the LNA in its harness with the mixer loads
@@ -138,13 +176,149 @@ proc band_gains {file} {
     return $result
 }
 
+# Gain and reflection from 0.5 to 6 GHz
+proc wide_lines {file} {
+    global wide wide_points control_head
+    lassign $wide low high
+    return "Vemf emf 0 dc 0 ac 1
+Rs emf rfin 50
+Vpd pdd 0 0
+$control_head
+ac lin $wide_points $low $high
+let gain = (v(outp) - v(outn))/(v(emf)/2)
+let zin = v(rfin)/((v(emf) - v(rfin))/50)
+let s11 = (zin - 50)/(zin + 50)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+let s11_re = real(s11)
+let s11_im = imag(s11)
+wrdata $file gain_re gain_im s11_re s11_im
+.endc
+.end"
+}
+
+# Complex gain and S11 of each wide point from a wrdata table
+proc wide_table {file} {
+    global wide_points
+    set rows [fit::read_table $file 8]
+    if {[llength $rows] != $wide_points} {
+        error "$file holds [llength $rows] wide points, not $wide_points"
+    }
+    set result {}
+    foreach row $rows {
+        lassign $row f gain_re - gain_im - s11_re - s11_im
+        lappend result [list $f [list $gain_re $gain_im] [list $s11_re $s11_im]]
+    }
+    return $result
+}
+
+# Queue the transistor run from 0.5 to 6 GHz
+proc queue_transistor_wide {} {
+    global dir
+    queue transistor_wide "[transistor_head {transistor gain and S11, 0.5 to 6 GHz}]\n[wide_lines [file join $dir transistor_wide.txt]]"
+}
+
+# Fit the input network to the transistors' S11
+proc fit_input {} {
+    global dir
+    set points {}
+    foreach point [wide_table [file join $dir transistor_wide.txt]] {
+        lassign $point f - s11
+        lappend points [list $f $s11]
+    }
+    fit::input_network $points
+}
+
+# Fit the output resonance to the transistors' gain over the input network
+# The gain is taken at the gate, as the model's cubic sees it, and the band
+# points outweigh the wide ones so that the band stays exact.
+proc fit_output {network band_gains} {
+    global dir sweep_hz band_weight
+    set reference [fit::cabs [fit::gate_transfer $network $sweep_hz]]
+    set points {}
+    foreach point [wide_table [file join $dir transistor_wide.txt]] {
+        lassign $point f gain
+        lappend points [list $f [expr {[fit::cabs $gain]*$reference/[fit::cabs [fit::gate_transfer $network $f]]}] 1.0]
+    }
+    foreach point $band_gains {
+        lassign $point f gain
+        lappend points [list $f [expr {[fit::cabs $gain]*$reference/[fit::cabs [fit::gate_transfer $network $f]]}] $band_weight]
+    }
+    fit::resonance_weighted $points
+}
+
+# Largest S11 and gain differences in dB, model against transistors, 0.5 to 6 GHz
+proc wide_errors {} {
+    global dir
+    set s11_error 0.0
+    set gain_error 0.0
+    foreach point [wide_table [file join $dir transistor_wide.txt]] other [wide_table [file join $dir model_wide.txt]] {
+        lassign $point f gain s11
+        lassign $other f_model gain_model s11_model
+        if {abs($f - $f_model) > 1} {
+            error "model wide point $f_model is not $f"
+        }
+        set s11_error [expr {max($s11_error, abs(20*log10([fit::cabs $s11_model]/[fit::cabs $s11])))}]
+        set gain_error [expr {max($gain_error, abs(20*log10([fit::cabs $gain_model]/[fit::cabs $gain])))}]
+    }
+    list $s11_error $gain_error
+}
+
+# Saturation from the strong transistor tones, against the sweep's linear gain
+proc fit_saturation {a1 a3 cubic} {
+    global strong_dbm strong_gains
+    set amplitudes {}
+    set ratios {}
+    foreach dbm $strong_dbm {
+        lappend amplitudes [expr {[fit::dbm_to_emf $dbm]/2}]
+        lappend ratios [expr {[fit::cabs [dict get $strong_gains $dbm]]/[fit::cabs [dict get $cubic g0]]}]
+    }
+    fit::saturation $a1 $a3 $amplitudes $ratios
+}
+
+# Queue the model's single tones at the compared powers
+proc queue_model_strong {card} {
+    global compare_dbm
+    foreach dbm $compare_dbm {
+        queue model_tone[string map {- m} $dbm] "[model_head "model tone at $dbm dBm" $card]\n[sweep_lines $dbm 0]"
+    }
+}
+
+# Largest gain difference at the compared powers, model against transistors
+proc strong_error {} {
+    global dir compare_dbm strong_gains
+    set worst 0.0
+    foreach dbm $compare_dbm {
+        set gain [tone_gain [file join $dir model_tone[string map {- m} $dbm].log] 0]
+        set step [expr {abs(20*log10([fit::cabs $gain]/[fit::cabs [dict get $strong_gains $dbm]]))}]
+        set worst [expr {max($worst, $step)}]
+    }
+    return $worst
+}
+
+# Complex fundamental gain of a single-tone log over half the source EMF
+proc tone_gain {log probe} {
+    set names {vdm_c vdm_s emf_c emf_s}
+    if {$probe} {
+        lappend names idd_avg vcm_avg vds_min
+    }
+    set figures [fit::read_figures $log $names]
+    dict with figures {
+        set emf [list $emf_c [expr {-$emf_s}]]
+        set vdm [list $vdm_c [expr {-$vdm_s}]]
+    }
+    fit::cdiv $vdm [fit::cscale $emf 0.5]
+}
+
 # Single tone with the complex fundamental over whole cycles
-proc sweep_lines {dbm} {
+# probe adds the supply current, common mode and M0's vds of the transistors.
+# A power of "quiet" drives no tone, for the supply current alone.
+proc sweep_lines {dbm {probe 1}} {
     global sweep_hz sweep_settle sweep_cycles sweep_step control_head
-    set emf [fit::dbm_to_emf $dbm]
+    set emf [expr {$dbm eq "quiet" ? 0 : [fit::dbm_to_emf $dbm]}]
     set start $sweep_settle
     set stop [expr {$sweep_settle + $sweep_cycles/$sweep_hz}]
-    return "Vemf emf 0 SIN(0 $emf $sweep_hz)
+    set lines "Vemf emf 0 SIN(0 $emf $sweep_hz)
 Rs emf rfin 50
 Vpd pdd 0 0
 .tran $sweep_step $stop 0 $sweep_step
@@ -160,20 +334,25 @@ meas tran vdm_c integ vdm_cos from=$start to=$stop
 meas tran vdm_s integ vdm_sin from=$start to=$stop
 meas tran emf_c integ emf_cos from=$start to=$stop
 meas tran emf_s integ emf_sin from=$start to=$stop
-let idd = -i(Vsup)
+print vdm_c vdm_s emf_c emf_s
+"
+    if {$probe} {
+        append lines "let idd = -i(Vsup)
 let vcm = (v(outp) + v(outn))/2
 let vds_m0 = v(xdut.xcore.x0) - v(xdut.s0)
 meas tran idd_avg avg idd from=$start to=$stop
 meas tran vcm_avg avg vcm from=$start to=$stop
 meas tran vds_min min vds_m0 from=$start to=$stop
-print vdm_c vdm_s emf_c emf_s idd_avg vcm_avg vds_min
-.endc
-.end"
+print idd_avg vcm_avg vds_min
+"
+    }
+    append lines ".endc\n.end"
 }
 
 # Run the whole bench; any error ends it with no figures
 proc bench {} {
-    global root dir corner band_points fit_points sweep_dbm sweep_hz sweep_cycles tone_dbm osdi control_head
+    global root dir corner band_points sweep_dbm strong_dbm sweep_hz sweep_cycles tone_dbm osdi control_head
+    global small_signal strong_gains
 
     if {![file readable $osdi]} {
         error "no compiled model $osdi (make model)"
@@ -183,13 +362,12 @@ proc bench {} {
 
     # transistor gain over the band
     set table [file join $dir transistor_ac.txt]
-    set log [simulate transistor_ac "[transistor_head {transistor gain}]\n[ac_lines $table]"]
-    fit::read_figures $log {}
-    set transistor [band_gains $table]
+    queue transistor_ac "[transistor_head {transistor gain}]\n[ac_lines $table]"
+    queue_transistor_wide
 
     # transistor noise figure, highest over the band
     lassign $::band low high
-    set log [simulate transistor_noise "[transistor_head {transistor noise}]
+    queue transistor_noise "[transistor_head {transistor noise}]
 Vemf emf 0 dc 0 ac 1
 Rs emf rfin 50 noisy=0
 Vpd pdd 0 0
@@ -200,11 +378,10 @@ let factor = 1 + inoise_spectrum^2/(4*1.380649e-23*290*50)
 let nf_max_db = vecmax(10*log10(factor))
 print nf_max_db
 .endc
-.end"]
-    set nf_db [dict get [fit::read_figures $log nf_max_db] nf_max_db]
+.end"
 
     # transistor power-down current, reference off
-    set log [simulate transistor_pd "[transistor_head {transistor power-down current}]
+    queue transistor_pd "[transistor_head {transistor power-down current}]
 .param iref_start=0 iref_delay=1
 Vemf emf 0 0
 Rs emf rfin 50
@@ -216,53 +393,91 @@ let idd = -i(Vsup)
 meas tran idd_pd avg idd from=1.9u to=2u
 print idd_pd
 .endc
-.end"]
-    set idd_pd [dict get [fit::read_figures $log idd_pd] idd_pd]
+.end"
 
-    # transistor single-tone sweep
+    # transistor single tones, or one quiet run in small-signal mode
+    set tones [expr {$small_signal ? {quiet} : [concat $sweep_dbm $strong_dbm]}]
+    foreach dbm $tones {
+        queue transistor_tone[string map {- m} $dbm] "[transistor_head "transistor tone at $dbm dBm"]\n[sweep_lines $dbm]"
+    }
+    run_queue
+
+    fit::read_figures [file join $dir transistor_ac.log] {}
+    set transistor [band_gains $table]
+    fit::read_figures [file join $dir transistor_wide.log] {}
+    set nf_db [dict get [fit::read_figures [file join $dir transistor_noise.log] nf_max_db] nf_max_db]
+    set idd_pd [dict get [fit::read_figures [file join $dir transistor_pd.log] idd_pd] idd_pd]
+
+    # supply current and common mode from the first tone
+    set figures [fit::read_figures [file join $dir transistor_tone[string map {- m} [lindex $tones 0]].log] {idd_avg vcm_avg}]
+    set idd_on [dict get $figures idd_avg]
+    set vcm [dict get $figures vcm_avg]
+
+    # single-tone sweep and strong tones
     # the integrals over the window are the amplitudes times half its length
-    set half_window [expr {$sweep_cycles/$sweep_hz/2}]
-    set amplitudes {}
-    set gains {}
-    foreach dbm $sweep_dbm {
-        set name transistor_tone[string map {- m} $dbm]
-        set log [simulate $name "[transistor_head "transistor tone at $dbm dBm"]\n[sweep_lines $dbm]"]
-        set figures [fit::read_figures $log {vdm_c vdm_s emf_c emf_s idd_avg vcm_avg vds_min}]
-        dict with figures {
-            set emf [list $emf_c [expr {-$emf_s}]]
-            set vdm [list $vdm_c [expr {-$vdm_s}]]
+    if {!$small_signal} {
+        set half_window [expr {$sweep_cycles/$sweep_hz/2}]
+        set amplitudes {}
+        set gains {}
+        foreach dbm $sweep_dbm {
+            set log [file join $dir transistor_tone[string map {- m} $dbm].log]
+            set figures [fit::read_figures $log {emf_c emf_s vds_min}]
+            lappend amplitudes [expr {hypot([dict get $figures emf_c], [dict get $figures emf_s])/$half_window/2}]
+            lappend gains [tone_gain $log 1]
+            set vds_min [dict get $figures vds_min]
         }
-        lappend amplitudes [expr {[fit::cabs $emf]/$half_window/2}]
-        lappend gains [fit::cdiv $vdm [fit::cscale $emf 0.5]]
-        if {$dbm == [lindex $sweep_dbm 0]} {
-            set idd_on [dict get $figures idd_avg]
-            set vcm [dict get $figures vcm_avg]
+        set strong_gains [dict create]
+        foreach dbm $strong_dbm {
+            dict set strong_gains $dbm [tone_gain [file join $dir transistor_tone[string map {- m} $dbm].log] 1]
         }
-        set vds_min [dict get $figures vds_min]
     }
-    # resonance from the band edges and centre only
-    set points {}
-    foreach index $fit_points {
-        lassign [lindex $transistor $index] f gain
-        lappend points $f [fit::cabs $gain]
+
+    # input network, then the output resonance behind it
+    set network [fit_input]
+    lassign [fit_output $network $transistor] a1 fc q
+    if {$small_signal} {
+        set a3 0
+    } else {
+        set cubic [fit::cubic $amplitudes $gains]
+        set a3 [expr {$a1*[dict get $cubic a3]/[dict get $cubic a1]}]
+        set saturation [fit_saturation $a1 $a3 $cubic]
     }
-    lassign [fit::resonance $points] a1 fc q
-    set cubic [fit::cubic $amplitudes $gains]
-    set a3 [expr {$a1*[dict get $cubic a3]/[dict get $cubic a1]}]
-    lassign [lindex $transistor [expr {$band_points/2}]] - - outp outn
+    lassign [lindex $transistor [expr {$band_points/2}]] f_imbalance - outp outn
     lassign [fit::imbalance $outp $outn] imbalance_db imbalance_deg
 
     # model card of this corner
     set card [format ".model velqa velqa_lna a1=%.6g a3=%.6g fc=%.6g q=%.6g imbalance_db=%.4g imbalance_deg=%.4g\n+ nf_db=%.4g idd_on=%.6g idd_pd=%.4g vcm=%.4g" \
         $a1 $a3 $fc $q $imbalance_db $imbalance_deg $nf_db $idd_on $idd_pd $vcm]
+    append card [format "\n+ rin=%.5g lin=%.5g cin=%.5g cpin=%.5g f_tone=%.6g f_imbalance=%.6g" \
+        [dict get $network rin] [dict get $network lin] [dict get $network cin] [dict get $network cpin] $sweep_hz $f_imbalance]
+    if {!$small_signal} {
+        append card [format " vsat=%.5g" [dict get $saturation vsat]]
+    }
     set handle [open [file join $dir velqa_lna.card] w]
     puts $handle $card
     close $handle
 
-    # model gain against the transistors at every band point
+    # model runs in the same fixture
     set table [file join $dir model_ac.txt]
-    set log [simulate model_ac "[model_head {model gain} $card]\n[ac_lines $table]"]
-    fit::read_figures $log {}
+    queue model_ac "[model_head {model gain} $card]\n[ac_lines $table]"
+    queue model_wide "[model_head {model gain and S11, 0.5 to 6 GHz} $card]\n[wide_lines [file join $dir model_wide.txt]]"
+    if {!$small_signal} {
+        queue model_two_tone "[model_head {model two-tone} $card]
+.param tone_dbm=$tone_dbm
+.param tone_emf={sqrt(8*50*1e-3*pow(10, tone_dbm/10))}
+Vtone1 emf mid SIN(0 {tone_emf} 2.40e9)
+Vtone2 mid 0 SIN(0 {tone_emf} 2.42e9)
+Rs emf rfin 50
+Vpd pdd 0 0
+.tran 1p 80n 28n 1p
+.include [file join $root benches measure two_tone.sp]
+.end"
+        queue_model_strong $card
+    }
+    run_queue
+
+    # model gain against the transistors at every band point
+    fit::read_figures [file join $dir model_ac.log] {}
     set model [band_gains $table]
     set error_db 0.0
     foreach point $transistor other $model {
@@ -274,30 +489,32 @@ print idd_pd
         set step [expr {abs(20*log10([fit::cabs $gain_model]/[fit::cabs $gain]))}]
         set error_db [expr {max($error_db, $step)}]
     }
+    fit::read_figures [file join $dir model_wide.log] {}
+    lassign [wide_errors] s11_error_db wide_error_db
 
     # model two-tone intercept
-    set log [simulate model_two_tone "[model_head {model two-tone} $card]
-.param tone_dbm=$tone_dbm
-.param tone_emf={sqrt(8*50*1e-3*pow(10, tone_dbm/10))}
-Vtone1 emf mid SIN(0 {tone_emf} 2.40e9)
-Vtone2 mid 0 SIN(0 {tone_emf} 2.42e9)
-Rs emf rfin 50
-Vpd pdd 0 0
-.tran 1p 80n 28n 1p
-.include [file join $root benches measure two_tone.sp]
-.end"]
-    set tones [fit::read_figures $log {fund_db im3_low_db im3_high_db}]
-    dict with tones {
-        set iip3 [dict get [fit::two_tone_intercept $tone_dbm $fund_db $im3_low_db $fund_db $im3_high_db] iip3]
+    if {!$small_signal} {
+        set tones [fit::read_figures [file join $dir model_two_tone.log] {fund_db im3_low_db im3_high_db}]
+        dict with tones {
+            set iip3 [dict get [fit::two_tone_intercept $tone_dbm $fund_db $im3_low_db $fund_db $im3_high_db] iip3]
+        }
+        set strong_error_db [strong_error]
     }
 
     # figures
     puts [format "gain_error_db = %.4f" $error_db]
-    puts [format "iip3_dbm = %.3f" $iip3]
-    puts [format "sweep_iip3_dbm = %.3f" [dict get $cubic iip3_dbm]]
-    puts [format "cubic_residual_pct = %.3f" [dict get $cubic residual_pct]]
-    puts [format "cubic_phase_deg = %.2f" [dict get $cubic phase_deg]]
-    puts [format "m0_vds_min_v = %.4f" $vds_min]
+    if {!$small_signal} {
+        puts [format "iip3_dbm = %.3f" $iip3]
+        puts [format "sweep_iip3_dbm = %.3f" [dict get $cubic iip3_dbm]]
+        puts [format "cubic_residual_pct = %.3f" [dict get $cubic residual_pct]]
+        puts [format "cubic_phase_deg = %.2f" [dict get $cubic phase_deg]]
+        puts [format "m0_vds_min_v = %.4f" $vds_min]
+        puts [format "strong_error_db = %.3f" $strong_error_db]
+        puts [format "saturation_fit_error_db = %.3f" [dict get $saturation error_db]]
+        puts [format "vsat_v = %.4f" [dict get $saturation vsat]]
+    }
+    puts [format "s11_fit_max_db = %.3f" $s11_error_db]
+    puts [format "wide_gain_error_db = %.3f" $wide_error_db]
     puts [format "gain_db = %.3f" [expr {20*log10($a1)}]]
     puts [format "fc_ghz = %.4f" [expr {$fc/1e9}]]
     puts [format "q = %.3f" $q]
