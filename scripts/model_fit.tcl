@@ -288,13 +288,15 @@ proc fit::gate_transfer {network f} {
     cdiv {2.0 0.0} $loop
 }
 
-# Squared misses of a network against measured reflections, real and imaginary parts
+# Misses of a network against measured reflections
+# Each miss is the log of the ratio of the two reflections, in nepers and
+# radians, so the deep match in the band counts as much as the rest.
 proc fit::network_misses {network points} {
     set misses {}
     foreach point $points {
         lassign $point f s11
-        set miss [csub [reflection $network $f] $s11]
-        lappend misses {*}$miss
+        set ratio [cdiv [reflection $network $f] $s11]
+        lappend misses [expr {log([cabs $ratio])}] [expr {atan2([lindex $ratio 1], [lindex $ratio 0])}]
     }
     return $misses
 }
@@ -323,6 +325,9 @@ proc fit::input_network {points} {
         numbers "S11 point" [concat {*}$point]
         if {[cabs [lindex $point 1]] >= 1.0001} {
             error "S11 point '$point' reflects more than it receives"
+        }
+        if {[cabs [lindex $point 1]] == 0} {
+            error "S11 point '$point' reflects nothing"
         }
     }
 
