@@ -306,6 +306,9 @@ Vpd pdd 0 0
     puts [format "idd_pd_ua = %.4f" [expr {$idd_pd*1e6}]]
 }
 
+# Run as a bench unless another bench only wants the procs
+if {[info exists model_bench_library]} return
+
 if {[catch bench message]} {
     puts stderr "model bench $corner failed: [string map {= :} $message]"
     exit 1
