@@ -120,7 +120,7 @@ wrdata $file s11_db gain_db
 set second_load "Xmixp2 outp lohi lolo 0 mixer_pair\nXmixn2 outn lohi lolo 0 mixer_pair"
 
 # Table of frequency and the columns after it, from wrdata
-proc wide_table {file} {
+proc fidelity_table {file} {
     global s11_points
     set rows [fit::read_table $file 4]
     if {[llength $rows] != $s11_points} {
@@ -253,8 +253,8 @@ proc fidelity {} {
     set s11_in 0.0
     set s11_out 0.0
     set load_error 0.0
-    foreach point [wide_table [file join $dir transistor_wide.txt]] other [wide_table [file join $dir model_wide.txt]] \
-            loaded [wide_table [file join $dir transistor_load.txt]] model_loaded [wide_table [file join $dir model_load.txt]] {
+    foreach point [fidelity_table [file join $dir transistor_wide.txt]] other [fidelity_table [file join $dir model_wide.txt]] \
+            loaded [fidelity_table [file join $dir transistor_load.txt]] model_loaded [fidelity_table [file join $dir model_load.txt]] {
         lassign $point f s11_db
         lassign $other - s11_model
         set step [expr {abs($s11_model - $s11_db)}]
