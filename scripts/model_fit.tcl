@@ -193,6 +193,198 @@ proc fit::imbalance {outp outn} {
     list [expr {20*log10([cabs $ratio])}] [cdeg $ratio]
 }
 
+# Complex product
+proc fit::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+
+# Output impedance and open-output voltage at one frequency
+# v1 is the output with the usual load, v2 the output with a second, equal
+# load beside it, and i2 the current into that second load. The load's own
+# admittance comes from v2 and i2, so the usual load draws y v1 in the first
+# run and 2 i2 in the second. Returns {zout open}.
+proc fit::thevenin {v1 v2 i2} {
+    numbers "output" [concat $v1 $v2 $i2]
+    if {[cabs $v2] == 0} {
+        error "output with the second load is zero"
+    }
+    set admittance [cdiv $i2 $v2]
+    set i1 [cmul $admittance $v1]
+    set step [csub [cscale $i2 2] $i1]
+    if {[cabs $step] <= 1e-9*[cabs $i1]} {
+        error "the second load draws no current, so the output impedance is not seen"
+    }
+    set zout [cdiv [csub $v1 $v2] $step]
+    list $zout [cadd $v1 [cmul $zout $i1]]
+}
+
+# Parallel R and C from output impedances over the band
+# The admittance 1/z is G + j w C, so G is the mean real part and C the least
+# squares slope of the imaginary part against w through zero. A slightly
+# inductive output, as the followers show in the LNA, gets no C, because a
+# negative one would make the model unstable with no load. Returns {r c}.
+proc fit::parallel_rc {points} {
+    variable pi
+    if {[llength $points] < 4 || [llength $points] % 2} {
+        error "output impedance fit needs at least two frequency and impedance pairs"
+    }
+    set sum_g 0.0
+    set sum_wb 0.0
+    set sum_ww 0.0
+    set count 0
+    foreach {f z} $points {
+        numbers "output impedance point" [concat $f $z]
+        set w [expr {2*$pi*$f}]
+        lassign [cdiv {1.0 0.0} $z] g b
+        set sum_g [expr {$sum_g + $g}]
+        set sum_wb [expr {$sum_wb + $w*$b}]
+        set sum_ww [expr {$sum_ww + $w*$w}]
+        incr count
+    }
+    set g [expr {$sum_g/$count}]
+    set c [expr {$sum_wb/$sum_ww}]
+    if {$g <= 0} {
+        error "output impedance has no positive real part (G $g S)"
+    }
+    list [expr {1.0/$g}] [expr {max($c, 0.0)}]
+}
+
+# Impedance of R parallel with C at f
+proc fit::parallel_rc_impedance {r c f} {
+    variable pi
+    cdiv {1.0 0.0} [list [expr {1.0/$r}] [expr {2*$pi*$f*$c}]]
+}
+
+# Envelope of a uniformly sampled tone, one value per window of whole cycles
+# Each window holds the same whole number of samples a cycle, so the slow
+# common-mode drift after release falls out of the fundamental.
+proc fit::envelope {rows hz cycles} {
+    variable pi
+    if {[llength $rows] < 2} {
+        error "envelope needs a sampled waveform, got [llength $rows] samples"
+    }
+    set start [lindex $rows 0 0]
+    set step [expr {[lindex $rows 1 0] - $start}]
+    if {$step <= 0} {
+        error "waveform time does not rise"
+    }
+    set per_cycle [expr {round(1.0/($hz*$step))}]
+    if {$per_cycle < 4 || abs($per_cycle*$hz*$step - 1) > 1e-3} {
+        error "sample step $step s does not divide the $hz Hz cycle into whole samples"
+    }
+    set length [expr {$per_cycle*$cycles}]
+    if {[llength $rows] < 2*$length} {
+        error "waveform of [llength $rows] samples is too short for windows of $length"
+    }
+    set result {}
+    for {set first 0} {$first + $length <= [llength $rows]} {incr first $length} {
+        set sum_cos 0.0
+        set sum_sin 0.0
+        foreach row [lrange $rows $first [expr {$first + $length - 1}]] {
+            lassign $row time value
+            set phase [expr {2*$pi*$hz*$time}]
+            set sum_cos [expr {$sum_cos + $value*cos($phase)}]
+            set sum_sin [expr {$sum_sin + $value*sin($phase)}]
+        }
+        set middle [expr {$start + ($first + 0.5*($length - 1))*$step}]
+        lappend result [list $middle [expr {2*hypot($sum_cos, $sum_sin)/$length}]]
+    }
+    return $result
+}
+
+# Time at which the envelope crosses a level between two windows
+proc fit::crossing {before after level} {
+    lassign $before t0 a0
+    lassign $after t1 a1
+    if {$a1 == $a0} {
+        return $t1
+    }
+    expr {$t0 + ($level - $a0)*($t1 - $t0)/($a1 - $a0)}
+}
+
+# Dead time and lag of the enable from the gain's rise after release
+# The model's gain follows 1 - exp(-(t - dead)/lag) after the dead time. The
+# fit takes the first time the envelope reaches -20 dB of its final value and
+# the time it comes within 1 dB for good, and gives the model both. The final
+# value is the mean over the last span of the run. Times are from release.
+proc fit::wake {envelope release span} {
+    if {[llength $envelope] < 4} {
+        error "wake-up envelope of [llength $envelope] windows is too short to fit"
+    }
+    set stop [lindex $envelope end 0]
+    if {$stop - $span <= $release} {
+        error "wake-up run ends [expr {($stop - $release)*1e9}] ns after release, within the final span"
+    }
+    set sum 0.0
+    set count 0
+    foreach point $envelope {
+        lassign $point time amplitude
+        if {$time >= $stop - $span} {
+            set sum [expr {$sum + $amplitude}]
+            incr count
+        }
+    }
+    set final [expr {$sum/$count}]
+    if {$final <= 0} {
+        error "wake-up run has no gain at its end"
+    }
+    set rise_level [expr {0.1*$final}]
+    set low [expr {$final*pow(10, -1/20.0)}]
+    set high [expr {$final*pow(10, 1/20.0)}]
+
+    # first rise through -20 dB, which must come after release
+    set rise {}
+    set previous {}
+    foreach point $envelope {
+        lassign $point time amplitude
+        if {$amplitude >= $rise_level} {
+            if {$time <= $release || $previous eq ""} {
+                error "gain is already within 20 dB of its final value before release"
+            }
+            set rise [crossing $previous $point $rise_level]
+            break
+        }
+        set previous $point
+    }
+    if {$rise eq ""} {
+        error "gain never rises within 20 dB of its final value"
+    }
+
+    # last window outside 1 dB, and where the next one enters
+    set last -1
+    for {set index 0} {$index < [llength $envelope]} {incr index} {
+        set amplitude [lindex $envelope $index 1]
+        if {$amplitude < $low || $amplitude > $high} {
+            set last $index
+        }
+    }
+    if {$last < 0} {
+        error "gain is within 1 dB of its final value throughout"
+    }
+    if {[lindex $envelope $last 0] >= $stop - $span} {
+        error "gain is not within 1 dB of its final value over the last [expr {$span*1e9}] ns"
+    }
+    set outside [lindex $envelope $last]
+    set level [expr {[lindex $outside 1] < $low ? $low : $high}]
+    set settle [crossing $outside [lindex $envelope [expr {$last + 1}]] $level]
+
+    # first-order rise after a dead time through both points
+    set rise_log [expr {-log(0.9)}]
+    set settle_log [expr {-log(1 - pow(10, -1/20.0))}]
+    set lag [expr {($settle - $rise)/($settle_log - $rise_log)}]
+    set dead [expr {$rise - $release - $lag*$rise_log}]
+    if {$lag <= 0} {
+        error "gain settles no later than it rises"
+    }
+    if {$dead < 0} {
+        error "gain rises faster than a lag from release allows (dead time [expr {$dead*1e9}] ns)"
+    }
+    dict create dead $dead lag $lag rise [expr {$rise - $release}] \
+        settle [expr {$settle - $release}] final $final
+}
+
 # Two-tone intercept from one tone's available power and the output levels
 proc fit::intercept {tone_dbm fund_db im3_db} {
     numbers "two-tone level" [list $tone_dbm $fund_db $im3_db]

@@ -118,6 +118,106 @@ set outp [list [expr {1.05*cos(5*$pi/180)}] [expr {1.05*sin(5*$pi/180)}]]
 lassign [fit::imbalance $outp {-1.0 0.0}] imbalance_db imbalance_deg
 tally::record imbalance [concat [near db $imbalance_db [expr {20*log10(1.05)}] 1e-9] [near deg $imbalance_deg 5 1e-9]]
 
+# output impedance and open output from two loads
+# A parallel 50.5 ohm and 0.3 pF behind 11 - j3, loaded by one switch pair
+# and then by two, must come back from the outputs and the second pair's current.
+puts "case output_impedance"
+set pi [expr {acos(-1)}]
+set zout [fit::parallel_rc_impedance 50.5 0.3e-12 2.44e9]
+set open_gain {11.0 -3.0}
+set pair {1e-4 1.5e-3}
+set v1 [fit::cdiv $open_gain [fit::cadd {1.0 0.0} [fit::cmul $zout $pair]]]
+set v2 [fit::cdiv $open_gain [fit::cadd {1.0 0.0} [fit::cscale [fit::cmul $zout $pair] 2]]]
+lassign [fit::thevenin $v1 $v2 [fit::cmul $pair $v2]] zout_fit open_fit
+tally::record output_impedance [concat \
+    [near zout_re [lindex $zout_fit 0] [lindex $zout 0] 1e-9] \
+    [near zout_im [lindex $zout_fit 1] [lindex $zout 1] 1e-9] \
+    [near open_re [lindex $open_fit 0] 11.0 1e-9] \
+    [near open_im [lindex $open_fit 1] -3.0 1e-9]]
+
+# a second load that draws nothing shows no output impedance
+puts "case output_impedance_no_load"
+tally::record output_impedance_no_load [must_fail {fit::thevenin $v1 $v1 {0.0 0.0}}]
+
+# parallel R and C back from impedances across the band
+puts "case parallel_rc"
+set points {}
+foreach f {2.4e9 2.42e9 2.44e9 2.46e9 2.4835e9} {
+    lappend points $f [fit::parallel_rc_impedance 50.5 0.3e-12 $f]
+}
+lassign [fit::parallel_rc $points] r c
+tally::record parallel_rc [concat [near r $r 50.5 1e-9] [near c $c 0.3e-12 1e-24]]
+
+# an inductive output gets no C, and a negative real part fails
+puts "case parallel_rc_inductive"
+set inductive {}
+foreach f {2.4e9 2.44e9 2.4835e9} {
+    lappend inductive $f [list 48.0 [expr {2*$pi*$f*0.1e-9}]]
+}
+lassign [fit::parallel_rc $inductive] r c
+set g 0.0
+foreach {f z} $inductive {
+    set g [expr {$g + [lindex [fit::cdiv {1.0 0.0} $z] 0]/3}]
+}
+tally::record parallel_rc_inductive [concat [near r $r [expr {1/$g}] 1e-9] [near c $c 0 0]]
+puts "case parallel_rc_negative"
+tally::record parallel_rc_negative [must_fail {fit::parallel_rc {2.4e9 {-50.0 -3.0} 2.48e9 {-50.0 -3.0}}}]
+
+# one point is too few
+puts "case parallel_rc_one_point"
+tally::record parallel_rc_one_point [must_fail {fit::parallel_rc [lrange $points 0 1]}]
+
+# Tone through the model's enable, released at 20 ns, ten samples a cycle
+proc wake_tone {dead lag stop} {
+    set pi [expr {acos(-1)}]
+    set hz 2.44e9
+    set step [expr {1.0/(10*$hz)}]
+    set rows {}
+    for {set index 0} {$index*$step <= $stop} {incr index} {
+        set time [expr {$index*$step}]
+        set awake [expr {$time - 20e-9 - $dead}]
+        set enabled [expr {$awake > 0 ? 1 - exp(-$awake/$lag) : 0.0}]
+        lappend rows [list $time [expr {0.03*$enabled*sin(2*$pi*$hz*$time + 0.4)}]]
+    }
+    return $rows
+}
+
+# dead time and lag back from the model's own rise
+puts "case wake"
+set envelope [fit::envelope [wake_tone 120e-9 60e-9 720e-9] 2.44e9 4]
+set wake [fit::wake $envelope 20e-9 100e-9]
+set want_settle [expr {120e-9 - 60e-9*log(1 - pow(10, -1/20.0))}]
+tally::record wake [concat \
+    [near dead [dict get $wake dead] 120e-9 0.3e-9] \
+    [near lag [dict get $wake lag] 60e-9 0.3e-9] \
+    [near settle [dict get $wake settle] $want_settle 0.3e-9] \
+    [near final [dict get $wake final] 0.03 2e-5]]
+
+# a run that ends before the gain settles, and one with no gain at all
+puts "case wake_unsettled"
+set envelope [fit::envelope [wake_tone 120e-9 60e-9 300e-9] 2.44e9 4]
+tally::record wake_unsettled [must_fail {fit::wake $envelope 20e-9 100e-9}]
+puts "case wake_no_gain"
+set envelope [fit::envelope [wake_tone 800e-9 60e-9 720e-9] 2.44e9 4]
+tally::record wake_no_gain [must_fail {fit::wake $envelope 20e-9 100e-9}]
+
+# wake-up tables too short to window, garbled or missing
+puts "case wake_table_short"
+tally::record wake_table_short [must_fail {fit::envelope [fit::read_table [file join $cases wake_short.txt] 2] 2.44e9 4}]
+puts "case wake_table_garbled"
+tally::record wake_table_garbled [must_fail {fit::read_table [file join $cases wake_garbled.txt] 2}]
+puts "case wake_table_missing"
+tally::record wake_table_missing [must_fail {fit::read_table [file join $cases wake_absent.txt] 2}]
+
+# a step that does not divide the cycle
+puts "case wake_uneven_step"
+set uneven {}
+foreach row [wake_tone 120e-9 60e-9 50e-9] {
+    lassign $row time value
+    lappend uneven [list [expr {$time*1.01}] $value]
+}
+tally::record wake_uneven_step [must_fail {fit::envelope $uneven 2.44e9 4}]
+
 # ngspice logs
 set names {vdm_c vdm_s emf_c emf_s}
 puts "case log_good"
