@@ -6,7 +6,7 @@
 module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
     inout rfin, outp, outn, pd, iref, vdd, vss;
     electrical rfin, outp, outn, pd, iref, vdd, vss;
-    electrical noise_in, tank, tank_flux, enable;
+    electrical noise_in, tank, tank_flux, enable, awake;
 
     // Fitted figures, defaults rounded from the typical corner's card
     parameter real a1 = 8.87 from (0:inf);            // differential gain over half the source EMF, at fc
@@ -19,14 +19,18 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
     parameter real idd_on = 7.67e-3 from [0:inf);     // supply current, amplifying
     parameter real idd_pd = 9e-9 from [0:inf);        // supply current, powered down
     parameter real vcm = 0.4;                         // output common mode, amplifying
-    parameter real t_wake = 100e-9 from (0:inf);      // settles within 2% in 0.4 us, as the core at tt
+    parameter real t_dead = 105e-9 from [0:inf);      // no gain for this long after release
+    parameter real t_wake = 61e-9 from (0:inf);       // lag of the enable after the dead time
     parameter real rin = 50 from (0:inf);
-    parameter real rout = 1 from (0:inf);
+    parameter real rout = 50 from (0:inf);            // output resistance, parallel with cout
+    parameter real cout = 0.3e-12 from [0:inf);       // output capacitance, F
     parameter real riref = 10e3 from (0:inf);         // reference input diode, near 0.5 V at 50 uA
+    parameter real iref_on = 25e-6 from (0:inf);      // reference current that lets the LNA wake
 
     real w0, vclip, x, y;
     real ratio, phase, den, k_re, k_im;
-    real pd_level, enabled, d, quad, common;
+    real pd_level, released, awake_limit, awake_threshold, enabled, d, quad, common;
+    real target_p, target_n;
 
     analog begin
         @(initial_step) begin
@@ -42,6 +46,10 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
                        + ratio * ratio * sin(phase) * sin(phase));
             k_re = 2 * (ratio * ratio - 1) / den;
             k_im = 4 * ratio * sin(phase) / den;
+
+            // awake time in ns at the end of the dead time, on the timer's curve
+            awake_limit = 1e4;
+            awake_threshold = awake_limit * (1 - exp(-max(t_dead * 1e9, 1) / awake_limit));
         end
 
         // input match and reference diode
@@ -52,9 +60,17 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
         I(noise_in) <+ V(noise_in);
         I(noise_in) <+ white_noise((pow(10, nf_db / 10) - 1) * `P_K * 290 * 50, "input");
 
-        // power-down state, first order toward the pd level
+        // released while pd is low and the reference current flows
         pd_level = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / 0.03));
-        I(enable) <+ V(enable) - pd_level;
+        released = pd_level * 0.5 * (1 + tanh((V(iref, vss) / riref - iref_on) / (0.1 * iref_on)));
+
+        // time since release in ns, reset within about 1 ns
+        // The timer slows toward awake_limit so that it stays bounded; the
+        // threshold is taken on the same curve, so the dead time is exact.
+        I(awake) <+ ddt(1e-9 * V(awake)) - released * (1 - V(awake) / awake_limit) + (1 - released) * V(awake);
+
+        // enable after the dead time, first order with the lag
+        I(enable) <+ V(enable) - 0.5 * (1 + tanh((V(awake) - awake_threshold) / 0.1));
         I(enable) <+ ddt(t_wake * V(enable));
         enabled = V(enable);
 
@@ -74,8 +90,12 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
         d = V(tank);
         quad = -V(tank_flux) / q;
         common = enabled * vcm + k_re * d + k_im * quad;
-        I(outp, vss) <+ (V(outp, vss) - (common + d / 2)) / rout;
-        I(outn, vss) <+ (V(outn, vss) - (common - d / 2)) / rout;
+        target_p = common + d / 2;
+        target_n = common - d / 2;
+
+        // output impedance, rout parallel with cout behind the open-output voltage
+        I(outp, vss) <+ (V(outp, vss) - target_p) / rout + cout * ddt(V(outp, vss) - target_p);
+        I(outn, vss) <+ (V(outn, vss) - target_n) / rout + cout * ddt(V(outn, vss) - target_n);
 
         // supply current
         I(vdd, vss) <+ idd_pd + (idd_on - idd_pd) * enabled;
