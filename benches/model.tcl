@@ -13,6 +13,14 @@ set sweep_cycles 49
 set sweep_step 1e-12
 set tone_dbm -30
 
+set zout_hz 2.44e9
+set wake_hz 2.44e9
+set wake_dbm -40
+set wake_release 20e-9
+set wake_stop 720e-9
+set wake_span 100e-9
+set wake_cycles 4
+
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
         puts stderr "model bench: $name is not set, so there is no corner to run"
@@ -59,6 +67,30 @@ proc simulate {name text} {
         }
     }
     return $log
+}
+
+# Write decks, run ngspice on all of them at once and return their logs
+proc simulate_side_by_side {runs} {
+    global dir
+    set started {}
+    foreach {name text} $runs {
+        set deck [file join $dir $name.sp]
+        set log [file join $dir $name.log]
+        set handle [open $deck w]
+        puts $handle $text
+        close $handle
+        say "running $name"
+        lappend started [open |[list ngspice -b -o $log $deck 2>@1]] $name $log
+    }
+    set logs {}
+    foreach {channel name log} $started {
+        read $channel
+        if {[catch {close $channel} message] && ![file exists $log]} {
+            error "$name: ngspice did not run ($message)"
+        }
+        lappend logs $log
+    }
+    return $logs
 }
 
 # Transistor deck head, the LNA in its harness with the mixer loads
@@ -138,6 +170,140 @@ proc band_gains {file} {
     return $result
 }
 
+# Second switch pair on each output, with its current sensed
+set second_load "Vloadp outp outp_load 0
+Vloadn outn outn_load 0
+Xmixp_load outp_load lohi lolo 0 mixer_pair
+Xmixn_load outn_load lohi lolo 0 mixer_pair"
+
+# Gain with the second load and the current into it, over half the source EMF
+proc loaded_ac_lines {file} {
+    global band band_points control_head second_load
+    lassign $band low high
+    return "$second_load
+Vemf emf 0 dc 0 ac 1
+Rs emf rfin 50
+Vpd pdd 0 0
+$control_head
+ac lin $band_points $low $high
+let gain = (v(outp) - v(outn))/(v(emf)/2)
+let load = (i(Vloadp) - i(Vloadn))/(v(emf)/2)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+let load_re = real(load)
+let load_im = imag(load)
+wrdata $file gain_re gain_im load_re load_im
+.endc
+.end"
+}
+
+# Complex gain and second-load current of each band point
+proc loaded_gains {file} {
+    global band_points
+    set rows [fit::read_table $file 8]
+    if {[llength $rows] != $band_points} {
+        error "$file holds [llength $rows] band points, not $band_points"
+    }
+    set result {}
+    foreach row $rows {
+        lassign $row f gain_re - gain_im - load_re - load_im
+        lappend result [list $f [list $gain_re $gain_im] [list $load_re $load_im]]
+    }
+    return $result
+}
+
+# Small tone through release from power-down, sampled ten times a cycle
+proc wake_lines {file} {
+    global wake_hz wake_dbm wake_release wake_stop control_head
+    set emf [fit::dbm_to_emf $wake_dbm]
+    set step [expr {1.0/(10*$wake_hz)}]
+    set high_until [expr {$wake_release - 0.1e-9}]
+    set low_from [expr {$wake_release + 0.1e-9}]
+    return "Vemf emf 0 SIN(0 $emf $wake_hz)
+Rs emf rfin 50
+Vpd pdd 0 PWL(0 {vdd} $high_until {vdd} $low_from 0)
+.tran $step $wake_stop 0 $step
+$control_head
+run
+let vdm = v(outp) - v(outn)
+linearize vdm
+wrdata $file vdm
+.endc
+.end"
+}
+
+# Envelope of the differential output in a wake-up table
+proc wake_envelope {file} {
+    global wake_hz wake_cycles
+    fit::envelope [fit::read_table $file 2] $wake_hz $wake_cycles
+}
+
+# Transistor gain with the second load and through wake-up, side by side
+proc output_runs {} {
+    global dir
+    set loaded [file join $dir transistor_ac_loaded.txt]
+    set wake [file join $dir transistor_wake.txt]
+    set logs [simulate_side_by_side [list \
+        transistor_ac_loaded "[transistor_head {transistor gain with a second load}]\n[loaded_ac_lines $loaded]" \
+        transistor_wake "[transistor_head {transistor wake-up}]\n[wake_lines $wake]"]]
+    foreach log $logs {
+        fit::read_figures $log {}
+    }
+    dict create loaded [loaded_gains $loaded] wake [wake_envelope $wake]
+}
+
+# Output impedance and open-output gain from the two loads
+# Returns the open-output gain of each band point as {f gain} beside the
+# fitted rout and cout and the impedance they give at zout_hz.
+proc output_fit {transistor loaded} {
+    global zout_hz
+    set open {}
+    set points {}
+    foreach point $transistor other $loaded {
+        lassign $point f gain
+        lassign $other f_loaded gain_loaded load
+        if {abs($f - $f_loaded) > 1} {
+            error "second-load band point $f_loaded is not $f"
+        }
+        lassign [fit::thevenin $gain $gain_loaded $load] zout open_gain
+        lappend points $f $zout
+        lappend open [list $f $open_gain]
+    }
+    lassign [fit::parallel_rc $points] rout cout
+    lassign [fit::parallel_rc_impedance $rout $cout $zout_hz] zout_re zout_im
+    dict create open $open rout $rout cout $cout zout_re $zout_re zout_im $zout_im
+}
+
+# Model gain with the second load and its wake-up against the transistors
+proc output_checks {card loaded wake} {
+    global dir wake_release wake_span
+    set table [file join $dir model_ac_loaded.txt]
+    set wake_table [file join $dir model_wake.txt]
+    set logs [simulate_side_by_side [list \
+        model_ac_loaded "[model_head {model gain with a second load} $card]\n[loaded_ac_lines $table]" \
+        model_wake "[model_head {model wake-up} $card]\n[wake_lines $wake_table]"]]
+    foreach log $logs {
+        fit::read_figures $log {}
+    }
+
+    # largest gain difference with the second load
+    set error_db 0.0
+    foreach point $loaded other [loaded_gains $table] {
+        lassign $point f gain
+        lassign $other f_model gain_model
+        if {abs($f - $f_model) > 1} {
+            error "model band point $f_model is not $f"
+        }
+        set step [expr {abs(20*log10([fit::cabs $gain_model]/[fit::cabs $gain]))}]
+        set error_db [expr {max($error_db, $step)}]
+    }
+
+    # time to come within 1 dB, model minus transistors
+    set model_wake [fit::wake [wake_envelope $wake_table] $wake_release $wake_span]
+    dict create load_error_db $error_db \
+        wake_error_ns [expr {([dict get $model_wake settle] - [dict get $wake settle])*1e9}]
+}
+
 # Single tone with the complex fundamental over whole cycles
 proc sweep_lines {dbm} {
     global sweep_hz sweep_settle sweep_cycles sweep_step control_head
@@ -174,6 +340,7 @@ print vdm_c vdm_s emf_c emf_s idd_avg vcm_avg vds_min
 # Run the whole bench; any error ends it with no figures
 proc bench {} {
     global root dir corner band_points fit_points sweep_dbm sweep_hz sweep_cycles tone_dbm osdi control_head
+    global wake_release wake_span
 
     if {![file readable $osdi]} {
         error "no compiled model $osdi (make model)"
@@ -186,6 +353,11 @@ proc bench {} {
     set log [simulate transistor_ac "[transistor_head {transistor gain}]\n[ac_lines $table]"]
     fit::read_figures $log {}
     set transistor [band_gains $table]
+
+    # transistor output impedance and wake-up
+    set runs [output_runs]
+    set output [output_fit $transistor [dict get $runs loaded]]
+    set wake [fit::wake [dict get $runs wake] $wake_release $wake_span]
 
     # transistor noise figure, highest over the band
     lassign $::band low high
@@ -240,10 +412,10 @@ print idd_pd
         }
         set vds_min [dict get $figures vds_min]
     }
-    # resonance from the band edges and centre only
+    # resonance of the open-output gain from the band edges and centre only
     set points {}
     foreach index $fit_points {
-        lassign [lindex $transistor $index] f gain
+        lassign [lindex [dict get $output open] $index] f gain
         lappend points $f [fit::cabs $gain]
     }
     lassign [fit::resonance $points] a1 fc q
@@ -255,6 +427,8 @@ print idd_pd
     # model card of this corner
     set card [format ".model velqa velqa_lna a1=%.6g a3=%.6g fc=%.6g q=%.6g imbalance_db=%.4g imbalance_deg=%.4g\n+ nf_db=%.4g idd_on=%.6g idd_pd=%.4g vcm=%.4g" \
         $a1 $a3 $fc $q $imbalance_db $imbalance_deg $nf_db $idd_on $idd_pd $vcm]
+    append card [format "\n+ rout=%.5g cout=%.5g t_dead=%.5g t_wake=%.5g" \
+        [dict get $output rout] [dict get $output cout] [dict get $wake dead] [dict get $wake lag]]
     set handle [open [file join $dir velqa_lna.card] w]
     puts $handle $card
     close $handle
@@ -274,6 +448,9 @@ print idd_pd
         set step [expr {abs(20*log10([fit::cabs $gain_model]/[fit::cabs $gain]))}]
         set error_db [expr {max($error_db, $step)}]
     }
+
+    # model with the second load and through wake-up
+    set checks [output_checks $card [dict get $runs loaded] $wake]
 
     # model two-tone intercept
     set log [simulate model_two_tone "[model_head {model two-tone} $card]
@@ -304,6 +481,13 @@ Vpd pdd 0 0
     puts [format "nf_db = %.3f" $nf_db]
     puts [format "idd_ma = %.4f" [expr {$idd_on*1e3}]]
     puts [format "idd_pd_ua = %.4f" [expr {$idd_pd*1e6}]]
+    puts [format "load_error_db = %.4f" [dict get $checks load_error_db]]
+    puts [format "zout_re_ohm = %.2f" [dict get $output zout_re]]
+    puts [format "zout_im_ohm = %.2f" [dict get $output zout_im]]
+    puts [format "dead_ns = %.1f" [expr {[dict get $wake dead]*1e9}]]
+    puts [format "lag_ns = %.1f" [expr {[dict get $wake lag]*1e9}]]
+    puts [format "wake_1db_ns = %.1f" [expr {[dict get $wake settle]*1e9}]]
+    puts [format "wake_error_ns = %.1f" [dict get $checks wake_error_ns]]
 }
 
 if {[catch bench message]} {
