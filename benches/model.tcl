@@ -254,7 +254,7 @@ proc output_runs {} {
 
 # Output impedance and open-output gain from the two loads
 # Returns the open-output gain of each band point as {f gain} beside the
-# fitted rout and cout and the impedance they give at zout_hz.
+# fitted rout, lout and cout and the impedance they give at zout_hz.
 proc output_fit {transistor loaded} {
     global zout_hz
     set open {}
@@ -269,9 +269,9 @@ proc output_fit {transistor loaded} {
         lappend points $f $zout
         lappend open [list $f $open_gain]
     }
-    lassign [fit::parallel_rc $points] rout cout
-    lassign [fit::parallel_rc_impedance $rout $cout $zout_hz] zout_re zout_im
-    dict create open $open rout $rout cout $cout zout_re $zout_re zout_im $zout_im
+    lassign [fit::output_network $points] rout lout cout
+    lassign [fit::output_impedance $rout $lout $cout $zout_hz] zout_re zout_im
+    dict create open $open rout $rout lout $lout cout $cout zout_re $zout_re zout_im $zout_im
 }
 
 # Model gain with the second load and its wake-up against the transistors
@@ -427,8 +427,8 @@ print idd_pd
     # model card of this corner
     set card [format ".model velqa velqa_lna a1=%.6g a3=%.6g fc=%.6g q=%.6g imbalance_db=%.4g imbalance_deg=%.4g\n+ nf_db=%.4g idd_on=%.6g idd_pd=%.4g vcm=%.4g" \
         $a1 $a3 $fc $q $imbalance_db $imbalance_deg $nf_db $idd_on $idd_pd $vcm]
-    append card [format "\n+ rout=%.5g cout=%.5g t_dead=%.5g t_wake=%.5g" \
-        [dict get $output rout] [dict get $output cout] [dict get $wake dead] [dict get $wake lag]]
+    append card [format "\n+ rout=%.5g lout=%.5g cout=%.5g t_dead=%.5g t_wake=%.5g" \
+        [dict get $output rout] [dict get $output lout] [dict get $output cout] [dict get $wake dead] [dict get $wake lag]]
     set handle [open [file join $dir velqa_lna.card] w]
     puts $handle $card
     close $handle

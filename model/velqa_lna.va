@@ -6,7 +6,7 @@
 module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
     inout rfin, outp, outn, pd, iref, vdd, vss;
     electrical rfin, outp, outn, pd, iref, vdd, vss;
-    electrical noise_in, tank, tank_flux, enable, awake;
+    electrical noise_in, tank, tank_flux, enable, awake, outp_drop, outn_drop;
 
     // Fitted figures, defaults rounded from the typical corner's card
     parameter real a1 = 8.87 from (0:inf);            // differential gain over half the source EMF, at fc
@@ -22,8 +22,9 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
     parameter real t_dead = 105e-9 from [0:inf);      // no gain for this long after release
     parameter real t_wake = 61e-9 from (0:inf);       // lag of the enable after the dead time
     parameter real rin = 50 from (0:inf);
-    parameter real rout = 50 from (0:inf);            // output resistance, parallel with cout
-    parameter real cout = 0.3e-12 from [0:inf);       // output capacitance, F
+    parameter real rout = 51.2 from (0:inf);          // output resistance
+    parameter real lout = 85e-12 from [0:inf);        // output inductance in series with rout, H
+    parameter real cout = 0 from [0:inf);             // output capacitance across rout and lout, F
     parameter real riref = 10e3 from (0:inf);         // reference input diode, near 0.5 V at 50 uA
     parameter real iref_on = 25e-6 from (0:inf);      // reference current that lets the LNA wake
 
@@ -93,9 +94,12 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
         target_p = common + d / 2;
         target_n = common - d / 2;
 
-        // output impedance, rout parallel with cout behind the open-output voltage
-        I(outp, vss) <+ (V(outp, vss) - target_p) / rout + cout * ddt(V(outp, vss) - target_p);
-        I(outn, vss) <+ (V(outn, vss) - target_n) / rout + cout * ddt(V(outn, vss) - target_n);
+        // output impedance behind the open-output voltage
+        // The drop nodes hold the voltage across rout, so they scale as volts.
+        I(outp_drop) <+ V(outp_drop) + ddt(lout / rout * V(outp_drop)) - (target_p - V(outp, vss));
+        I(outn_drop) <+ V(outn_drop) + ddt(lout / rout * V(outn_drop)) - (target_n - V(outn, vss));
+        I(outp, vss) <+ -V(outp_drop) / rout + cout * ddt(V(outp, vss) - target_p);
+        I(outn, vss) <+ -V(outn_drop) / rout + cout * ddt(V(outn, vss) - target_n);
 
         // supply current
         I(vdd, vss) <+ idd_pd + (idd_on - idd_pd) * enabled;

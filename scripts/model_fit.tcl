@@ -220,16 +220,19 @@ proc fit::thevenin {v1 v2 i2} {
     list $zout [cadd $v1 [cmul $zout $i1]]
 }
 
-# Parallel R and C from output impedances over the band
-# The admittance 1/z is G + j w C, so G is the mean real part and C the least
-# squares slope of the imaginary part against w through zero. A slightly
-# inductive output, as the followers show in the LNA, gets no C, because a
-# negative one would make the model unstable with no load. Returns {r c}.
-proc fit::parallel_rc {points} {
+# Output network from impedances over the band
+# A capacitive output is fitted as R parallel with C from the admittance
+# G + j w C, an inductive one, as the followers show inside the LNA, as R in
+# series with L from the impedance R + j w L. Each takes the mean real part
+# and the least squares slope of the reactive part against w through zero.
+# Returns {rout lout cout}, with lout or cout zero.
+proc fit::output_network {points} {
     variable pi
     if {[llength $points] < 4 || [llength $points] % 2} {
         error "output impedance fit needs at least two frequency and impedance pairs"
     }
+    set sum_r 0.0
+    set sum_wx 0.0
     set sum_g 0.0
     set sum_wb 0.0
     set sum_ww 0.0
@@ -237,24 +240,30 @@ proc fit::parallel_rc {points} {
     foreach {f z} $points {
         numbers "output impedance point" [concat $f $z]
         set w [expr {2*$pi*$f}]
+        lassign $z r x
         lassign [cdiv {1.0 0.0} $z] g b
+        set sum_r [expr {$sum_r + $r}]
+        set sum_wx [expr {$sum_wx + $w*$x}]
         set sum_g [expr {$sum_g + $g}]
         set sum_wb [expr {$sum_wb + $w*$b}]
         set sum_ww [expr {$sum_ww + $w*$w}]
         incr count
     }
-    set g [expr {$sum_g/$count}]
-    set c [expr {$sum_wb/$sum_ww}]
-    if {$g <= 0} {
-        error "output impedance has no positive real part (G $g S)"
+    if {$sum_r <= 0 || $sum_g <= 0} {
+        error "output impedance has no positive real part (mean [expr {$sum_r/$count}] ohm)"
     }
-    list [expr {1.0/$g}] [expr {max($c, 0.0)}]
+    if {$sum_wx > 0} {
+        return [list [expr {$sum_r/$count}] [expr {$sum_wx/$sum_ww}] 0.0]
+    }
+    list [expr {$count/$sum_g}] 0.0 [expr {max($sum_wb/$sum_ww, 0.0)}]
 }
 
-# Impedance of R parallel with C at f
-proc fit::parallel_rc_impedance {r c f} {
+# Impedance of rout in series with lout, with cout across both, at f
+proc fit::output_impedance {rout lout cout f} {
     variable pi
-    cdiv {1.0 0.0} [list [expr {1.0/$r}] [expr {2*$pi*$f*$c}]]
+    set w [expr {2*$pi*$f}]
+    set branch [cdiv {1.0 0.0} [list $rout [expr {$w*$lout}]]]
+    cdiv {1.0 0.0} [cadd $branch [list 0.0 [expr {$w*$cout}]]]
 }
 
 # Envelope of a uniformly sampled tone, one value per window of whole cycles

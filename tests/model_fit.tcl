@@ -123,7 +123,7 @@ tally::record imbalance [concat [near db $imbalance_db [expr {20*log10(1.05)}] 1
 # and then by two, must come back from the outputs and the second pair's current.
 puts "case output_impedance"
 set pi [expr {acos(-1)}]
-set zout [fit::parallel_rc_impedance 50.5 0.3e-12 2.44e9]
+set zout [fit::output_impedance 50.5 0 0.3e-12 2.44e9]
 set open_gain {11.0 -3.0}
 set pair {1e-4 1.5e-3}
 set v1 [fit::cdiv $open_gain [fit::cadd {1.0 0.0} [fit::cmul $zout $pair]]]
@@ -139,33 +139,28 @@ tally::record output_impedance [concat \
 puts "case output_impedance_no_load"
 tally::record output_impedance_no_load [must_fail {fit::thevenin $v1 $v1 {0.0 0.0}}]
 
-# parallel R and C back from impedances across the band
-puts "case parallel_rc"
+# parallel R and C, and series R and L, back from impedances across the band
+puts "case output_network_capacitive"
+set band_hz {2.4e9 2.42e9 2.44e9 2.46e9 2.4835e9}
 set points {}
-foreach f {2.4e9 2.42e9 2.44e9 2.46e9 2.4835e9} {
-    lappend points $f [fit::parallel_rc_impedance 50.5 0.3e-12 $f]
+foreach f $band_hz {
+    lappend points $f [fit::output_impedance 50.5 0 0.3e-12 $f]
 }
-lassign [fit::parallel_rc $points] r c
-tally::record parallel_rc [concat [near r $r 50.5 1e-9] [near c $c 0.3e-12 1e-24]]
-
-# an inductive output gets no C, and a negative real part fails
-puts "case parallel_rc_inductive"
+lassign [fit::output_network $points] r l c
+tally::record output_network_capacitive [concat [near r $r 50.5 1e-9] [near l $l 0 0] [near c $c 0.3e-12 1e-24]]
+puts "case output_network_inductive"
 set inductive {}
-foreach f {2.4e9 2.44e9 2.4835e9} {
-    lappend inductive $f [list 48.0 [expr {2*$pi*$f*0.1e-9}]]
+foreach f $band_hz {
+    lappend inductive $f [fit::output_impedance 51.2 85e-12 0 $f]
 }
-lassign [fit::parallel_rc $inductive] r c
-set g 0.0
-foreach {f z} $inductive {
-    set g [expr {$g + [lindex [fit::cdiv {1.0 0.0} $z] 0]/3}]
-}
-tally::record parallel_rc_inductive [concat [near r $r [expr {1/$g}] 1e-9] [near c $c 0 0]]
-puts "case parallel_rc_negative"
-tally::record parallel_rc_negative [must_fail {fit::parallel_rc {2.4e9 {-50.0 -3.0} 2.48e9 {-50.0 -3.0}}}]
+lassign [fit::output_network $inductive] r l c
+tally::record output_network_inductive [concat [near r $r 51.2 1e-9] [near l $l 85e-12 1e-22] [near c $c 0 0]]
 
-# one point is too few
-puts "case parallel_rc_one_point"
-tally::record parallel_rc_one_point [must_fail {fit::parallel_rc [lrange $points 0 1]}]
+# a negative real part fails, and one point is too few
+puts "case output_network_negative"
+tally::record output_network_negative [must_fail {fit::output_network {2.4e9 {-50.0 -3.0} 2.48e9 {-50.0 -3.0}}}]
+puts "case output_network_one_point"
+tally::record output_network_one_point [must_fail {fit::output_network [lrange $points 0 1]}]
 
 # Tone through the model's enable, released at 20 ns, ten samples a cycle
 proc wake_tone {dead lag stop} {
