@@ -17,7 +17,7 @@ set zout_hz 2.44e9
 set wake_hz 2.44e9
 set wake_dbm -40
 set wake_release 20e-9
-set wake_stop 720e-9
+set wake_stop 920e-9
 set wake_span 100e-9
 set wake_cycles 4
 

@@ -19,10 +19,10 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
     parameter real idd_on = 7.67e-3 from [0:inf);     // supply current, amplifying
     parameter real idd_pd = 9e-9 from [0:inf);        // supply current, powered down
     parameter real vcm = 0.4;                         // output common mode, amplifying
-    parameter real t_dead = 105e-9 from [0:inf);      // no gain for this long after release
-    parameter real t_wake = 61e-9 from (0:inf);       // lag of the enable after the dead time
+    parameter real t_dead = 121e-9 from [0:inf);      // no gain for this long after release
+    parameter real t_wake = 60e-9 from (0:inf);       // lag of the enable after the dead time
     parameter real rin = 50 from (0:inf);
-    parameter real rout = 51.2 from (0:inf);          // output resistance
+    parameter real rout = 51.1 from (0:inf);          // output resistance
     parameter real lout = 85e-12 from [0:inf);        // output inductance in series with rout, H
     parameter real cout = 0 from [0:inf);             // output capacitance across rout and lout, F
     parameter real riref = 10e3 from (0:inf);         // reference input diode, near 0.5 V at 50 uA
