@@ -239,7 +239,7 @@ proc wake_envelope {file} {
 }
 
 # Transistor gain with the second load and through wake-up, side by side
-proc output_runs {} {
+proc load_and_wake_runs {} {
     global dir
     set loaded [file join $dir transistor_ac_loaded.txt]
     set wake [file join $dir transistor_wake.txt]
@@ -255,7 +255,7 @@ proc output_runs {} {
 # Output impedance and open-output gain from the two loads
 # Returns the open-output gain of each band point as {f gain} beside the
 # fitted rout, lout and cout and the impedance they give at zout_hz.
-proc output_fit {transistor loaded} {
+proc zout_fit {transistor loaded} {
     global zout_hz
     set open {}
     set points {}
@@ -275,7 +275,7 @@ proc output_fit {transistor loaded} {
 }
 
 # Model gain with the second load and its wake-up against the transistors
-proc output_checks {card loaded wake} {
+proc load_and_wake_checks {card loaded wake} {
     global dir wake_release wake_span
     set table [file join $dir model_ac_loaded.txt]
     set wake_table [file join $dir model_wake.txt]
@@ -355,8 +355,8 @@ proc bench {} {
     set transistor [band_gains $table]
 
     # transistor output impedance and wake-up
-    set runs [output_runs]
-    set output [output_fit $transistor [dict get $runs loaded]]
+    set runs [load_and_wake_runs]
+    set output [zout_fit $transistor [dict get $runs loaded]]
     set wake [fit::wake [dict get $runs wake] $wake_release $wake_span]
 
     # transistor noise figure, highest over the band
@@ -450,7 +450,7 @@ print idd_pd
     }
 
     # model with the second load and through wake-up
-    set checks [output_checks $card [dict get $runs loaded] $wake]
+    set checks [load_and_wake_checks $card [dict get $runs loaded] $wake]
 
     # model two-tone intercept
     set log [simulate model_two_tone "[model_head {model two-tone} $card]

@@ -193,13 +193,6 @@ proc fit::imbalance {outp outn} {
     list [expr {20*log10([cabs $ratio])}] [cdeg $ratio]
 }
 
-# Complex product
-proc fit::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
-}
-
 # Output impedance and open-output voltage at one frequency
 # v1 is the output with the usual load, v2 the output with a second, equal
 # load beside it, and i2 the current into that second load. The load's own
@@ -408,6 +401,13 @@ proc fit::two_tone_intercept {tone_dbm fund_low_db im3_low_db fund_high_db im3_h
     set low [intercept $tone_dbm $fund_low_db $im3_low_db]
     set high [intercept $tone_dbm $fund_high_db $im3_high_db]
     dict create low $low high $high iip3 [expr {min($low, $high)}]
+}
+
+# Complex product
+proc fit::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
 }
 
 # Read "name = value" figures from an ngspice log
