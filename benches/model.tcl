@@ -19,6 +19,14 @@ set sweep_cycles 49
 set sweep_step 1e-12
 set tone_dbm -30
 
+set zout_hz 2.44e9
+set wake_hz 2.44e9
+set wake_dbm -40
+set wake_release 20e-9
+set wake_stop 920e-9
+set wake_span 100e-9
+set wake_cycles 4
+
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
         puts stderr "model bench: $name is not set, so there is no corner to run"
@@ -97,6 +105,30 @@ proc run_ended {channel name} {
         say "$name: ngspice wrote no log"
     }
     incr running -1
+}
+
+# Write decks, run ngspice on all of them at once and return their logs
+proc simulate_side_by_side {runs} {
+    global dir
+    set started {}
+    foreach {name text} $runs {
+        set deck [file join $dir $name.sp]
+        set log [file join $dir $name.log]
+        set handle [open $deck w]
+        puts $handle $text
+        close $handle
+        say "running $name"
+        lappend started [open |[list ngspice -b -o $log $deck 2>@1]] $name $log
+    }
+    set logs {}
+    foreach {channel name log} $started {
+        read $channel
+        if {[catch {close $channel} message] && ![file exists $log]} {
+            error "$name: ngspice did not run ($message)"
+        }
+        lappend logs $log
+    }
+    return $logs
 }
 
 # Transistor deck head, the LNA in its harness with the mixer loads
@@ -197,6 +229,33 @@ wrdata $file gain_re gain_im s11_re s11_im
 .end"
 }
 
+# Second switch pair on each output, with its current sensed
+set second_load "Vloadp outp outp_load 0
+Vloadn outn outn_load 0
+Xmixp_load outp_load lohi lolo 0 mixer_pair
+Xmixn_load outn_load lohi lolo 0 mixer_pair"
+
+# Gain with the second load and the current into it, over half the source EMF
+proc loaded_ac_lines {file} {
+    global band band_points control_head second_load
+    lassign $band low high
+    return "$second_load
+Vemf emf 0 dc 0 ac 1
+Rs emf rfin 50
+Vpd pdd 0 0
+$control_head
+ac lin $band_points $low $high
+let gain = (v(outp) - v(outn))/(v(emf)/2)
+let load = (i(Vloadp) - i(Vloadn))/(v(emf)/2)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+let load_re = real(load)
+let load_im = imag(load)
+wrdata $file gain_re gain_im load_re load_im
+.endc
+.end"
+}
+
 # Complex gain and S11 of each wide point from a wrdata table
 proc wide_table {file} {
     global wide_points
@@ -208,6 +267,21 @@ proc wide_table {file} {
     foreach row $rows {
         lassign $row f gain_re - gain_im - s11_re - s11_im
         lappend result [list $f [list $gain_re $gain_im] [list $s11_re $s11_im]]
+    }
+    return $result
+}
+
+# Complex gain and second-load current of each band point
+proc loaded_gains {file} {
+    global band_points
+    set rows [fit::read_table $file 8]
+    if {[llength $rows] != $band_points} {
+        error "$file holds [llength $rows] band points, not $band_points"
+    }
+    set result {}
+    foreach row $rows {
+        lassign $row f gain_re - gain_im - load_re - load_im
+        lappend result [list $f [list $gain_re $gain_im] [list $load_re $load_im]]
     }
     return $result
 }
@@ -232,13 +306,13 @@ proc fit_input {} {
 # Fit the output resonance to the transistors' gain over the input network
 # The gain is taken at the gate, as the model's cubic sees it, and the band
 # points outweigh the wide ones so that the band stays exact.
-proc fit_output {network band_gains} {
+proc fit_output {network band_gains {wide_scale 1.0}} {
     global dir sweep_hz band_weight
     set reference [fit::cabs [fit::gate_transfer $network $sweep_hz]]
     set points {}
     foreach point [wide_table [file join $dir transistor_wide.txt]] {
         lassign $point f gain
-        lappend points [list $f [expr {[fit::cabs $gain]*$reference/[fit::cabs [fit::gate_transfer $network $f]]}] 1.0]
+        lappend points [list $f [expr {$wide_scale*[fit::cabs $gain]*$reference/[fit::cabs [fit::gate_transfer $network $f]]}] 1.0]
     }
     foreach point $band_gains {
         lassign $point f gain
@@ -249,8 +323,10 @@ proc fit_output {network band_gains} {
 
 # Largest S11 and gain differences in dB, model against transistors, 0.5 to 6 GHz
 proc wide_errors {} {
-    global dir
-    set s11_error 0.0
+    global dir band
+    lassign $band low high
+    set s11_band 0.0
+    set s11_wide 0.0
     set gain_error 0.0
     foreach point [wide_table [file join $dir transistor_wide.txt]] other [wide_table [file join $dir model_wide.txt]] {
         lassign $point f gain s11
@@ -258,10 +334,15 @@ proc wide_errors {} {
         if {abs($f - $f_model) > 1} {
             error "model wide point $f_model is not $f"
         }
-        set s11_error [expr {max($s11_error, abs(20*log10([fit::cabs $s11_model]/[fit::cabs $s11])))}]
+        set step [expr {abs(20*log10([fit::cabs $s11_model]/[fit::cabs $s11]))}]
+        if {$f >= $low && $f <= $high} {
+            set s11_band [expr {max($s11_band, $step)}]
+        } else {
+            set s11_wide [expr {max($s11_wide, $step)}]
+        }
         set gain_error [expr {max($gain_error, abs(20*log10([fit::cabs $gain_model]/[fit::cabs $gain])))}]
     }
-    list $s11_error $gain_error
+    list $s11_band $s11_wide $gain_error
 }
 
 # Saturation from the strong transistor tones, against the sweep's linear gain
@@ -310,6 +391,102 @@ proc tone_gain {log probe} {
     fit::cdiv $vdm [fit::cscale $emf 0.5]
 }
 
+# Small tone through release from power-down, sampled ten times a cycle
+proc wake_lines {file} {
+    global wake_hz wake_dbm wake_release wake_stop control_head
+    set emf [fit::dbm_to_emf $wake_dbm]
+    set step [expr {1.0/(10*$wake_hz)}]
+    set high_until [expr {$wake_release - 0.1e-9}]
+    set low_from [expr {$wake_release + 0.1e-9}]
+    return "Vemf emf 0 SIN(0 $emf $wake_hz)
+Rs emf rfin 50
+Vpd pdd 0 PWL(0 {vdd} $high_until {vdd} $low_from 0)
+.tran $step $wake_stop 0 $step
+$control_head
+run
+let vdm = v(outp) - v(outn)
+linearize vdm
+wrdata $file vdm
+.endc
+.end"
+}
+
+# Envelope of the differential output in a wake-up table
+proc wake_envelope {file} {
+    global wake_hz wake_cycles
+    fit::envelope [fit::read_table $file 2] $wake_hz $wake_cycles
+}
+
+# Queue the transistor gain with the second load and the wake-up
+proc queue_load_and_wake {} {
+    global dir
+    queue transistor_ac_loaded "[transistor_head {transistor gain with a second load}]\n[loaded_ac_lines [file join $dir transistor_ac_loaded.txt]]"
+    queue transistor_wake "[transistor_head {transistor wake-up}]\n[wake_lines [file join $dir transistor_wake.txt]]"
+}
+
+# Read the second-load gains and the wake-up envelope
+proc read_load_and_wake {} {
+    global dir
+    foreach name {transistor_ac_loaded transistor_wake} {
+        fit::read_figures [file join $dir $name.log] {}
+    }
+    dict create loaded [loaded_gains [file join $dir transistor_ac_loaded.txt]] \
+        wake [wake_envelope [file join $dir transistor_wake.txt]]
+}
+
+# Output impedance and open-output gain from the two loads
+# Returns the open-output gain of each band point as {f gain} beside the
+# fitted rout, lout and cout and the impedance they give at zout_hz.
+proc zout_fit {transistor loaded} {
+    global zout_hz
+    set open {}
+    set points {}
+    foreach point $transistor other $loaded {
+        lassign $point f gain
+        lassign $other f_loaded gain_loaded load
+        if {abs($f - $f_loaded) > 1} {
+            error "second-load band point $f_loaded is not $f"
+        }
+        lassign [fit::thevenin $gain $gain_loaded $load] zout open_gain
+        lappend points $f $zout
+        lappend open [list $f $open_gain]
+    }
+    lassign [fit::output_network $points] rout lout cout
+    lassign [fit::output_impedance $rout $lout $cout $zout_hz] zout_re zout_im
+    dict create open $open rout $rout lout $lout cout $cout zout_re $zout_re zout_im $zout_im
+}
+
+# Model gain with the second load and its wake-up against the transistors
+proc load_and_wake_checks {card loaded wake} {
+    global dir wake_release wake_span
+    set table [file join $dir model_ac_loaded.txt]
+    set wake_table [file join $dir model_wake.txt]
+    set logs [simulate_side_by_side [list \
+        model_ac_loaded "[model_head {model gain with a second load} $card]\n[loaded_ac_lines $table]" \
+        model_wake "[model_head {model wake-up} $card]\n[wake_lines $wake_table]"]]
+    foreach log $logs {
+        fit::read_figures $log {}
+    }
+
+    # largest gain difference with the second load
+    set error_db 0.0
+    foreach point $loaded other [loaded_gains $table] {
+        lassign $point f gain
+        lassign $other f_model gain_model
+        if {abs($f - $f_model) > 1} {
+            error "model band point $f_model is not $f"
+        }
+        set step [expr {abs(20*log10([fit::cabs $gain_model]/[fit::cabs $gain]))}]
+        set error_db [expr {max($error_db, $step)}]
+    }
+
+    # time to come within 1 dB, model minus transistors
+    set model_wake [fit::wake [wake_envelope $wake_table] $wake_release $wake_span]
+    dict create load_error_db $error_db \
+        wake_model_ns [expr {[dict get $model_wake settle]*1e9}] \
+        wake_error_ns [expr {abs([dict get $model_wake settle] - [dict get $wake settle])*1e9}]
+}
+
 # Single tone with the complex fundamental over whole cycles
 # probe adds the supply current, common mode and M0's vds of the transistors.
 # A power of "quiet" drives no tone, for the supply current alone.
@@ -352,7 +529,7 @@ print idd_avg vcm_avg vds_min
 # Run the whole bench; any error ends it with no figures
 proc bench {} {
     global root dir corner band_points sweep_dbm strong_dbm sweep_hz sweep_cycles tone_dbm osdi control_head
-    global small_signal strong_gains
+    global small_signal strong_gains wake_release wake_span
 
     if {![file readable $osdi]} {
         error "no compiled model $osdi (make model)"
@@ -364,6 +541,9 @@ proc bench {} {
     set table [file join $dir transistor_ac.txt]
     queue transistor_ac "[transistor_head {transistor gain}]\n[ac_lines $table]"
     queue_transistor_wide
+
+    # transistor gain with a second load, and wake-up
+    queue_load_and_wake
 
     # transistor noise figure, highest over the band
     lassign $::band low high
@@ -432,9 +612,18 @@ print idd_pd
         }
     }
 
-    # input network, then the output resonance behind it
+    # output impedance and open-output gain from the two loads, and the enable
+    set runs [read_load_and_wake]
+    set output [zout_fit $transistor [dict get $runs loaded]]
+    set wake [fit::wake [dict get $runs wake] $wake_release $wake_span]
+
+    # input network, then the output resonance of the open-output gain behind it
+    # The wide points carry one switch pair, so they are raised by the band
+    # centre's open over loaded gain.
     set network [fit_input]
-    lassign [fit_output $network $transistor] a1 fc q
+    set centre [expr {$band_points/2}]
+    set open_scale [expr {[fit::cabs [lindex [dict get $output open] $centre 1]]/[fit::cabs [lindex $transistor $centre 1]]}]
+    lassign [fit_output $network [dict get $output open] $open_scale] a1 fc q
     if {$small_signal} {
         set a3 0
     } else {
@@ -453,6 +642,8 @@ print idd_pd
     if {!$small_signal} {
         append card [format " vsat=%.5g" [dict get $saturation vsat]]
     }
+    append card [format "\n+ rout=%.5g lout=%.5g cout=%.5g t_dead=%.5g t_wake=%.5g" \
+        [dict get $output rout] [dict get $output lout] [dict get $output cout] [dict get $wake dead] [dict get $wake lag]]
     set handle [open [file join $dir velqa_lna.card] w]
     puts $handle $card
     close $handle
@@ -490,7 +681,10 @@ Vpd pdd 0 0
         set error_db [expr {max($error_db, $step)}]
     }
     fit::read_figures [file join $dir model_wide.log] {}
-    lassign [wide_errors] s11_error_db wide_error_db
+    lassign [wide_errors] s11_band_db s11_wide_db wide_error_db
+
+    # model with the second load and through wake-up
+    set checks [load_and_wake_checks $card [dict get $runs loaded] $wake]
 
     # model two-tone intercept
     if {!$small_signal} {
@@ -513,7 +707,9 @@ Vpd pdd 0 0
         puts [format "saturation_fit_error_db = %.3f" [dict get $saturation error_db]]
         puts [format "vsat_v = %.4f" [dict get $saturation vsat]]
     }
-    puts [format "s11_fit_max_db = %.3f" $s11_error_db]
+    puts [format "s11_fit_max_db = %.3f" [expr {max($s11_band_db, $s11_wide_db)}]]
+    puts [format "s11_band_error_db = %.3f" $s11_band_db]
+    puts [format "s11_wide_error_db = %.3f" $s11_wide_db]
     puts [format "wide_gain_error_db = %.3f" $wide_error_db]
     puts [format "gain_db = %.3f" [expr {20*log10($a1)}]]
     puts [format "fc_ghz = %.4f" [expr {$fc/1e9}]]
@@ -521,6 +717,14 @@ Vpd pdd 0 0
     puts [format "nf_db = %.3f" $nf_db]
     puts [format "idd_ma = %.4f" [expr {$idd_on*1e3}]]
     puts [format "idd_pd_ua = %.4f" [expr {$idd_pd*1e6}]]
+    puts [format "load_error_db = %.4f" [dict get $checks load_error_db]]
+    puts [format "zout_re_ohm = %.2f" [dict get $output zout_re]]
+    puts [format "zout_im_ohm = %.2f" [dict get $output zout_im]]
+    puts [format "dead_ns = %.1f" [expr {[dict get $wake dead]*1e9}]]
+    puts [format "lag_ns = %.1f" [expr {[dict get $wake lag]*1e9}]]
+    puts [format "wake_1db_ns = %.1f" [expr {[dict get $wake settle]*1e9}]]
+    puts [format "wake_model_ns = %.1f" [dict get $checks wake_model_ns]]
+    puts [format "wake_error_ns = %.1f" [dict get $checks wake_error_ns]]
 }
 
 # Run as a bench unless another bench only wants the procs

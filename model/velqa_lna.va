@@ -6,7 +6,7 @@
 module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
     inout rfin, outp, outn, pd, iref, vdd, vss;
     electrical rfin, outp, outn, pd, iref, vdd, vss;
-    electrical pin, gate, series_flow, gate_dc, tank, tank_flux, enable;
+    electrical pin, gate, series_flow, gate_dc, tank, tank_flux, enable, awake, outp_drop, outn_drop;
 
     // Fitted figures, defaults rounded from the typical corner's card
     parameter real a1 = 11.1 from (0:inf);            // differential gain over half the source EMF, at fc with the gate as at f_tone
@@ -21,20 +21,25 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
     parameter real idd_on = 7.67e-3 from [0:inf);     // supply current, amplifying
     parameter real idd_pd = 9e-9 from [0:inf);        // supply current, powered down
     parameter real vcm = 0.4;                         // output common mode, amplifying
-    parameter real t_wake = 100e-9 from (0:inf);      // settles within 2% in 0.4 us, as the core at tt
+    parameter real t_dead = 121e-9 from [0:inf);      // no gain for this long after release
+    parameter real t_wake = 60e-9 from (0:inf);       // lag of the enable after the dead time
     parameter real rin = 45 from (0:inf);             // input network: series resistance
     parameter real lin = 8.1e-9 from (0:inf);         // series inductance
     parameter real cin = 0.51e-12 from (0:inf);       // series capacitance, across which the gate voltage is taken
     parameter real cpin = 41e-15 from [0:inf);        // shunt capacitance at the pin
     parameter real f_tone = 2.44e9 from (0:inf);      // single-tone fit frequency, where the gate voltage is scaled to half the EMF
     parameter real t_couple = 100e-9 from (0:inf);    // time constant of the input's DC block
-    parameter real rout = 1 from (0:inf);
+    parameter real rout = 51.1 from (0:inf);          // output resistance
+    parameter real lout = 85e-12 from [0:inf);        // output inductance in series with rout, H
+    parameter real cout = 0 from [0:inf);             // output capacitance across rout and lout, F
     parameter real riref = 10e3 from (0:inf);         // reference input diode, near 0.5 V at 50 uA
+    parameter real iref_on = 25e-6 from (0:inf);      // reference current that lets the LNA wake
 
     real w0, x, y, u, cubic_inner, x_turn;
     real w_tone, series_re, series_im, loop_re, loop_im, gate_gain, branch_current;
     real ratio, phase, den, k_re, k_im;
-    real pd_level, enabled, d, quad, common;
+    real pd_level, released, awake_limit, awake_threshold, enabled, d, quad, common;
+    real target_p, target_n;
 
     analog begin
         @(initial_step) begin
@@ -60,6 +65,10 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
                        + ratio * ratio * sin(phase) * sin(phase));
             k_re = 2 * (ratio * ratio - 1) / den;
             k_im = 4 * ratio * sin(phase) / den;
+
+            // awake time in ns at the end of the dead time, on the timer's curve
+            awake_limit = 1e4;
+            awake_threshold = awake_limit * (1 - exp(-max(t_dead * 1e9, 1) / awake_limit));
         end
 
         // input noise in series with the pin, (F - 1) times a 50 ohm source's
@@ -78,9 +87,17 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
         // reference diode
         I(iref, vss) <+ V(iref, vss) / riref;
 
-        // power-down state, first order toward the pd level
+        // released while pd is low and the reference current flows
         pd_level = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / 0.03));
-        I(enable) <+ V(enable) - pd_level;
+        released = pd_level * 0.5 * (1 + tanh((V(iref, vss) / riref - iref_on) / (0.1 * iref_on)));
+
+        // time since release in ns, reset within about 1 ns
+        // The timer slows toward awake_limit so that it stays bounded; the
+        // threshold is taken on the same curve, so the dead time is exact.
+        I(awake) <+ ddt(1e-9 * V(awake)) - released * (1 - V(awake) / awake_limit) + (1 - released) * V(awake);
+
+        // enable after the dead time, first order with the lag
+        I(enable) <+ V(enable) - 0.5 * (1 + tanh((V(awake) - awake_threshold) / 0.1));
         I(enable) <+ ddt(t_wake * V(enable));
         enabled = V(enable);
 
@@ -101,8 +118,15 @@ module velqa_lna(rfin, outp, outn, pd, iref, vdd, vss);
         d = V(tank);
         quad = -V(tank_flux) / q * f_imbalance / fc;
         common = enabled * vcm + k_re * d + k_im * quad;
-        I(outp, vss) <+ (V(outp, vss) - (common + d / 2)) / rout;
-        I(outn, vss) <+ (V(outn, vss) - (common - d / 2)) / rout;
+        target_p = common + d / 2;
+        target_n = common - d / 2;
+
+        // output impedance behind the open-output voltage
+        // The drop nodes hold the voltage across rout, so they scale as volts.
+        I(outp_drop) <+ V(outp_drop) + ddt(lout / rout * V(outp_drop)) - (target_p - V(outp, vss));
+        I(outn_drop) <+ V(outn_drop) + ddt(lout / rout * V(outn_drop)) - (target_n - V(outn, vss));
+        I(outp, vss) <+ -V(outp_drop) / rout + cout * ddt(V(outp, vss) - target_p);
+        I(outn, vss) <+ -V(outn_drop) / rout + cout * ddt(V(outn, vss) - target_n);
 
         // supply current
         I(vdd, vss) <+ idd_pd + (idd_on - idd_pd) * enabled;
