@@ -6,7 +6,7 @@ source [file join $root scripts model_fit.tcl]
 set band {2.4e9 2.4835e9}
 set band_points 23
 set sweep_dbm {-35 -32 -29 -26 -23 -20}
-set strong_dbm {-17 -14 -10 -8 -5}
+set strong_dbm {-10 -5}
 set compare_dbm {-10 -5}
 set wide {0.5e9 6e9}
 set wide_points 111

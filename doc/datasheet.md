@@ -98,19 +98,29 @@ The sections are tt, slow_cold, slow_hot, fast_hot and fast_cold. Every paramete
 
 | parameter | meaning | tt card |
 |---|---|---|
-| a1 | differential gain vdm over half the source EMF, at fc | 11.65 (21.32 dB) |
-| a3 | cubic coefficient in 1/V^2, positive compresses | 430 |
-| fc, q | centre and quality factor of the band-pass resonance | 2.258 GHz, 1.96 |
-| imbalance_db, imbalance_deg | outp over -outn, magnitude and phase, at the band centre | 0.07 dB, -0.73 deg |
+| cpin | shunt capacitance at the pin | 40.0 fF |
+| rin, lin, cin | series branch of the input network, from the pin to vss | 44.0 ohm, 8.17 nH, 0.503 pF |
+| f_tone | frequency at which the voltage across cin is scaled to half the source EMF | 2.44 GHz |
+| a1 | gain from that scaled voltage to an open output, at fc | 11.22 (21.0 dB) |
+| a3 | cubic coefficient in 1/V^2, positive compresses | 414 |
+| vsat | level at which the transfer saturates | 0.741 V |
+| fc, q | centre and quality factor of the output resonance | 2.440 GHz, 1.44 |
+| imbalance_db, imbalance_deg | outp over -outn, magnitude and phase, exact at f_imbalance | 0.07 dB, -0.73 deg |
+| f_imbalance | frequency at which the imbalance is fitted | 2.44175 GHz |
+| rout, lout, cout | output resistance, series inductance and parallel capacitance of each output | 51.1 ohm, 85 pH, 0 |
 | nf_db | noise figure against 50 ohm at 290 K, highest in the band | 3.39 dB |
 | idd_on, idd_pd | supply current amplifying and in power-down | 7.68 mA, 21 nA |
 | vcm | output common mode | 0.41 V |
-| t_wake | time constant of the enable after pd falls | 100 ns |
-| rin, rout, riref | input resistance, output source resistance, iref pin resistance | 50 ohm, 1 ohm, 10 kohm |
+| t_dead, t_wake | time with no gain after release, then the lag of the enable | 121 ns, 60 ns |
+| riref, iref_on | iref pin resistance, and the reference current the enable needs (not on the card) | 10 kohm, 25 uA |
 
-The input is a plain 50 ohm resistor, so the model gives half the source EMF at rfin and no reflection. Gain and intercept are referred to that half EMF, which is the available power of the source, so a system simulation with a 50 ohm source sees the transducer gain of the real part. The cubic is held at its peak beyond its turning point, so the model saturates smoothly above about -10 dBm at tt. The noise is white and added at the input. The outputs are voltage sources with 1 ohm, fitted with the passive-mixer switch pairs as their load, so drive the same mixer.
+The model follows the transistors' circuit in outline. The pin sees cpin and a series rin, lin and cin to vss, fitted to the transistors' S11 from 0.5 to 6 GHz, so the pin reflects as the LNA does and draws no DC current. The voltage across cin, with any slow DC level removed, drives the nonlinearity, so a blocker far from the band reaches it only as weakly as the input network passes it. The nonlinearity is vsat tanh(u/vsat) of a cubic u, whose total cubic term is exactly a3 from the single-tone sweep between -35 and -20 dBm, and vsat is fitted to the same sweep carried on to -5 dBm. A band-pass output resonance at fc, fitted to the transistors' open-output gain over the band with the wide-band gain at low weight, shapes the signal. Each output is a source behind rout and lout, fitted from the gain into one and into two mixer switch pairs. The noise is a voltage in series with the pin that gives nf_db against a 50 ohm source at 290 K. After pd falls, and only while at least iref_on flows into iref, the gain stays off for t_dead and then rises with the lag t_wake, both fitted to a transistor wake-up run at each corner.
 
-The model leaves out what its fit does not measure. The input match is ideal, the wake-up is a single 100 ns lag (the transistors settle in 214 to 629 ns, see above), the gain outside the band follows the fitted second-order shape only, and the iref pin is a resistor. It has no mismatch, so its balance is that of the nominal corner. Use the transistor netlist for anything that depends on these.
+Against the transistors at the same corner (model bench of the sign-off run, rows model_load, model_s11_band, model_s11_wide, model_wake and model_strong of signoff/velqa.toml; fidelity bench at tt, rows model_blocker_low and model_blocker_high):
+
+MODEL_FIDELITY_TABLE
+
+The model still leaves some things out. The transistors' gain dips between 1.2 and 1.7 GHz, which a second-order output resonance cannot follow, so the model is up to 5 dB high there, and within about 1 dB elsewhere from 0.5 to 6 GHz. A blocker at 0.9 GHz desensitises the model more than the transistors, because part of the transistors' compression sits behind their output selectivity while the model has one nonlinearity at the gate. The supply current does not follow the signal: the transistors draw 2.6% more at tt with a -20 dBm tone than at -35 dBm (1.8 to 2.6% over the corners), which a link budget can take as a margin. The iref pin is a resistor, and the model has no mismatch, so its balance is that of the nominal corner. Use the transistor netlist for anything that depends on these.
 
 ## Layout and area
 

@@ -126,9 +126,11 @@ scripts/layout_rules.tcl reads the flattened core that the layout script writes 
 
 ## Model
 
-model/velqa_lna.va describes the LNA at its pins. The input is a 50 ohm resistor, so v(rfin) is half the source EMF. The input voltage, with the input-referred noise added, passes through the cubic a1 x - a3 x^3, which is held at its peak beyond the turning point, and then through a band-pass resonance of unit gain at fc with quality factor q. The resonance is a parallel RLC written with ddt on two internal nodes. The outputs split the differential signal with the fitted amplitude and phase imbalance, where the phase part uses the inductor current of the resonance, which leads the tank voltage by 90 degrees in the band. The pd input moves an internal enable through a first-order lag of 100 ns, and the enable scales the gain, the output common mode and the supply current between its two fitted values. `make model` compiles it with OpenVAF into build/model.
+model/velqa_lna.va describes the LNA at its pins. The pin sees a shunt capacitance cpin and a series rin, lin and cin to vss, so it reflects as the transistors' input does and draws no DC current. The noise is a voltage in series with the pin, sized for nf_db against a 50 ohm source at 290 K. The voltage across cin, scaled to half the source EMF at f_tone and with its DC removed through a 100 ns high-pass, drives the nonlinearity vsat tanh(u/vsat), where u is a cubic chosen so that the whole cubic term is a1 x - a3 x^3, and x is held at the cubic's turning point where it would fold back. A band-pass resonance of unit gain at fc with quality factor q follows, written as a parallel RLC with ddt on two internal nodes. The outputs split the differential signal with the fitted amplitude and phase imbalance, where the phase part uses the inductor current of the resonance, scaled to be exact at f_imbalance. Each output is a voltage source behind rout in series with lout, or rout with cout across it when the fitted output is capacitive. The pd input, while at least 25 uA flows into iref, starts a timer, and the enable rises with the lag t_wake once the timer passes t_dead. The enable scales the gain, the output common mode and the supply current between their fitted values. `make model` compiles it with OpenVAF into build/model.
 
-The model bench (benches/model.tcl, bench model of signoff/velqa.toml) runs at each corner on the extracted core, bias and followers. It runs the transistor AC over 23 band points, the noise over the band, the power-down current from a 2 us transient and a single tone at 2.44 GHz from -35 to -20 dBm in 3 dB steps. The gain throughout is vdm over half the source EMF, which is the model's reference too (case C2). It fits the resonance from the magnitudes at 2.400, 2.44175 and 2.4835 GHz only: 1/|H|^2 is linear in 1, f^2 and 1/f^2, so the three points give a1, fc and q exactly. It fits the complex fundamental gain of the sweep as g0 + g2 A^2, and a3 takes the magnitude of -4/3 g2 a1/g0 (case C1). The noise figure is the band's highest, the supply current that of the -35 dBm run. It then runs the compiled model in the same mixer fixture and prints the largest gain difference over all 23 points, so 20 of them judge the fit, and the model's two-tone intercept at -30 dBm a tone. The arithmetic is in scripts/model_fit.tcl, with tests in tests/model_fit.tcl. `make model-cards` writes the fitted cards of the last sign-off run into model/velqa_lna.lib.
+The model bench (benches/model.tcl, bench model of signoff/velqa.toml) runs at each corner on the extracted core, bias and followers, with its transistor runs side by side, at most four at once. It runs the transistor AC over 23 band points, the AC from 0.5 to 6 GHz with S11, the AC with a second switch pair on each output, the noise over the band, the power-down current from a 2 us transient, a wake-up transient with a -40 dBm tone and single tones at 2.44 GHz from -35 to -20 dBm in 3 dB steps and at -17, -14, -10, -8 and -5 dBm. The gain throughout is vdm over half the source EMF, which is the model's reference too (case C2). The input network is fitted to S11 on the logarithm of the ratio of model to transistor reflection. The two loads give the output impedance and the open-output gain at each band point (a Thevenin source, with the current into the second pair measured), and rout and lout are fitted to that impedance. The output resonance is fitted to the open-output gain divided by the input network's transfer, with the 23 band points at a thousand times the weight of the wide points. The sweep's complex fundamental gain from -35 to -20 dBm is fitted as g0 + g2 A^2, and a3 takes the magnitude of -4/3 g2 a1/g0 (case C1). vsat is fitted to the strong tones with a3 held. t_dead and t_wake come from the wake-up envelope, taken over windows of four cycles, from the time the gain first reaches 20 dB below its final value and the time it stays within 1 dB. The noise figure is the band's highest, the supply current that of the -35 dBm run. It then runs the compiled model in the same fixtures and prints the largest gain difference over the 23 band points, the model's two-tone intercept at -30 dBm a tone, and its differences from the transistors with the second load, in S11, at -10 and -5 dBm and in the wake-up time. With VELQA_FIT_SMALL_SIGNAL=1 it skips every tone and writes a card with no cubic. The arithmetic is in scripts/model_fit.tcl, with tests in tests/model_fit.tcl. `make model-cards` writes the fitted cards of the last sign-off run into model/velqa_lna.lib.
+
+The fidelity bench (benches/fidelity.tcl, bench fidelity) runs at tt only, because its blocker transients take minutes each. It fits its own card by running the model bench in a folder of its own, then runs a -40 dBm wanted tone at 2.44 GHz alone and under a -10 dBm blocker at 0.9 GHz and at 5.5 GHz, on the transistors and on the model side by side, and prints the gain each loses under each blocker. Its 50 ns window holds whole cycles of the wanted tone and of both blockers.
 
 Model bench of the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), on the extracted blocks:
 
@@ -353,6 +355,13 @@ The first sign-off run on the drawn bias and followers took 1,231 s for its rows
 - The sweep's amplitudes were first taken from the integrals over the window without dividing by half its length, so the fitted intercept read -163 dBm while the model's two-tone run read -29.5 dBm. The amplitudes are now scaled by the window.
 - ngspice's meas integ quietly shortens a window that runs past the end of the transient, or prints 0 with a window of nan. The sweep script checks each window against the one it asked for.
 - The pair at 2.4635 and 2.4835 GHz has no short window of whole cycles of every tone and product, and leakage from a 50 ns window buried the third-order products. The IIP3 sweep takes the shortest window that holds whole cycles of all four frequencies, 2 us for that pair.
+- OpenVAF refuses `flow` as a variable name, because it is a keyword of the language. The series current is called branch_current.
+- Decks run by hand picked up the osdi that signoff's .spiceinit loads first, so a pre_osdi of another build was ignored and the new parameters came up as unrecognized. Without SPICE_USERINIT_DIR set as signoff sets it, the kit's PSP model was missing instead. Hand runs take a .spiceinit of their own with the kit's models and without the configured model.
+- The first saturation fit scanned vsat in 60 steps and landed in a second minimum, where the inner cubic changes sign. The scan has 400 steps.
+- The input network fitted on the plain complex difference of S11 left 2 dB of error at the deep match in the band. It is fitted on the logarithm of the ratio of model to transistor reflection.
+- A parallel R and C output failed to fit at tt, because inside the LNA the followers show 51 + j1.3 ohm, which is inductive. An inductive output is fitted as R in series with L, and C is never negative, which would make the model unstable with no load.
+- At slow_cold the model's 96 ns lag had not settled inside the window in which the final gain was taken, and the wake-up time read 6 ns apart. The wake-up run ends 900 ns after release.
+- With rout of 51 ohm the model's intercept fell 0.11 dB at tt, because the cubic fitted on the loaded transistors already holds the switch pairs' own nonlinearity, and the model's source impedance now drives the same switches again. The model stays on the cautious side of the transistors.
 
 ### Bench and script failures
 
