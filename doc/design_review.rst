@@ -357,3 +357,86 @@ its capacitance-only sign-off stands for the drawn silicon.
        signoff/velqa_blocks.limits.toml.
      - Faults check of signoff/velqa.toml, where row iip3 catches the slip
        at every corner.
+
+Review of the model in a system simulation
+==========================================
+
+The signed-off model was driven as a radio team drives it in a system
+simulation, outside the fixture it was fitted in, and compared with the
+transistors at the same corner. Each case below has the run that now covers
+it. The model bench rows hold at every corner, the blocker rows at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The cubic acted on the pin voltage before any filtering, and the pin
+       was 50 ohm at every frequency. A -10 dBm blocker at 0.9 or 5.5 GHz
+       cut the model's gain 6.7 dB against 1.5 and 0.13 dB for the
+       transistors, and out of the band its gain read up to 15 dB high (at
+       6 GHz).
+     - high
+     - An input network (shunt cpin, series rin, lin and cin) fitted to the
+       transistors' S11 from 0.5 to 6 GHz, with the nonlinearity driven by
+       the voltage across cin, and the output resonance fitted over the
+       same range at low weight.
+     - Rows model_s11_band and model_s11_wide (model bench, every corner),
+       model_blocker_low and model_blocker_high (fidelity bench, tt). The
+       0.9 GHz blocker still costs the model 2.3 dB more than the
+       transistors and stands in the pending list; 5.5 GHz is within
+       0.02 dB.
+   * - M2
+     - The enable was one 100 ns lag set by hand, so the model had gain
+       40 to 90 ns after release while the transistors had none, and it woke
+       without a reference current.
+     - high
+     - A dead time and a lag fitted at each corner from a transistor
+       wake-up run with a small tone, and an enable that needs at least
+       25 uA into iref.
+     - Row model_wake (model bench, every corner): the time to come within
+       1 dB of the final gain agrees within 5 ns.
+   * - M3
+     - rout was 1 ohm, so the model's gain read high into any load other
+       than the fitted one.
+     - medium
+     - The output impedance and the open-output gain from a second load,
+       with rout and lout (or cout) fitted to it and the resonance fitted to
+       the open-output gain. Inside the LNA the followers show about
+       51 + j1 ohm.
+     - Row model_load (model bench, every corner): at most 0.05 dB with two
+       switch pairs on each output.
+   * - M4
+     - The input was DC-coupled into the cubic, so a DC level on rfin
+       compressed or clipped the model while the transistors' pin is
+       DC-blocked.
+     - medium
+     - The series cin blocks DC at the pin, and a 100 ns high-pass takes
+       any DC off the nonlinearity's input.
+     - Gain at 2.44 GHz unchanged with 0, 0.15 and 0.5 V on rfin (model
+       deck run once by hand at tt, not repeated in CI).
+   * - M5
+     - The cubic was fitted from -35 to -20 dBm and clipped hard beyond its
+       turning point, so the model was 0.5 dB off at -5 dBm.
+     - medium
+     - A saturation vsat tanh(u/vsat) that keeps a3 from the low tones, with
+       vsat fitted to tones at -10 and -5 dBm. A card with a3 at or below
+       zero still saturates.
+     - Row model_strong (model bench, every corner). The one-parameter
+       saturation leaves up to 0.34 dB against the 0.2 dB row, which stands
+       in the pending list.
+   * - Q5
+     - The model bench ran its transistor tones one after another and the
+       iip3 fault reruns it at every corner, so adding strong tones,
+       blockers, a second load and a wake-up fit to it would take CI far
+       past its time.
+     - medium
+     - The bench runs its transistor decks side by side, at most four at
+       once, and the blocker transients run in a second bench at tt only,
+       which fits its own card.
+     - CI time of the clean-clone run.

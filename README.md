@@ -29,8 +29,8 @@ Every figure below comes from the sign-off run `signoff run signoff/velqa.toml` 
 | power-down supply current | at most 2 uA | 0.63 uA | fast_hot | extracted blocks |
 | whole LNA in transient, -30 dBm tone | at least 10 dB | 21.5 dB at tt, 19.1 dB worst | fast_cold | extracted blocks |
 | late over early ringing | at most 0.05 | 0.014 | fast_cold | extracted blocks |
-| two-tone IIP3, tones at 2.40 and 2.42 GHz | at least -10 dBm | -4.5 dBm at tt, -6.4 dBm worst | slow_cold | model fitted on the extracted blocks |
-| model gain against transistors, every band point | at most 1 dB | 0.0012 dB at tt, 0.0032 dB worst | slow_hot | model against the extracted blocks |
+| two-tone IIP3, tones at 2.40 and 2.42 GHz | at least -10 dBm | -4.7 dBm at tt, -6.6 dBm worst | slow_cold | model fitted on the extracted blocks |
+| model gain against transistors, every band point | at most 1 dB | 0.040 dB at tt, 0.050 dB worst | fast_cold | model against the extracted blocks |
 | S11 (stretch) | at most -10 dB | -17.9 dB at tt, -14.3 dB worst | fast_hot | extracted blocks |
 | noise figure (stretch) | at most 4.5 dB | 4.24 dB, met | slow_hot | extracted blocks |
 
@@ -110,7 +110,7 @@ These make targets run outside CI and write their output to runs/.
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it. Every row of both configurations is met at every corner, the 4.5 dB stretch row of the noise figure included. The pending list holds the project's own figures of the rc record that are still missed after three recorded attempts: the noise figure at slow_hot moves by 0.11 dB from the capacitance-only extraction to the one with wiring resistance (budget 0.05 dB) and balance at tt by 1.2 dB (budget 1 dB), because the s0 and s1 paths measure 1.44 and 1.41 ohm against 0.5 ohm and g1 1.07 ohm against 1 ohm. It also lists the parts that are not built yet: the assembly of the blocks into one macro (their routes carry estimated loads in cells/lna.sp), the model's behaviour outside its fitting fixture, and the gain-step mode.
+signoff/pending lists what is not met or not built yet, and CI prints it. Every row of both configurations is met at every corner, the 4.5 dB stretch row of the noise figure included. The pending list holds the project's own figures of the rc record that are still missed after three recorded attempts: the noise figure at slow_hot moves by 0.11 dB from the capacitance-only extraction to the one with wiring resistance (budget 0.05 dB) and balance at tt by 1.2 dB (budget 1 dB), because the s0 and s1 paths measure 1.44 and 1.41 ohm against 0.5 ohm and g1 1.07 ohm against 1 ohm. It also lists the parts that are not built yet, the assembly of the blocks into one macro (their routes carry estimated loads in cells/lna.sp) and the gain-step mode, and two of the project's own rows of the model outside its fitting fixture that are still missed: the gain at -10 and -5 dBm (0.34 dB at worst against 0.2 dB) and the loss under a 0.9 GHz blocker (2.3 dB apart against 1 dB). The datasheet gives every figure of the model against the transistors.
 
 These planted faults are in place, each a patch that the faults check applies to a copy:
 

@@ -45,8 +45,8 @@ Extracted blocks except where a row says model, sign-off run. Gain, NF, balance 
 | power-down current (uA) | 0.021 | 0.0003 | 0.025 | 0.63 | 0.014 | at most 2 |
 | late over early ringing | 0.006 | 0.006 | 0.002 | 0.006 | 0.014 | at most 0.05 |
 | supply power (mW) | 9.27 | 7.37 | 7.66 | 11.2 | 10.7 | at most 12 at tt |
-| two-tone IIP3, tones at 2.40 and 2.42 GHz (dBm), model | -4.5 | -6.4 | -5.8 | -3.6 | -4.6 | at least -10 |
-| model gain against transistors, worst band point (dB), model | 0.0012 | 0.0019 | 0.0032 | 0.0008 | 0.0006 | at most 1 |
+| two-tone IIP3, tones at 2.40 and 2.42 GHz (dBm), model | -4.7 | -6.6 | -6.0 | -3.8 | -4.7 | at least -10 |
+| model gain against transistors, worst band point (dB), model | 0.040 | 0.037 | 0.027 | 0.037 | 0.050 | at most 1 |
 
 The noise figure meets the 4.5 dB stretch goal at every corner. Supply power is held to the specification at tt only, and the other corners are given for reference. The output common mode is 0.41 V at tt, 0.31 V at slow_cold and 0.50 V at fast_hot (wakeup bench of the sign-off run).
 
@@ -103,7 +103,7 @@ The sections are tt, slow_cold, slow_hot, fast_hot and fast_cold. Every paramete
 | f_tone | frequency at which the voltage across cin is scaled to half the source EMF | 2.44 GHz |
 | a1 | gain from that scaled voltage to an open output, at fc | 11.22 (21.0 dB) |
 | a3 | cubic coefficient in 1/V^2, positive compresses | 414 |
-| vsat | level at which the transfer saturates | 0.741 V |
+| vsat | level at which the transfer saturates | 0.748 V |
 | fc, q | centre and quality factor of the output resonance | 2.440 GHz, 1.44 |
 | imbalance_db, imbalance_deg | outp over -outn, magnitude and phase, exact at f_imbalance | 0.07 dB, -0.73 deg |
 | f_imbalance | frequency at which the imbalance is fitted | 2.44175 GHz |
@@ -114,11 +114,22 @@ The sections are tt, slow_cold, slow_hot, fast_hot and fast_cold. Every paramete
 | t_dead, t_wake | time with no gain after release, then the lag of the enable | 121 ns, 60 ns |
 | riref, iref_on | iref pin resistance, and the reference current the enable needs (not on the card) | 10 kohm, 25 uA |
 
-The model follows the transistors' circuit in outline. The pin sees cpin and a series rin, lin and cin to vss, fitted to the transistors' S11 from 0.5 to 6 GHz, so the pin reflects as the LNA does and draws no DC current. The voltage across cin, with any slow DC level removed, drives the nonlinearity, so a blocker far from the band reaches it only as weakly as the input network passes it. The nonlinearity is vsat tanh(u/vsat) of a cubic u, whose total cubic term is exactly a3 from the single-tone sweep between -35 and -20 dBm, and vsat is fitted to the same sweep carried on to -5 dBm. A band-pass output resonance at fc, fitted to the transistors' open-output gain over the band with the wide-band gain at low weight, shapes the signal. Each output is a source behind rout and lout, fitted from the gain into one and into two mixer switch pairs. The noise is a voltage in series with the pin that gives nf_db against a 50 ohm source at 290 K. After pd falls, and only while at least iref_on flows into iref, the gain stays off for t_dead and then rises with the lag t_wake, both fitted to a transistor wake-up run at each corner.
+The model follows the transistors' circuit in outline. The pin sees cpin and a series rin, lin and cin to vss, fitted to the transistors' S11 from 0.5 to 6 GHz, so the pin reflects as the LNA does and draws no DC current. The voltage across cin, with any slow DC level removed, drives the nonlinearity, so a blocker far from the band reaches it only as weakly as the input network passes it. The nonlinearity is vsat tanh(u/vsat) of a cubic u, whose total cubic term is exactly a3 from the single-tone sweep between -35 and -20 dBm, and vsat is fitted to tones at -10 and -5 dBm. A band-pass output resonance at fc, fitted to the transistors' open-output gain over the band with the wide-band gain at low weight, shapes the signal. Each output is a source behind rout and lout, fitted from the gain into one and into two mixer switch pairs. The noise is a voltage in series with the pin that gives nf_db against a 50 ohm source at 290 K. After pd falls, and only while at least iref_on flows into iref, the gain stays off for t_dead and then rises with the lag t_wake, both fitted to a transistor wake-up run at each corner.
 
 Against the transistors at the same corner (model bench of the sign-off run, rows model_load, model_s11_band, model_s11_wide, model_wake and model_strong of signoff/velqa.toml; fidelity bench at tt, rows model_blocker_low and model_blocker_high):
 
-MODEL_FIDELITY_TABLE
+| figure | tt | slow_cold | slow_hot | fast_hot | fast_cold | row |
+|---|---|---|---|---|---|---|
+| gain error in the band, one switch pair (dB) | 0.040 | 0.037 | 0.027 | 0.037 | 0.050 | at most 1 |
+| gain error with two switch pairs on each output (dB) | 0.043 | 0.040 | 0.033 | 0.039 | 0.051 | at most 0.2 |
+| S11 error in the band (dB) | 0.18 | 0.17 | 0.23 | 0.18 | 0.12 | at most 2 |
+| S11 error from 0.5 to 6 GHz outside the band (dB) | 0.29 | 0.28 | 0.25 | 0.30 | 0.36 | at most 3 |
+| wake-up time to within 1 dB, model against transistors (ns) | 0.2 | 1.8 | 2.1 | 4.8 | 2.3 | at most 30 |
+| gain error at -10 and -5 dBm (dB) | 0.26 | 0.34 | 0.25 | 0.14 | 0.19 | at most 0.2, missed at three corners |
+| loss under a -10 dBm blocker at 0.9 GHz, error (dB) | 2.33 | | | | | at most 1, missed |
+| loss under a -10 dBm blocker at 5.5 GHz, error (dB) | 0.02 | | | | | at most 1 |
+
+Under the 0.9 GHz blocker the transistors lose 1.54 dB of a -40 dBm wanted tone at 2.44 GHz and the model 3.87 dB, so the model is cautious there. Gain and intercept are referred to half the source EMF, the available power of a 50 ohm source. The model's intercept is 0.4 dB below the transistors' two-tone run at tt (-4.7 against -4.3 dBm), because its 51 ohm output drives the switch pairs whose nonlinearity the fitted cubic already holds.
 
 The model still leaves some things out. The transistors' gain dips between 1.2 and 1.7 GHz, which a second-order output resonance cannot follow, so the model is up to 5 dB high there, and within about 1 dB elsewhere from 0.5 to 6 GHz. A blocker at 0.9 GHz desensitises the model more than the transistors, because part of the transistors' compression sits behind their output selectivity while the model has one nonlinearity at the gate. The supply current does not follow the signal: the transistors draw 2.6% more at tt with a -20 dBm tone than at -35 dBm (1.8 to 2.6% over the corners), which a link budget can take as a margin. The iref pin is a resistor, and the model has no mismatch, so its balance is that of the nominal corner. Use the transistor netlist for anything that depends on these.
 
