@@ -12,11 +12,16 @@ Rsup vsup vdd 1
 Iref 0 iref PULSE({iref_start} 50u {iref_delay} 1n 1n 1 2)
 Rref iref 0 1meg
 
-* power-down driver
+* power-down and gain-step drivers
+* low_gain starts at lg_start and is inverted from lg_rise to lg_fall. The
+* defaults hold it low for any run of this project.
+.param lg_start=0 lg_rise=1 lg_fall=2
 Rpd pdd pd 500
+Vlg lgd 0 PWL(0 {lg_start} {lg_rise} {lg_start} {lg_rise + 200p} {vdd - lg_start} {lg_fall} {vdd - lg_start} {lg_fall + 200p} {lg_start})
+Rlg lgd low_gain 500
 
 * device under test and its mixer loads
-Xdut rfin outp outn pd iref vdd 0 lna
+Xdut rfin outp outn pd low_gain iref vdd 0 lna
 Xmixp outp lohi lolo 0 mixer_pair
 Xmixn outn lohi lolo 0 mixer_pair
 Vlohi lohi 0 {lo_high}

@@ -2,13 +2,17 @@
 .include lna_core.sp
 .include lna_bias.sp
 .include lna_follower.sp
+.include lna_step.sp
 .include inductor.sp
 
-.subckt lna rfin outp outn pd iref vdd vss
+.subckt lna rfin outp outn pd low_gain iref vdd vss
 
 * quasi-differential core
-Xcore in g1 vb1 s0 s1 d0 d1 nbias vcas fc vdd vss lna_core
+Xcore in g1 vb1 s0 s1 d0 d1 nbias vcas fc seg_drain seg_dump vdd vss lna_core
 Xbias iref pd nbias vcas fc vfg vbf vdd vss lna_bias
+
+* gain step
+Xstep low_gain pd vcas seg_drain seg_dump vdd vss lna_step
 
 * followers to the mixer
 Xfoln d0 outn vfg vbf vdd vss lna_follower
@@ -37,6 +41,9 @@ Cw_outp outp vss 25f
 Cw_nbias nbias vss 20f $ bias block to the core's diode
 Cw_vcas vcas vss 20f
 Cw_fc fc vss 15f
+Cw_seg_drain seg_drain vss 15f $ step block to the core's joint
+Cw_seg_dump seg_dump vss 15f
+Cw_low_gain low_gain vss 15f
 Cw_vb1 vb1 vss 10f $ core edge to Lg1
 Cw_vfg vfg vss 30f $ shared by both followers
 Cw_vbf vbf vss 30f $ shared by both followers

@@ -1,18 +1,27 @@
 * Quasi-differential LNA core
 
-.subckt lna_core in g1 vb1 s0 s1 d0 d1 nbias vcas fc vdd vss
+.subckt lna_core in g1 vb1 s0 s1 d0 d1 nbias vcas fc seg_drain seg_dump vdd vss
 
 * input device and cascode
 XCin g0 in cap_cmim w=52u l=52u $ 4.1 pF, large against Cgs
 XM0 x0 g0 s0 vss sg13_lv_nmos w=96u l=0.13u ng=32 rfmode=1 $ 2.6 mA at gm/Id 9.3
-XM2 d0 vcas x0 vss sg13_lv_nmos w=96u l=0.13u ng=32 rfmode=1 $ gm2 within 3% of gm1
 XCex0 g0 s0 cap_cmim w=14u l=14u $ 0.29 pF, input Q near 1.4
 
 * cross-coupled device and cascode
 XCx g1 x0 cap_cmim w=20u l=20u $ 0.6 pF, with Lg1 gives vg1/x0 near gm2/gm1 and the lead
 XM1 x1 g1 s1 vss sg13_lv_nmos w=96u l=0.13u ng=32 rfmode=1 $ as M0
-XM3 d1 vcas x1 vss sg13_lv_nmos w=96u l=0.13u ng=32 rfmode=1 $ as M2
 XCex1 g1 s1 cap_cmim w=18u l=18u $ 0.49 pF, sets the magnitude of vgs1
+
+* segmented cascodes
+* Six fingers always conduct into the drain. The other 26 conduct into the
+* drain in the high-gain mode and into the dump load in the low-gain mode, so
+* x0 and x1 always see 32 fingers and the gain steps by about 32/6.
+XM2 d0 vcas x0 vss sg13_lv_nmos w=18u l=0.13u ng=6 rfmode=1 $ kept fingers
+XM2s d0 seg_drain x0 vss sg13_lv_nmos w=78u l=0.13u ng=26 rfmode=1 $ switched into d0
+XM2d dump0 seg_dump x0 vss sg13_lv_nmos w=78u l=0.13u ng=26 rfmode=1 $ switched into the dump
+XM3 d1 vcas x1 vss sg13_lv_nmos w=18u l=0.13u ng=6 rfmode=1 $ as M2
+XM3s d1 seg_drain x1 vss sg13_lv_nmos w=78u l=0.13u ng=26 rfmode=1 $ as M2s
+XM3d dump1 seg_dump x1 vss sg13_lv_nmos w=78u l=0.13u ng=26 rfmode=1 $ as M2d
 
 * Cxd has both plates on x1, in the orientation of Cx. It is inert in the
 * schematic and matches the plate parasitics of Cx once the core is extracted.
@@ -21,6 +30,12 @@ XCxd x1 x1 cap_cmim w=20u l=20u $ Cx dummy
 * drain loads
 XRD0 vdd d0 vss rsil w=2u l=59.5u $ 212 ohm de-Q, gain near 21 dB, more costs fast_hot balance
 XRD1 vdd d1 vss rsil w=2u l=59.5u $ as RD0
+
+* dump loads to the decoupled supply
+* A resistive dump keeps the cascode that x0 and x1 see nearly the same in both
+* modes; an AC ground there costs about 3 dB of low-gain balance.
+XRdump0 vdd dump0 vss rsil w=2u l=42u $ 150 ohm, a 212 ohm dump leaves the step at 11.8 dB at slow_hot
+XRdump1 vdd dump1 vss rsil w=2u l=42u $ as Rdump0
 
 * bias diode on the symmetry axis
 * The ratio is 32 and not 25 because M0 sits at a vds near 0.3 V against

@@ -1,0 +1,32 @@
+* LNA gain-step switch
+.subckt lna_step low_gain pd vcas seg_drain seg_dump vdd vss
+
+* buffer low_gain and pd
+XMlg1n lgb low_gain vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ logic
+XMlg1p lgb low_gain vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice n for weak pmos
+XMlg2n lgi lgb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ logic
+XMlg2p lgi lgb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice n for weak pmos
+XMpdn pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ logic
+XMpdp pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice n for weak pmos
+
+* release the drain segments only in the high-gain mode and powered up
+XMdrain_p1 drain_off lgb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nand
+XMdrain_p2 drain_off pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nand
+XMdrain_n1 drain_off lgb drain_n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked, twice the inverter
+XMdrain_n2 drain_n pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked, twice the inverter
+
+* release the dump segments only in the low-gain mode and powered up
+XMdump_p1 dump_off lgi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nand
+XMdump_p2 dump_off pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nand
+XMdump_n1 dump_off lgi dump_n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked, twice the inverter
+XMdump_n2 dump_n pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked, twice the inverter
+
+* pass vcas to a segment net, or hold it at vss
+* An NMOS would have about 0.13 V of drive over vcas at slow_cold, so vcas
+* passes through PMOS devices. Their source sits below the nwell at vdd.
+XMpass_drain seg_drain drain_off vcas vdd sg13_lv_pmos w=20u l=0.13u ng=4 $ about 100 ohm at slow_cold
+XMhold_drain seg_drain drain_off vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ holds the gates off
+XMpass_dump seg_dump dump_off vcas vdd sg13_lv_pmos w=20u l=0.13u ng=4 $ as XMpass_drain
+XMhold_dump seg_dump dump_off vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ as XMhold_drain
+
+.ends lna_step
