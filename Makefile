@@ -40,6 +40,7 @@ tests:
 	tclsh tests/noise_split.tcl
 	tclsh tests/model_fit.tcl
 	tclsh tests/model_sweep.tcl
+	tclsh tests/mode_settle.tcl
 
 # Verilog-A model, compiled into build/model
 model: build/model/velqa_lna.osdi

@@ -1,4 +1,4 @@
-Velqa AC gain, balance and input match
+Velqa AC gain, balance and input match in both gain modes
 .include harness.sp
 .param iref_start=50u iref_delay=0 lo_high={vdd}
 
@@ -10,4 +10,5 @@ Rs emf rfin 50
 Vpd pdd 0 0
 
 .include measure/ac_figures.sp
+.include measure/ac_low_gain.sp
 .end

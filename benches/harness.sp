@@ -13,11 +13,11 @@ Iref 0 iref PULSE({iref_start} 50u {iref_delay} 1n 1n 1 2)
 Rref iref 0 1meg
 
 * power-down and gain-step drivers
-* low_gain starts at lg_start and is inverted from lg_rise to lg_fall. The
-* defaults hold it low for any run of this project.
-.param lg_start=0 lg_rise=1 lg_fall=2
+* low_gain starts low, or high with lg_first=1, and is inverted from lg_rise
+* to lg_fall. The defaults hold it low for any run of this project.
+.param lg_first=0 lg_rise=1 lg_fall=2
 Rpd pdd pd 500
-Vlg lgd 0 PWL(0 {lg_start} {lg_rise} {lg_start} {lg_rise + 200p} {vdd - lg_start} {lg_fall} {vdd - lg_start} {lg_fall + 200p} {lg_start})
+Vlg lgd 0 PWL(0 {vdd*lg_first} {lg_rise} {vdd*lg_first} {lg_rise + 200p} {vdd*(1 - lg_first)} {lg_fall} {vdd*(1 - lg_first)} {lg_fall + 200p} {vdd*lg_first})
 Rlg lgd low_gain 500
 
 * device under test and its mixer loads
