@@ -49,7 +49,7 @@ build/model/velqa_lna.osdi: model/velqa_lna.va
 	openvaf $< -o $@
 
 # Drawn blocks, each from layout/BLOCK.tcl; the inductors stay off the layout
-BLOCKS := lna_core lna_bias lna_follower
+BLOCKS := lna_core lna_bias lna_follower lna_step
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
@@ -71,7 +71,7 @@ extract:
 	@rm -rf build/extracted build/extracted_rf && mkdir -p build/extracted_rf
 	$(SIGNOFF) extract layout/extract.toml $(BLOCKS)
 	tclsh scripts/merge_fingers.tcl build/extracted/lna_core.spice cells/lna_core.sp build/extracted_rf/lna_core.spice
-	for cell in lna_bias lna_follower; do \
+	for cell in lna_bias lna_follower lna_step; do \
 	  tclsh scripts/merge_fingers.tcl -plain build/extracted/$$cell.spice cells/$$cell.sp build/extracted_rf/$$cell.spice || exit 1; \
 	done
 

@@ -41,8 +41,9 @@ Each drawn block has its own sign-off, with zero DRC errors in the kit's deck, a
 | lna_core | `signoff run signoff/velqa_core.toml` | 38,950 um2 (190 um by 205 um) | balance, 30 mismatch samples a corner: -27.5 dB worst (at most -20 dB) |
 | lna_bias | `signoff run signoff/velqa_bias.toml` | 9,333 um2 | current of one M0 finger in a copy of the core's mirror, 30 samples a corner: 62.4 to 103.8 uA (58 to 110 uA) |
 | lna_follower | `signoff run signoff/velqa_follower.toml` | 4,323 um2 (109.5 um by 39.5 um) | voltage gain into one mixer switch pair at 2.44 GHz: 0.707 worst, at slow_hot (at least 0.70) |
+| lna_step | `signoff run signoff/velqa_step.toml` | 617 um2 (21.26 um by 29.0 um) | settling of both segment nets after a low_gain edge: 0.73 ns worst, at slow_hot (at most 20 ns) |
 
-The project's own measurement of the blocks (`make rules`) puts every N+ area within 1.94 um (core), 10.8 um (bias) and 3.75 um (follower) of a substrate tie, against the 20 um of LU.b, and finds no space beside a wide line below its rule.
+The project's own measurement of the blocks (`make rules`) puts every N+ area within 1.94 um (core), 10.8 um (bias), 3.75 um (follower) and 1.80 um (gain-step switch) of a substrate tie, against the 20 um of LU.b, and finds no space beside a wide line below its rule.
 
 A transistor two-tone run on the extracted blocks (`make record-two-tone`, runs/two_tone.txt) gives an intercept of -4.3 dBm at tt and -6.2 dBm at slow_cold, 0.18 and 0.13 dB above the model. The model's input P1dB at tt is -14.1 dBm (`make compression`). The datasheet in doc/datasheet.md gives every corner and shows how to use the model in a system simulation, and doc/design_notes.md gives the sizing, the layout, the model fit and the failures met on the way.
 
@@ -75,11 +76,11 @@ While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt`
 
 | path | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block: lna (top level), lna_core, lna_bias, lna_follower, inductor |
+| cells/ | one hand-written SPICE subcircuit a block: lna (top level), lna_core, lna_bias, lna_follower, lna_step, inductor |
 | model/ | the Verilog-A model velqa_lna.va and its fitted cards, velqa_lna.lib (written by `make model-cards`) |
-| layout/ | one Magic Tcl script a drawn block (lna_core, lna_bias, lna_follower) with the helpers they share (common.tcl), the extraction configuration that `make extract` uses and the one with wiring resistance that `make record-rc` uses |
+| layout/ | one Magic Tcl script a drawn block (lna_core, lna_bias, lna_follower, lna_step) with the helpers they share (common.tcl), the extraction configuration that `make extract` uses and the one with wiring resistance that `make record-rc` uses |
 | benches/ | ngspice testbenches, the model bench (model.tcl), the mixer fixture, the shared harness and the measurement fragments in benches/measure |
-| signoff/ | the locked limits, the configurations (velqa for the whole LNA, velqa_core, velqa_bias and velqa_follower for the drawn blocks) and the pending list |
+| signoff/ | the locked limits, the configurations (velqa for the whole LNA, velqa_core, velqa_bias, velqa_follower and velqa_step for the drawn blocks) and the pending list |
 | tests/ | tests of the project's measurements and scripts on inputs with known answers (tests/cases), and the planted faults (tests/faults) |
 | runs/ | recorded runs outside CI and their configurations |
 | scripts/ | the model fit and its card writer, the model sweeps, the layout rule measurement, the RF finger merge, the noise split and the plot scripts |
@@ -106,11 +107,11 @@ These make targets run outside CI and write their output to runs/.
 
 `make model-cards` writes model/velqa_lna.lib from the model bench of the last sign-off run in build/signoff/velqa, and `make model-plots` draws the compression and IIP3 curves from the last sweeps.
 
-`tclsh scripts/block_picture.tcl CELL` draws the picture of a built block into doc/img (core.png, bias.png and follower.png for lna_core, lna_bias and lna_follower).
+`tclsh scripts/block_picture.tcl CELL` draws the picture of a built block into doc/img (core.png, bias.png, follower.png and step.png for lna_core, lna_bias, lna_follower and lna_step).
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it. Every row of both configurations is met at every corner, the 4.5 dB stretch row of the noise figure included. The pending list holds the project's own figures of the rc record that are still missed after three recorded attempts: the noise figure at slow_hot moves by 0.11 dB from the capacitance-only extraction to the one with wiring resistance (budget 0.05 dB) and balance at tt by 1.2 dB (budget 1 dB), because the s0 and s1 paths measure 1.44 and 1.41 ohm against 0.5 ohm and g1 1.07 ohm against 1 ohm. It also lists the parts that are not built yet, the assembly of the blocks into one macro (their routes carry estimated loads in cells/lna.sp) and the gain-step mode, and two of the project's own rows of the model outside its fitting fixture that are still missed: the gain at -10 and -5 dBm (0.34 dB at worst against 0.2 dB) and the loss under a 0.9 GHz blocker (2.3 dB apart against 1 dB). The datasheet gives every figure of the model against the transistors.
+signoff/pending lists what is not met or not built yet, and CI prints it. Every row of both configurations is met at every corner, the 4.5 dB stretch row of the noise figure included. The pending list holds the project's own figures of the rc record that are still missed after three recorded attempts: the noise figure at slow_hot moves by 0.11 dB from the capacitance-only extraction to the one with wiring resistance (budget 0.05 dB) and balance at tt by 1.2 dB (budget 1 dB), because the s0 and s1 paths measure 1.44 and 1.41 ohm against 0.5 ohm and g1 1.07 ohm against 1 ohm. It also lists the parts that are not built yet, the assembly of the blocks into one macro (their routes carry estimated loads in cells/lna.sp) and the gain-step mode, whose switch block lna_step is drawn and signed off on its own while the segmented core is not drawn yet, and two of the project's own rows of the model outside its fitting fixture that are still missed: the gain at -10 and -5 dBm (0.34 dB at worst against 0.2 dB) and the loss under a 0.9 GHz blocker (2.3 dB apart against 1 dB). The datasheet gives every figure of the model against the transistors.
 
 These planted faults are in place, each a patch that the faults check applies to a copy:
 
@@ -121,6 +122,7 @@ These planted faults are in place, each a patch that the faults check applies to
 | tests/faults/x1_bar_on_m3_drains.patch | the bar of M3's sources drawn as a drain bar | LVS of velqa_core |
 | tests/faults/nbias_unit_on_vbf.patch | one nbias mirror unit of the bias wired as a vbf unit | LVS of velqa_bias |
 | tests/faults/follower_source_open.patch | the follower's source left open from its sink | LVS of velqa_follower |
+| tests/faults/step_nand_gate_on_lgb.patch | the gate of the drain-side NAND's pdb column drawn on lgb | LVS of velqa_step |
 | tests/faults/lg1_takes_lg_value.patch | Lg1 given the 8 nH of Lg | not caught: balance stays at -20.1 dB at its worst, inside the limit |
 
-The last one stands in signoff/pending as a listed miss, so velqa ends in SIGNOFF OPEN rather than SIGNOFF PASS until it is resolved. velqa_core, velqa_bias and velqa_follower end in SIGNOFF PASS.
+The last one stands in signoff/pending as a listed miss, so velqa ends in SIGNOFF OPEN rather than SIGNOFF PASS until it is resolved. velqa_core, velqa_bias, velqa_follower and velqa_step end in SIGNOFF PASS.

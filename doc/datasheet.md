@@ -147,6 +147,10 @@ The bias, lna_bias, has an area of 9,333 um2 and the follower, lna_follower, 4,3
 
 ![drawn follower](img/follower.png)
 
+The gain-step switch, lna_step, has an area of 617 um2 (21.26 um by 29.0 um) from the LVS check of `signoff run signoff/velqa_step.toml`, passes the kit's DRC deck with zero errors and matches its schematic. It is meant to sit below the core on the axis, so vcas, seg_drain and seg_dump leave on its north edge near the axis, low_gain, pd and vss on its south edge and vdd on its north edge. No N+ area is more than 1.80 um from a substrate tie (`make rules`). The core's segmented cascodes are not drawn yet, so the whole-LNA figures in this datasheet do not include the drawn switch.
+
+![drawn gain-step switch](img/step.png)
+
 The blocks are not yet placed into one macro, so the routes between them and to the pins are yours to draw, and the figures above assume the loads that cells/lna.sp puts on them (10 to 40 fF a route, 40 fF on rfin).
 
 ## Outputs

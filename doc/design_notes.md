@@ -207,6 +207,51 @@ The gate node gf is a high-impedance RF node, so every femtofarad on it divides 
 
 In the whole LNA the drawn followers and bias cost little gain: the lowest gain at tt went from 21.38 dB to 21.34 dB between the sign-off runs on the schematic and on the drawn blocks, and the noise figure at slow_hot from 4.234 dB to 4.239 dB. The intercept fell more, from -3.84 to -4.49 dBm at tt and from -5.95 to -6.38 dBm at slow_cold, still 3.6 dB above the -10 dBm row at its worst.
 
+## Drawn gain-step switch
+
+layout/lna_step.tcl draws lna_step from the kit's generators, and `make layout` builds it with the other blocks. It is 21.26 um by 29.0 um, 617 um2 (lna_step.area_um2 from the LVS check of `signoff run signoff/velqa_step.toml`). Its configuration judges DRC, LVS, the extraction and one row on the block alone at the five corners of the blocks' locked limits. The two pass devices have four fingers each, so `make extract` merges them with `scripts/merge_fingers.tcl -plain`, and the configuration simulates that netlist.
+
+The switches sit along the north edge under the core's segment ports, the drain side west of the axis and the dump side as its mirror image. Each pass PMOS (four fingers of 5 um) carries its segment net on the three even stripes and vcas on the two odd ones, strapped by Metal3 bars over the upper and lower halves of the device as in the core's rows. The two vcas bars meet on the axis, where a Metal4 riser 1.6 um wide takes vcas to the north edge, and each segment bar climbs to a Metal4 riser 2.2 um wide over its pass device. Each hold NMOS (one finger of 4 um) sits outside its pass device in its own ptap ring, with the segment net on its inner stripe and vss on its outer one, and its gate pads join the pass device's gate rail on Metal2. Both pass devices share one nwell inside one ntap ring.
+
+The logic is seven columns of one PMOS over one NMOS with a shared gate strap, in two rows inside an ntap ring and a ptap ring. The drain-side NAND is at the west end, the dump-side NAND at the east end as its mirror image, and the three inverters lie between them. PMOS stripes run north and NMOS stripes south on Metal2 to Metal3 tracks in the channels above and below the rows, and the gate straps land on tracks in the channel between the rows. vdd and vss stripes drop straight onto the ring strips. Metal4 risers join the tracks of a net, and those of low_gain and pd run on to their pins. Nets whose tracks do not overlap share one track line, and the script stops if two of them come within 0.3 um.
+
+| pin | place | metal |
+|---|---|---|
+| vcas | north edge, on the axis | Metal4, 1.6 um |
+| seg_drain, seg_dump | north edge, 3 um west and east of the axis | Metal4, 2.2 um |
+| low_gain, pd | south edge, 1.1 um west and east of the axis | Metal4 |
+| vdd | north edge, on a strap over the pass devices' ring | Metal3 |
+| vss | south edge, on a rail along the edge | Metal3 |
+
+Every via level of the vcas and segment paths has at least nine cuts, counted in the CIF that `make layout` writes. On each side the segment net has 16 Via3, 15 Via2 and 33 Via1 on the pass device and 9 Via2 and 9 Via1 on the hold device, and vcas has 10 Via3 on the axis and 10 Via2 and 22 Via1 on each pass device. The logic nets use single cuts. `make rules` puts every N+ area within 1.80 um of a substrate tie and finds the smallest space beside a wide line to be 0.425 um on Metal1 and 0.31 um on Metal2 to Metal4.
+
+The DC current of the block is its leakage, at most 9.4 nA out of the vcas pin at fast_hot, so every metal holds 1 mA per um by orders of magnitude. Charge flows only while low_gain changes. The peaks below come from the bench at fast_cold, the highest corner, and last less than a nanosecond.
+
+| metal | width | peak at a low_gain edge | peak density |
+|---|---|---|---|
+| vcas riser, Metal4 | 1.6 um | 1.40 mA | 0.87 mA per um |
+| vcas bar, Metal3 | 2.165 um | 1.40 mA | 0.65 mA per um |
+| segment riser, Metal4 | 2.2 um | 1.57 mA | 0.71 mA per um |
+| segment bar, Metal3 | 2.165 um | 1.57 mA | 0.73 mA per um |
+| segment plate on the hold device, Metal3 | 1.95 um | 1.57 mA | 0.81 mA per um |
+| vdd straps between the rings, Metal2 | 2 x 0.6 um | 0.83 mA into the vdd pin | 0.69 mA per um, shared equally |
+
+The held net discharges through the hold device, its ring (Metal1, 0.5 um) and one vss strap (Metal2, 0.6 um), so those carry peaks of up to about 1.6 mA, above 1 mA per um, for a fraction of a nanosecond. The logic stubs (Metal2, 0.2 um) carry only the gate charge of the switches, and their peaks were not measured one by one.
+
+benches/step_settle.sp drives low_gain through 500 ohm with 200 ps edges, high at 20 ns and low at 520 ns, with pd low. Each segment net carries two rows of 26 fingers of 3 um / 0.13 um with drain and source at 1.1 V and 0.3 V, and vcas comes from 0.97 V through 15 kohm with a 45 um by 45 um cap_cmim for Cvcas. The rows use the plain MOS model (see 'Gain-step switch failures'). For each edge the bench takes the time from the low_gain edge at the pin until the released net stays within 10 mV of vcas and the other within 10 mV of vss, and prints a time only if both nets are inside their bands over the last 100 ns before the next edge or the end of the run.
+
+| corner | after the rising edge | after the falling edge | vcas dip |
+|---|---|---|---|
+| tt | 0.48 ns | 0.48 ns | 54 mV |
+| slow_cold | 0.64 ns | 0.70 ns | 47 mV |
+| slow_hot | 0.66 ns | 0.73 ns | 47 mV |
+| fast_hot | 0.39 ns | 0.36 ns | 62 mV |
+| fast_cold | 0.38 ns | 0.35 ns | 62 mV |
+
+The row's limit is 20 ns, a tenth of the 200 ns that a mode change may take, so the rest of that budget is left to vcas as it recovers on Cvcas behind the bias block.
+
+The planted fault tests/faults/step_nand_gate_on_lgb.patch types the gate net of the drain-side NAND's second column as lgb in place of pdb, so that NAND no longer sees pd. LVS of velqa_step catches it.
+
 ## Noise at slow_hot
 
 The noise figure at slow_hot is 4.24 dB at its worst band point, the band's upper edge (sign-off run on the drawn blocks; 4.23 dB on the repaired core with the schematic bias and followers, `make record-rc`, runs/rc_extraction.txt, capacitance-only column). The split below comes from `make noise-split` (runs/noise_split.txt), which runs one noise point at 2.44 GHz, finds every device by its nets in the netlist that signoff assembled, and refers each contribution to the source as noise factor. On the drawn blocks its groups add up to 1.60, which is 4.16 dB at 2.44 GHz. The first drawn core (the same target on commit ddcd7b1) gave 1.91 (4.64 dB), and the schematic core (commit 71266d7, with Lg at 9 nH and Lg1 at 6.2 nH) 1.74 (4.37 dB), against the 2.2 of the plan's budget less one.
@@ -343,6 +388,12 @@ The two blocks reached zero DRC errors and an LVS match after these fixes.
 - The follower's vss bar ended in the middle of the last source finger (M3.a). It runs past it.
 - The generator's guard ring moves 0.19 um toward the gates when the bottom contacts are off (pSD.j). The follower's rings are drawn by the script at the usual spacing.
 - The first placement of a dummy line beside XMbf_d stopped the planted vbf fault from applying. The dummy lines sit at the end of the cell.
+
+### Gain-step switch failures
+
+The gain-step switch passed the kit's DRC deck at its first run. These failures were met on the way to its LVS match and its bench.
+- The first extraction found 45 nets against 14 in the schematic. Every single-cut pad had been painted 0.19 um square, and Magic writes a cut only 5 nm inside a painted via, so no Via1, Via2 or Via3 was written and every stub, tie and riser was open. The pads are painted 0.2 um square.
+- The bench first loaded the segment nets with rfmode=1 rows, as the core draws them. At slow_cold the rows that are off (gates held at vss) drove the time step down to about 40 fs with no edge near (50,609 accepted points in the first 2 ns), and the run was stopped after 10 minutes. reltol=1e-3 took the same 2 ns to 577 points. The rows now use the plain model, which gives the gate charge at the block's pins, and the figure at tt on the schematic moved from 0.450 ns to 0.424 ns. The segmented core's off rows keep rfmode=1, so a transient of the whole LNA at slow_cold can meet the same stall.
 
 ### Sign-off time with the drawn followers
 
