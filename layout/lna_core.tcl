@@ -552,17 +552,21 @@ rect metal6 -29.6 -110.0 -24.0 -90.0
 rect metal6 5.0 [expr {$band2_top - 1.6}] 15.0 [expr {$band1_top - 50.4}]
 
 # Place the supply decoupling under the vdd bus along the top edge
-# The bus meets the plates only beside the pin, so the dump current, which
-# enters the plates from Rdump0 and Rdump1, shares no metal with RD0 and RD1.
+# The bus crosses the plates without cuts and meets them only through a stub
+# below the pin, so the dump current, which enters the plates from Rdump0
+# and Rdump1, shares no metal with RD0 and RD1 but the pin.
 set band0_bottom [expr {$kept_arm_high + 1.56}]
 set vdd_low [expr {$band0_bottom + 55.0}]
 set edge_top [expr {$vdd_low + 4.5}]
+set stub_half 8.5
+set stub_low [expr {$vdd_low - 6.0}]
 place_corner XCdeca cap_cmim -61.7 $band0_bottom w 58 l 58 wmax 75 lmax 75
 place_corner XCdecb cap_cmim 2.5 $band0_bottom w 58 l 58 wmax 75 lmax 75
 pair metal7 [expr {-$rd_x - 2.1}] [expr {$rd_top - 1.5}] [expr {-$rd_x + 2.1}] $edge_top
 rect metal7 [expr {-$rd_x - 2.1}] $vdd_low [expr {$rd_x + 2.1}] [expr {$edge_top - 0.5}]
-pair_stack 6 7 -16.0 [expr {$vdd_low + 0.6}] -4.5 [expr {$edge_top - 1.1}]
-pin vdd metal7 -4.0 $vdd_low 4.0 [expr {$edge_top - 0.5}]
+rect metal7 -$stub_half $stub_low $stub_half $vdd_low
+pair_stack 6 7 [expr {-$stub_half + 0.05}] [expr {$stub_low + 0.05}] -3.85 [expr {$vdd_low - 0.05}]
+pin vdd metal7 -$stub_half $vdd_low $stub_half [expr {$edge_top - 0.5}]
 
 # Tie the top of each dump resistor into its decoupling plate
 pair metal6 [expr {-$rdump_x + 1.6}] [expr {$rdump_top - 0.4}] -60.0 [expr {$rdump_top + 2.8}]
