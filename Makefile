@@ -149,7 +149,7 @@ release: model layout extract rules
 	  $(SIGNOFF) run $$config --release 2>&1 | tee $(RECORD)/release_$$(basename $$config .toml).txt || exit 1; \
 	done
 
-# Write model/velqa_lna.lib from the model bench of the last sign-off run
+# Write model/velqa_lna.lib from the model and fidelity benches of the last sign-off run
 model-cards:
 	tclsh scripts/model_cards.tcl build/signoff/velqa
 

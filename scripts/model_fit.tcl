@@ -754,6 +754,22 @@ proc fit::saturation_cost {a1 a3 vsat amplitudes ratios} {
     return $cost
 }
 
+# Saturation level that leaves two tones cubic
+# Far above the tones the card's fifth-order term is a1^2 a3/vsat^2, which
+# moves the third-order products of two tones of amplitude A each by
+# 25/6 a1^2 A^2/vsat^2 of their size. vsat is set so that this is share, and
+# a3 drops out.
+proc fit::cubic_vsat {a1 amplitude share} {
+    numbers "cubic saturation input" [list $a1 $amplitude $share]
+    if {$a1 <= 0 || $amplitude <= 0} {
+        error "a1 $a1 and amplitude $amplitude must be positive"
+    }
+    if {$share <= 0 || $share > 0.1} {
+        error "a share of $share lies outside the fifth-order estimate (above 0 and at most 0.1)"
+    }
+    expr {$a1*$amplitude*sqrt(25.0/(6*$share))}
+}
+
 # Read "name = value" figures from an ngspice log
 # Every wanted name must appear once with a number, else the run failed.
 proc fit::read_figures {file names} {
@@ -806,4 +822,94 @@ proc fit::read_table {file columns} {
         error "$file: no rows"
     }
     return $rows
+}
+
+# Model cards
+# A card is ".model velqa velqa_lna" with name=value words, on "+" lines as
+# needed. A part, which holds some of the parameters, is written the same way.
+# Both are kept as ordered dicts of name and value.
+proc fit::card_parse {text} {
+    set words {}
+    set opened 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {!$opened} {
+            if {[lrange $line 0 2] ne {.model velqa velqa_lna}} {
+                error "card line $number '$line' does not open a velqa_lna model"
+            }
+            set opened 1
+            set line [lrange $line 3 end]
+        } elseif {[string index $line 0] eq "+"} {
+            set line [string range $line 1 end]
+        } else {
+            error "card line $number '$line' is not a continuation"
+        }
+        lappend words {*}$line
+    }
+    set card [dict create]
+    foreach word $words {
+        if {![regexp {^([a-z_0-9]+)=(\S+)$} $word -> name value]} {
+            error "card word '$word' is not name=value"
+        }
+        if {[dict exists $card $name]} {
+            error "card gives $name twice"
+        }
+        numbers "card $name" [list $value]
+        dict set card $name $value
+    }
+    if {[dict size $card] == 0} {
+        error "card holds no parameters"
+    }
+    return $card
+}
+
+proc fit::card_text {card {per_line 6}} {
+    set lines {}
+    set line ".model velqa velqa_lna"
+    set count 0
+    dict for {name value} $card {
+        if {$count == $per_line} {
+            lappend lines $line
+            set line "+"
+            set count 0
+        }
+        append line " $name=$value"
+        incr count
+    }
+    lappend lines $line
+    join $lines \n
+}
+
+# Lay a part over a card
+# The part's values replace the card's. Where the part gives a1 and no a3 or
+# vsat, those two scale with a1, so the cubic and the saturation keep their
+# place against the input.
+proc fit::card_overlay {card part} {
+    set result $card
+    dict for {name value} $part {
+        numbers "part $name" [list $value]
+        dict set result $name $value
+    }
+    if {![dict exists $part a1]} {
+        return $result
+    }
+    if {![dict exists $card a1]} {
+        error "the card has no a1 for the part's a1 to replace"
+    }
+    set old [dict get $card a1]
+    set new [dict get $part a1]
+    if {$old <= 0 || $new <= 0} {
+        error "a1 of $old and $new cannot scale the card"
+    }
+    foreach name {a3 vsat} {
+        if {[dict exists $card $name] && ![dict exists $part $name]} {
+            dict set result $name [format %.6g [expr {[dict get $card $name]*double($new)/$old}]]
+        }
+    }
+    return $result
 }

@@ -336,6 +336,154 @@ tally::record saturation_flat [must_fail {fit::saturation 11.1 430.0 $amplitudes
 puts "case saturation_short"
 tally::record saturation_short [must_fail {fit::saturation 11.1 430.0 [lrange $amplitudes 0 0] [lrange $ratios 0 0]}]
 
+# Third-order product of two tones of amplitude A through the saturating transfer
+# The tones sit on cycles 10 and 11 of 1024 samples, so the product falls on cycle 9.
+proc two_tone_product {a1 a3 vsat amplitude} {
+    set pi [expr {acos(-1)}]
+    set samples 1024
+    set re 0.0
+    set im 0.0
+    for {set k 0} {$k < $samples} {incr k} {
+        set x [expr {$amplitude*(cos(2*$pi*10*$k/$samples) + cos(2*$pi*11*$k/$samples))}]
+        set y [fit::saturate $a1 $a3 $vsat $x]
+        set re [expr {$re + $y*cos(2*$pi*9*$k/$samples)}]
+        set im [expr {$im + $y*sin(2*$pi*9*$k/$samples)}]
+    }
+    expr {2*hypot($re, $im)/$samples}
+}
+
+# vsat that moves the products of two -30 dBm tones by 0.1%
+puts "case cubic_vsat"
+set amplitude [expr {[fit::dbm_to_emf -30]/2}]
+set vsat [fit::cubic_vsat 11.1 $amplitude 1e-3]
+set cubic [expr {0.75*430.0*pow($amplitude, 3)}]
+set moved [expr {abs([two_tone_product 11.1 430.0 $vsat $amplitude]/$cubic - 1)}]
+tally::record cubic_vsat [concat \
+    [near vsat $vsat [expr {11.1*$amplitude*sqrt(25.0/6e-3)}] 1e-9] \
+    [near share $moved 1e-3 3e-5]]
+
+# a share too large for the estimate, and a gain of zero
+puts "case cubic_vsat_large_share"
+tally::record cubic_vsat_large_share [must_fail {fit::cubic_vsat 11.1 $amplitude 0.5}]
+puts "case cubic_vsat_no_gain"
+tally::record cubic_vsat_no_gain [must_fail {fit::cubic_vsat 0.0 $amplitude 1e-3}]
+
+# card text and back
+puts "case card_round_trip"
+set card [dict create a1 11.2181 a3 414.165 fc 2.43984e+09 q 1.43931 imbalance_db 0.06673 \
+    imbalance_deg -0.7275 nf_db 3.394 rout 0.01 lout 0 cout 0]
+set text [fit::card_text $card]
+set problems {}
+if {[llength [split $text \n]] != 2} {
+    lappend problems "ten parameters took [llength [split $text \n]] lines, not 2"
+}
+if {[catch {fit::card_parse "* comment\n$text"} back]} {
+    lappend problems $back
+} elseif {$back ne $card} {
+    lappend problems "read back as '$back'"
+}
+tally::record card_round_trip $problems
+
+# cards that are not velqa cards or hold a garbled word
+foreach {name text} {
+    card_other_model ".model velqa other a1=11"
+    card_no_equals ".model velqa velqa_lna a1=11 a3"
+    card_twice ".model velqa velqa_lna a1=11\n+ a1=12"
+    card_not_number ".model velqa velqa_lna a1=eleven"
+    card_loose_line ".model velqa velqa_lna a1=11\nrout=50"
+    card_empty "* nothing"
+} {
+    puts "case $name"
+    tally::record $name [must_fail {fit::card_parse $text}]
+}
+
+# a part with the open-output a1 scales the cubic and the saturation
+puts "case card_overlay"
+set card [dict create a1 10 a3 400 fc 2.44e9 vsat 2 rout 0.01 lout 0]
+set part [dict create a1 12 rout 50 lout 8.5e-11 t_dead 1.2e-7]
+set laid [fit::card_overlay $card $part]
+set problems [concat \
+    [near a3 [dict get $laid a3] 480 1e-9] \
+    [near vsat [dict get $laid vsat] 2.4 1e-9] \
+    [near rout [dict get $laid rout] 50 0] \
+    [near fc [dict get $laid fc] 2.44e9 0] \
+    [near t_dead [dict get $laid t_dead] 1.2e-7 0]]
+if {[dict keys $laid] ne {a1 a3 fc vsat rout lout t_dead}} {
+    lappend problems "names in the order [dict keys $laid]"
+}
+tally::record card_overlay $problems
+
+# a part's own vsat stands, and a part without a1 scales nothing
+puts "case card_overlay_vsat"
+set laid [fit::card_overlay $card [dict create a1 12 vsat 0.7]]
+set kept [fit::card_overlay $card [dict create t_wake 6e-8]]
+tally::record card_overlay_vsat [concat \
+    [near vsat [dict get $laid vsat] 0.7 0] \
+    [near a3 [dict get $laid a3] 480 1e-9] \
+    [near kept_a3 [dict get $kept a3] 400 0]]
+
+# a card with no a1, or none left, cannot take a part's a1
+puts "case card_overlay_no_a1"
+tally::record card_overlay_no_a1 [must_fail {fit::card_overlay [dict create a3 400] [dict create a1 12]}]
+puts "case card_overlay_zero_a1"
+tally::record card_overlay_zero_a1 [must_fail {fit::card_overlay [dict create a1 0 a3 400] [dict create a1 12]}]
+
+# library from a run folder of both benches
+# Only tt ran the strong tones, so the other corners take its vsat.
+puts "case model_cards"
+set run [file join $root build tests model_cards]
+file delete -force $run
+foreach corner {tt slow_cold slow_hot fast_hot fast_cold} {
+    foreach bench {model fidelity} {
+        file mkdir [file join $run spec $bench $corner]
+    }
+    set handle [open [file join $run spec model $corner velqa_lna.card] w]
+    puts $handle ".model velqa velqa_lna a1=10 a3=400 fc=2.44e9 q=1.5\n+ vsat=5 rout=0.01 lout=0 cout=0"
+    close $handle
+    set handle [open [file join $run spec fidelity $corner velqa_lna_fidelity.card] w]
+    puts $handle ".model velqa velqa_lna a1=11 fc=2.43e9 q=1.4 rout=51 lout=8.5e-11\n+ cout=0 t_dead=1.2e-7 t_wake=6e-8[expr {$corner eq {tt} ? { vsat=0.75} : {}}]"
+    close $handle
+}
+set library [file join $run velqa_lna.lib]
+lassign [tally::run [file join $root scripts model_cards.tcl] $run $library] code values output
+set problems {}
+if {$code ne "0"} {
+    lappend problems "exit $code: $output"
+} else {
+    set handle [open $library]
+    set text [read $handle]
+    close $handle
+    set sections [regexp -all -inline -line {^\.lib (\S+)$} $text]
+    if {[llength $sections] != 10} {
+        lappend problems "[expr {[llength $sections]/2}] sections, not 5"
+    }
+    if {[regexp -all -line {^\* vsat from tt$} $text] != 4} {
+        lappend problems "vsat from tt is not marked in four sections"
+    }
+    regexp {\.lib slow_cold\n(.*?)\.endl slow_cold} $text -> section
+    if {[catch {fit::card_parse $section} card]} {
+        lappend problems $card
+    } else {
+        lappend problems {*}[concat [near a3 [dict get $card a3] 440 1e-9] [near vsat [dict get $card vsat] 0.75 0] \
+            [near rout [dict get $card rout] 51 0] [near t_wake [dict get $card t_wake] 6e-8 0]]
+    }
+}
+tally::record model_cards $problems
+
+# a corner without its fidelity part writes no library
+puts "case model_cards_missing_part"
+file delete [file join $run spec fidelity fast_cold velqa_lna_fidelity.card]
+file delete $library
+lassign [tally::run [file join $root scripts model_cards.tcl] $run $library] code values output
+set problems {}
+if {$code eq "0"} {
+    lappend problems "exited 0 without the fast_cold part"
+}
+if {[file exists $library]} {
+    lappend problems "wrote $library without the fast_cold part"
+}
+tally::record model_cards_missing_part $problems
+
 # the bench itself fails outside a sign-off run
 puts "case bench_without_corner"
 lassign [tally::run [file join $root benches model.tcl]] code values output
@@ -347,5 +495,16 @@ if {[dict size $values] > 0} {
     lappend problems "the bench printed figures with no corner: $values"
 }
 tally::record bench_without_corner $problems
+
+puts "case fidelity_without_corner"
+lassign [tally::run [file join $root benches fidelity.tcl]] code values output
+set problems {}
+if {$code eq "0"} {
+    lappend problems "the bench exited 0 with no corner"
+}
+if {[dict size $values] > 0} {
+    lappend problems "the bench printed figures with no corner: $values"
+}
+tally::record fidelity_without_corner $problems
 
 tally::finish

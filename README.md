@@ -78,7 +78,7 @@ While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt`
 | cells/ | one hand-written SPICE subcircuit a block: lna (top level), lna_core, lna_bias, lna_follower, inductor |
 | model/ | the Verilog-A model velqa_lna.va and its fitted cards, velqa_lna.lib (written by `make model-cards`) |
 | layout/ | one Magic Tcl script a drawn block (lna_core, lna_bias, lna_follower) with the helpers they share (common.tcl), the extraction configuration that `make extract` uses and the one with wiring resistance that `make record-rc` uses |
-| benches/ | ngspice testbenches, the model bench (model.tcl), the mixer fixture, the shared harness and the measurement fragments in benches/measure |
+| benches/ | ngspice testbenches, the model bench (model.tcl) and the model fidelity bench (fidelity.tcl), the mixer fixture, the shared harness and the measurement fragments in benches/measure |
 | signoff/ | the locked limits, the configurations (velqa for the whole LNA, velqa_core, velqa_bias and velqa_follower for the drawn blocks) and the pending list |
 | tests/ | tests of the project's measurements and scripts on inputs with known answers (tests/cases), and the planted faults (tests/faults) |
 | runs/ | recorded runs outside CI and their configurations |
@@ -104,13 +104,13 @@ These make targets run outside CI and write their output to runs/.
 | compression | gain of the model against input power from -40 to 0 dBm at 2.400, 2.44 and 2.4835 GHz, with P1dB (CORNER=tt by default) |
 | iip3 | two-tone intercept of the model for four tone pairs across the band at tone powers from -40 to -15 dBm |
 
-`make model-cards` writes model/velqa_lna.lib from the model bench of the last sign-off run in build/signoff/velqa, and `make model-plots` draws the compression and IIP3 curves from the last sweeps.
+`make model-cards` writes model/velqa_lna.lib from the model and fidelity benches of the last sign-off run in build/signoff/velqa, and `make model-plots` draws the compression and IIP3 curves from the last sweeps.
 
 `tclsh scripts/block_picture.tcl CELL` draws the picture of a built block into doc/img (core.png, bias.png and follower.png for lna_core, lna_bias and lna_follower).
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet, and CI prints it. Every row of both configurations is met at every corner, the 4.5 dB stretch row of the noise figure included. The pending list holds the project's own figures of the rc record that are still missed after three recorded attempts: the noise figure at slow_hot moves by 0.11 dB from the capacitance-only extraction to the one with wiring resistance (budget 0.05 dB) and balance at tt by 1.2 dB (budget 1 dB), because the s0 and s1 paths measure 1.44 and 1.41 ohm against 0.5 ohm and g1 1.07 ohm against 1 ohm. It also lists the parts that are not built yet, the assembly of the blocks into one macro (their routes carry estimated loads in cells/lna.sp) and the gain-step mode, and two of the project's own rows of the model outside its fitting fixture that are still missed: the gain at -10 and -5 dBm (0.34 dB at worst against 0.2 dB) and the loss under a 0.9 GHz blocker (2.3 dB apart against 1 dB). The datasheet gives every figure of the model against the transistors.
+signoff/pending lists what is not met or not built yet, and CI prints it. Every row of both configurations is met at every corner, the 4.5 dB stretch row of the noise figure included. The pending list holds the project's own figures of the rc record that are still missed after three recorded attempts: the noise figure at slow_hot moves by 0.11 dB from the capacitance-only extraction to the one with wiring resistance (budget 0.05 dB) and balance at tt by 1.2 dB (budget 1 dB), because the s0 and s1 paths measure 1.44 and 1.41 ohm against 0.5 ohm and g1 1.07 ohm against 1 ohm. It also lists the parts that are not built yet, the assembly of the blocks into one macro (their routes carry estimated loads in cells/lna.sp) and the gain-step mode, and two of the project's own rows of the model outside its fitting fixture that are still missed: the gain at -10 and -5 dBm (0.26 dB at tt against 0.2 dB) and the loss under a 0.9 GHz blocker (2.3 dB apart against 1 dB). The datasheet gives every figure of the model against the transistors.
 
 These planted faults are in place, each a patch that the faults check applies to a copy:
 

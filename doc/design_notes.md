@@ -128,9 +128,24 @@ scripts/layout_rules.tcl reads the flattened core that the layout script writes 
 
 model/velqa_lna.va describes the LNA at its pins. The pin sees a shunt capacitance cpin and a series rin, lin and cin to vss, so it reflects as the transistors' input does and draws no DC current. The noise is a voltage in series with the pin, sized for nf_db against a 50 ohm source at 290 K. The voltage across cin, scaled to half the source EMF at f_tone and with its DC removed through a 100 ns high-pass, drives the nonlinearity vsat tanh(u/vsat), where u is a cubic chosen so that the whole cubic term is a1 x - a3 x^3, and x is held at the cubic's turning point where it would fold back. A band-pass resonance of unit gain at fc with quality factor q follows, written as a parallel RLC with ddt on two internal nodes. The outputs split the differential signal with the fitted amplitude and phase imbalance, where the phase part uses the inductor current of the resonance, scaled to be exact at f_imbalance. Each output is a voltage source behind rout in series with lout, or rout with cout across it when the fitted output is capacitive. The pd input, while at least 25 uA flows into iref, starts a timer, and the enable rises with the lag t_wake once the timer passes t_dead. The enable scales the gain, the output common mode and the supply current between their fitted values. `make model` compiles it with OpenVAF into build/model.
 
-The model bench (benches/model.tcl, bench model of signoff/velqa.toml) runs at each corner on the extracted core, bias and followers, with its transistor runs side by side, at most four at once. It runs the transistor AC over 23 band points, the AC from 0.5 to 6 GHz with S11, the AC with a second switch pair on each output, the noise over the band, the power-down current from a 2 us transient, a wake-up transient with a -40 dBm tone and single tones at 2.44 GHz from -35 to -20 dBm in 3 dB steps and at -17, -14, -10, -8 and -5 dBm. The gain throughout is vdm over half the source EMF, which is the model's reference too (case C2). The input network is fitted to S11 on the logarithm of the ratio of model to transistor reflection. The two loads give the output impedance and the open-output gain at each band point (a Thevenin source, with the current into the second pair measured), and rout and lout are fitted to that impedance. The output resonance is fitted to the open-output gain divided by the input network's transfer, with the 23 band points at a thousand times the weight of the wide points. The sweep's complex fundamental gain from -35 to -20 dBm is fitted as g0 + g2 A^2, and a3 takes the magnitude of -4/3 g2 a1/g0 (case C1). vsat is fitted to the strong tones with a3 held. t_dead and t_wake come from the wake-up envelope, taken over windows of four cycles, from the time the gain first reaches 20 dB below its final value and the time it stays within 1 dB. The noise figure is the band's highest, the supply current that of the -35 dBm run. It then runs the compiled model in the same fixtures and prints the largest gain difference over the 23 band points, the model's two-tone intercept at -30 dBm a tone, and its differences from the transistors with the second load, in S11, at -10 and -5 dBm and in the wake-up time. With VELQA_FIT_SMALL_SIGNAL=1 it skips every tone and writes a card with no cubic. The arithmetic is in scripts/model_fit.tcl, with tests in tests/model_fit.tcl. `make model-cards` writes the fitted cards of the last sign-off run into model/velqa_lna.lib.
+Two command benches fit the model on the extracted core, bias and followers at each corner and run it against them. The gain throughout is vdm over half the source EMF, which is the model's reference too (case C2). Both run their transistor decks side by side through one queue, at most four at once. The arithmetic is in scripts/model_fit.tcl, with tests in tests/model_fit.tcl.
 
-The fidelity bench (benches/fidelity.tcl, bench fidelity) runs at tt only, because its blocker transients take minutes each. It fits its own card by running the model bench in a folder of its own, then runs a -40 dBm wanted tone at 2.44 GHz alone and under a -10 dBm blocker at 0.9 GHz and at 5.5 GHz, on the transistors and on the model side by side, and prints the gain each loses under each blocker. Its 50 ns window holds whole cycles of the wanted tone and of both blockers.
+The model bench (benches/model.tcl, bench model of signoff/velqa.toml) holds only what rows iip3 and model_gain need, because the planted fault on the model reruns it at every corner. It runs the transistor AC over 23 band points, the AC from 0.5 to 6 GHz with S11, the noise over the band, the power-down current from a 2 us transient and single tones at 2.44 GHz from -35 to -20 dBm in 3 dB steps. The input network is fitted to S11 on the logarithm of the ratio of model to transistor reflection. The output resonance is fitted to the gain into the bench's own switch pairs divided by the input network's transfer, with the 23 band points at a thousand times the weight of the wide points. The sweep's complex fundamental gain is fitted as g0 + g2 A^2, and a3 takes the magnitude of -4/3 g2 a1/g0 (case C1). One load does not show the output impedance, so the card drives that load through rout of 0.01 ohm with no lout or cout, and a1 is the gain into it. The sweep holds no saturation either, so vsat is set where the card's fifth-order term moves the products of the two-tone run by 0.1% (7.19 V at tt), and the two tones stay cubic. A level taken from the -20 dBm sweep tone instead would not exist at the drawn vbf fault, whose cubic turns at 0.030 V, below that tone's 0.032 V. The noise figure is the band's highest, the supply current that of the -35 dBm run. The bench writes velqa_lna.card, runs the model in the same fixtures and prints the largest gain difference over the 23 band points, the two-tone intercept at -30 dBm a tone and the S11 differences.
+
+The fidelity bench (benches/fidelity.tcl, bench fidelity) sources the model bench's procs and queues the same transistor runs beside its own, so it fits the same card. Its own runs are the AC with a second switch pair on each output and a wake-up transient with a -40 dBm tone. The two loads give the output impedance and the open-output gain at each band point (a Thevenin source, with the current into the second pair measured), and rout and lout are fitted to that impedance. The output resonance is fitted again, to the open-output gain. t_dead and t_wake come from the wake-up envelope, taken over windows of four cycles, from the time the gain first reaches 20 dB below its final value and the time it stays within 1 dB. At tt it also runs the tones at -10 and -5 dBm, to which vsat is fitted with a3 held, and a -40 dBm wanted tone at 2.44 GHz alone and under a -10 dBm blocker at 0.9 GHz and at 5.5 GHz, whose 50 ns window holds whole cycles of the wanted tone and of both blockers. These transients take minutes each, so the other corners fit no cubic, which the AC runs and the -40 dBm wake-up tone do not reach. The bench writes its part of the card (a1, fc, q, rout, lout, cout, t_dead, t_wake and, at tt, vsat) as velqa_lna_fidelity.card, lays it over the model bench's card and writes the result as velqa_lna.card. Where the part gives a1 without a3 or vsat, those scale with a1, so the cubic and the saturation keep their place against the input. It then runs that card against the transistors and prints the gain difference with the second load, the wake-up time difference and, at tt, the gain difference at -10 and -5 dBm, the card's own two-tone intercept and the gain each loses under each blocker.
+
+`make model-cards` lays each corner's fidelity part over its model card from the last sign-off run and writes model/velqa_lna.lib. The strong tones run at tt alone, so the other corners take the tt vsat, and the library says so in its comment lines.
+
+The model bench's card gives an intercept 0.20 dB above the full card at tt (-4.534 against -4.734 dBm, `signoff sim signoff/velqa.toml model --corner tt` and the card_iip3_dbm figure of the fidelity bench at tt). Model two-tone runs at tt with one change at a time split the step:
+
+| card | intercept at tt (dBm) |
+|---|---|
+| full card: rout 51.1 ohm, open-output a1, vsat 0.748 V | -4.734 |
+| full card with vsat 4.94 V | -4.644 |
+| model bench's card with vsat 0.743 V | -4.621 |
+| model bench's card: rout 0.01 ohm, loaded a1, vsat 7.19 V | -4.534 |
+
+About 0.11 dB comes from the 51 ohm output, which drives the switch pairs whose nonlinearity the cubic fitted on the loaded transistors already holds, and 0.09 dB from the fifth-order term of the fitted tanh at -30 dBm tones. The model bench's card sits 0.22 dB below the transistor two-tone run (-4.31 dBm), the full card 0.42 dB below it, so both stay on the cautious side.
 
 Model bench of the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), on the extracted blocks:
 
@@ -162,7 +177,7 @@ At slow_cold and fast_cold M0 touches its saturation voltage at the peaks of a -
 
 ### Planted fault on the model
 
-The circuit fault that moves the model is tests/faults/vbf_diode_drawn_wide.patch: the diode that sets vbf is drawn 10 um wide instead of 1 um, so the follower sinks carry about 0.12 mA instead of 1.2 mA. At tt the model bench then fits 14.3 dB of gain, an NF of 5.46 dB and an intercept of -15.7 dBm, with a fit residual of 7%, and row iip3 catches it at every corner (-15.7 to -13.6 dBm in the release run).
+The circuit fault that moves the model is tests/faults/vbf_diode_drawn_wide.patch: the diode that sets vbf is drawn 10 um wide instead of 1 um, so the follower sinks carry about 0.12 mA instead of 1.2 mA. At tt the model bench then fits 14.3 dB of gain, an NF of 5.46 dB and an intercept of -15.7 dBm, with a fit residual of 7%, and row iip3 catches it at every corner (-15.7 to -13.6 dBm in the release run). With the model bench as it is now, a patched copy gave -15.06 dBm at tt and -15.45 dBm at slow_cold (`signoff sim signoff/velqa.toml model --corner tt,slow_cold`), with 17.9 and 17.2 dB of gain.
 
 The vcas drop resistor was tried first, drawn 5 um wide instead of 0.5 um, which leaves a tenth of its 0.29 V drop. The lowest vds of M0 over the sweep fell to 0.08 V at slow_cold and fast_cold, but the intercept stayed at -7.5 dBm at slow_cold and -6.6 dBm at fast_cold (model bench, one corner each), because the gain falls with the linearity (15.0 dB and 13.4 dB at fc). Row iip3 does not catch that slip, and it was not run against the other rows.
 
@@ -362,6 +377,7 @@ The first sign-off run on the drawn bias and followers took 1,231 s for its rows
 - A parallel R and C output failed to fit at tt, because inside the LNA the followers show 51 + j1.3 ohm, which is inductive. An inductive output is fitted as R in series with L, and C is never negative, which would make the model unstable with no load.
 - At slow_cold the model's 96 ns lag had not settled inside the window in which the final gain was taken, and the wake-up time read 6 ns apart. The wake-up run ends 900 ns after release.
 - With rout of 51 ohm the model's intercept fell 0.11 dB at tt, because the cubic fitted on the loaded transistors already holds the switch pairs' own nonlinearity, and the model's source impedance now drives the same switches again. The model stays on the cautious side of the transistors.
+- The run queue counted a run as ended when its output pipe closed, but ngspice -o lets go of that pipe as soon as it starts. Each handler then waited inside close for its own run, so the slots of runs that had ended stayed empty behind the longest one (at tt the three AC runs ended within seconds while nothing new started until the 3.5 min wake-up had ended). Each run now goes through sh, whose end of the pipe stays open until ngspice has ended, and the queue prints how long each run took.
 
 ### Bench and script failures
 
