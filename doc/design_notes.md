@@ -147,6 +147,8 @@ The model bench's card gives an intercept 0.20 dB above the full card at tt (-4.
 
 About 0.11 dB comes from the 51 ohm output, which drives the switch pairs whose nonlinearity the cubic fitted on the loaded transistors already holds, and 0.09 dB from the fifth-order term of the fitted tanh at -30 dBm tones. The model bench's card sits 0.22 dB below the transistor two-tone run (-4.31 dBm), the full card 0.42 dB below it, so both stay on the cautious side.
 
+Run one after the other at tt on a shared machine, the model bench took 144 s and the fidelity bench 332 s. The model bench before the split, which also ran the second load, the wake-up and the strong tones, took 390 s, and the fidelity bench of that time, which ran that whole bench in a folder of its own before its blockers, 528 s. The fidelity bench gives the same card and the same figures at tt as that model bench and fidelity bench did.
+
 Model bench of the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), on the extracted blocks:
 
 | corner | gain at fc (dB) | fc (GHz) | q | gain error (dB) | model IIP3 (dBm) | sweep IIP3 (dBm) | fit residual (%) | cubic phase (deg) |
