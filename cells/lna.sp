@@ -20,7 +20,7 @@ Xfolp d1 outp vfg vbf vdd vss lna_follower
 
 * off-core inductors
 XLg rfin in inductor l=8n q=15 $ with Ls0 resonates 0.29 pF plus Cgs and the drawn g0 wiring
-XLg1 g1 vb1 inductor l=5.9n q=15 $ detuned from g1 for the lead, set on the extracted core
+XLg1 g1 vb1 inductor l=5.5n q=15 $ detuned from g1 for the lead, set on the extracted segmented core for both modes
 XLs0 s0 vss inductor l=1.1n q=10 $ real part of 50 ohm at the input
 XLs1 s1 vss inductor l=1.5n q=10 $ set with the balance network
 XLd0 vdd d0 inductor l=15n q=10 $ largest that a Q-10 spiral gives in the band; RD0 sets the gain

@@ -28,7 +28,7 @@ XMdump_n2 dump_n pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked, twice the
 * ngspice's time step at -40 C, and the smaller gate swing halves the dip
 * that a mode change puts on vcas. The follower can only source, so Chold
 * takes the charge of a net that falls from vcas.
-XMhold_ref vdd vcas hold vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ 40 uA per um, a little denser than the cascodes
+XMhold_ref vdd vcas hold vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 20 uA per um, near the cascodes, so hold sits within about 20 mV of x0
 XRhold hold vss vss rppd w=0.5u l=28u $ 15 kohm of unsalicided poly in one straight piece, about 20 uA
 XChold hold vss cap_cmim w=30u l=30u $ 1.35 pF, a released net lifts it about 0.2 V
 
