@@ -8,20 +8,26 @@ namespace eval split {
     variable frequency 2.44e9
 
     # Core nets that keep their names in the extracted netlist, besides the ports
-    variable core_labels {g0 x0 x1}
+    variable core_labels {g0 x0 x1 dump0 dump1}
 
     # Core transistors by gate, then drain and source in either order
     variable core_transistors {
         m0 g0 {x0 s0}
         m2 vcas {d0 x0}
+        m2 seg_drain {d0 x0}
+        m2 seg_dump {dump0 x0}
         m1 g1 {x1 s1}
         m3 vcas {d1 x1}
+        m3 seg_drain {d1 x1}
+        m3 seg_dump {dump1 x1}
     }
 
     # resistor chains by the labelled nets at their ends
     variable core_resistors {
         rd0 {d0 vdd}
         rd1 {d1 vdd}
+        rdump0 {dump0 vdd}
+        rdump1 {dump1 vdd}
         rb0 {g0 nbias}
         rb1 {nbias vb1}
     }
@@ -48,7 +54,7 @@ namespace eval split {
         rjuns substrate
     }
 
-    variable groups {m0 m1 m2 m3 rd0_rd1 rb0 rb1 cin core_other lg lg1 ls0 ls1 ld0 ld1
+    variable groups {m0 m1 m2 m3 rd0_rd1 rdump rb0 rb1 cin core_other lg lg1 ls0 ls1 ld0 ld1
         followers bias rest}
     variable m0_parts {channel induced_gate gate_resistance substrate other}
 
@@ -583,7 +589,7 @@ proc split::main {arguments} {
         if {![dict exists $contribution $leaf]} continue
         set share [expr {[dict get $contribution $leaf] * $scale}]
         dict set found $group,noise 1
-        set name [expr {$group in {rd0 rd1} ? "rd0_rd1" : $group}]
+        set name [expr {$group in {rd0 rd1} ? "rd0_rd1" : $group in {rdump0 rdump1} ? "rdump" : $group}]
         set figure($name) [expr {$figure($name) + $share}]
     }
     foreach group $required {
