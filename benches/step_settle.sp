@@ -25,19 +25,18 @@ Vsense_dump seg_dump_pin seg_dump 0
 Xdut low_gain pd vcas_pin seg_drain_pin seg_dump_pin vdd 0 lna_step
 
 * segment gates of the core, two rows of 26 fingers on each net
-* Drain and source sit at their DC levels in the core (d0 and x0). The rows
-* use the plain model, because with rfmode=1 an off row stalls the time step
-* at slow_cold, and the RF gate resistance lies beyond the pins measured here.
+* Drain and source sit at their DC levels in the core (d0 and x0), and the
+* rows carry the RF model as the core's do.
 Vseg_d seg_d 0 1.1
 Vseg_s seg_s 0 0.3
-XM2s seg_d seg_drain seg_s 0 sg13_lv_nmos w=78u l=0.13u ng=26
-XM3s seg_d seg_drain seg_s 0 sg13_lv_nmos w=78u l=0.13u ng=26
-XM2d seg_d seg_dump seg_s 0 sg13_lv_nmos w=78u l=0.13u ng=26
-XM3d seg_d seg_dump seg_s 0 sg13_lv_nmos w=78u l=0.13u ng=26
+XM2s seg_d seg_drain seg_s 0 sg13_lv_nmos w=78u l=0.13u ng=26 rfmode=1
+XM3s seg_d seg_drain seg_s 0 sg13_lv_nmos w=78u l=0.13u ng=26 rfmode=1
+XM2d seg_d seg_dump seg_s 0 sg13_lv_nmos w=78u l=0.13u ng=26 rfmode=1
+XM3d seg_d seg_dump seg_s 0 sg13_lv_nmos w=78u l=0.13u ng=26 rfmode=1
 
 .control
 set num_threads=1
-save v(low_gain) v(vdd) v(vcas) v(seg_drain) v(seg_dump) i(vsense_cas) i(vsense_drain) i(vsense_dump) i(vsup)
+save v(low_gain) v(vdd) v(vcas) v(seg_drain) v(seg_dump) v(xdut.hold) i(vsense_cas) i(vsense_drain) i(vsense_dump) i(vsup)
 tran 0.1n 1020n
 
 * low_gain edges at the pin
@@ -45,19 +44,21 @@ let lg_share = v(low_gain)/v(vdd)
 meas tran t_rise when lg_share=0.5 rise=1
 meas tran t_fall when lg_share=0.5 fall=1
 
-* distance of each segment net from vcas and from vss
+* distance of each segment net from vcas and from the hold level
+* The held net is judged against hold itself, which lifts while a released
+* net falls into Chold.
 let drain_on = abs(v(seg_drain) - v(vcas))
-let drain_off = abs(v(seg_drain))
+let drain_off = abs(v(seg_drain) - v(xdut.hold))
 let dump_on = abs(v(seg_dump) - v(vcas))
-let dump_off = abs(v(seg_dump))
+let dump_off = abs(v(seg_dump) - v(xdut.hold))
 
-* rising edge: seg_dump released to vcas, seg_drain held at vss
+* rising edge: seg_dump released to vcas, seg_drain held at hold
 meas tran rise_dump_last when dump_on=0.01 fall=last from=t_rise to=t_fall
 meas tran rise_drain_last when drain_off=0.01 fall=last from=t_rise to=t_fall
 meas tran rise_dump_tail max dump_on from=t_fall-100n to=t_fall
 meas tran rise_drain_tail max drain_off from=t_fall-100n to=t_fall
 
-* falling edge: seg_drain released to vcas, seg_dump held at vss
+* falling edge: seg_drain released to vcas, seg_dump held at hold
 meas tran fall_drain_last when drain_on=0.01 fall=last from=t_fall to=1020n
 meas tran fall_dump_last when dump_off=0.01 fall=last from=t_fall to=1020n
 meas tran fall_drain_tail max drain_on from=920n to=1020n
@@ -79,6 +80,18 @@ meas tran vdd_peak_ma max vdd_pin_ma
 meas tran vcas_end_ma find vcas_pin_ma at=1000n
 let vcas_leak_na = vcas_end_ma*1e6
 print vcas_dip_mv vcas_leak_na
+
+* hold level before each edge and its largest excursion after it
+meas tran hold_rise_before find v(xdut.hold) at=t_rise
+meas tran hold_rise_max max v(xdut.hold) from=t_rise to=t_fall
+meas tran hold_rise_min min v(xdut.hold) from=t_rise to=t_fall
+meas tran hold_fall_before find v(xdut.hold) at=t_fall
+meas tran hold_fall_max max v(xdut.hold) from=t_fall to=1020n
+meas tran hold_fall_min min v(xdut.hold) from=t_fall to=1020n
+let hold_level_mv = hold_rise_before*1e3
+let hold_rise_excursion_mv = max(hold_rise_max - hold_rise_before, hold_rise_before - hold_rise_min)*1e3
+let hold_fall_excursion_mv = max(hold_fall_max - hold_fall_before, hold_fall_before - hold_fall_min)*1e3
+print hold_level_mv hold_rise_excursion_mv hold_fall_excursion_mv
 
 * print a settle time only where both nets end inside their bands
 if rise_dump_tail < 0.01 & rise_drain_tail < 0.01

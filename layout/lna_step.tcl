@@ -4,7 +4,7 @@ drc off
 units microns
 load lna_step
 
-# Shared helpers: snap, rect, stack, pin, place, place_corner, mos_gates, mos_bar
+# Shared helpers: snap, rect, stack, pin, probe, place, place_corner, mos_gates, mos_bar
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set pad_half 0.16
@@ -71,11 +71,12 @@ if {[catch {
 
 # Set the outline, the rows and the channels, from south to north
 # The switches sit on the north edge under the core's segment ports, the
-# logic below them, and the control pins on the south edge.
-set edge_west -10.6
-set edge_east 10.6
+# logic below them, and the control pins on the south edge. Chold lies over
+# all of it, and the tabs of its top plate stand north of it.
+set edge_west -15.6
+set edge_east 15.6
 set edge_south 0.0
-set edge_north 29.0
+set edge_north 33.9
 
 # Channel C lies under the NMOS row, B between the rows and A above the
 # PMOS row. Each track line lists the nets that share it.
@@ -95,6 +96,10 @@ set hold_x 9.0
 set pass_ring {-5.3 21.0 5.3 28.0}
 set hold_ring_y {21.5 27.5}
 set hold_ring_half 1.3
+set hold_riser_x 11.8
+set hold_riser_half 0.8
+set cap_top 31.2
+set tab_y 32.7
 
 # Place the logic as columns of one PMOS over one NMOS with a shared gate
 # Each column lists x, the PMOS and its stripe nets from west to east, the
@@ -156,8 +161,8 @@ rect nwell [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 +
 # The drain side is west of the axis and the dump side its mirror image.
 # The pass PMOS carries seg on its even stripes and vcas on its odd ones,
 # strapped by metal3 bars over the upper and lower halves. Each hold NMOS
-# has seg on its inner stripe, vias along the whole stripe, and vss on its
-# outer stripe, and its gate pads join the pass device's gate rail.
+# has seg on its inner stripe and hold on its outer one, both with vias
+# along the whole stripe, and its gate pads join the pass device's gate rail.
 puts "lna_step: placing the switches"
 set cy $switch_y
 foreach side {-1 1} seg {seg_drain seg_dump} gate {drain_off dump_off} name {drain dump} {
@@ -176,13 +181,19 @@ foreach side {-1 1} seg {seg_drain seg_dump} gate {drain_off dump_off} name {dra
     # strap vcas from the pass sources to the axis
     mos_bar $cx $cy 4 5 source [expr {$cx + $side * 0.61}] 0
 
-    # tie the hold's outer stripe to its ring
+    # take hold from the outer stripe across the ring to its riser
     set outer [expr {$hx + $side * 0.255}]
-    set ring_outer [expr {$hx + $side * $hold_ring_half}]
-    rect via2 [expr {$outer - 0.1}] [expr {$cy - 1.8}] [expr {$outer + 0.1}] [expr {$cy - 0.2}]
-    rect metal3 [expr {$outer - $side * 0.1}] [expr {$cy - 1.865}] [expr {$ring_outer + $side * 0.3}] [expr {$cy - 0.15}]
-    stack 1 3 [expr {$ring_outer - 0.15}] [expr {$cy - 1.4}] [expr {$ring_outer + 0.15}] [expr {$cy - 0.6}]
+    set riser [expr {$side * $hold_riser_x}]
+    set riser_out [expr {$riser + $side * $hold_riser_half}]
+    rect via2 [expr {$outer - 0.1}] [expr {$cy - 1.8}] [expr {$outer + 0.1}] [expr {$cy + 1.8}]
+    rect metal3 [expr {$outer - $side * 0.1}] [expr {$cy - 1.865}] $riser_out [expr {$cy + 1.865}]
+    rect via3 [expr {$riser - 0.65}] [expr {$cy - 1.8}] [expr {$riser + 0.65}] [expr {$cy + 1.8}]
     ring p [expr {$hx - $hold_ring_half}] [lindex $hold_ring_y 0] [expr {$hx + $hold_ring_half}] [lindex $hold_ring_y 1]
+
+    # run the hold riser up to a tab of Chold's top plate north of the cap
+    rect metal4 [expr {$riser - $hold_riser_half}] [expr {$cy - 1.9}] [expr {$riser + $hold_riser_half}] [expr {$tab_y + 0.8}]
+    stack 4 6 [expr {$riser - 0.74}] [expr {$tab_y - 0.74}] [expr {$riser + 0.74}] [expr {$tab_y + 0.74}]
+    rect metal6 [expr {$riser - 1.2}] [expr {$cap_top - 1.8}] [expr {$riser + 1.2}] [expr {$tab_y + 1.19}]
 
     # join the hold's gate pads to the pass device's gate rail
     set rail_near [expr {$cx + $side * ([mos_ring_x 4] + 0.5)}]
@@ -208,10 +219,66 @@ rect via3 -0.5 [expr {$cy - 2.2}] 0.5 [expr {$cy - 0.3}]
 rect metal4 -0.8 [expr {$cy - 2.3}] 0.8 $edge_north
 pin vcas metal4 -0.8 [expr {$edge_north - 1.0}] 0.8 $edge_north
 
-# Put an ntap ring and one nwell around both pass devices
+# Put an ntap ring and a well of its own around both pass devices
+# The well is on vcas, so the ring climbs to the source bars on the axis.
 ring n {*}$pass_ring
 lassign $pass_ring x1 y1 x2 y2
 rect nwell [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]
+rect metal1 -1.0 [expr {$y1 - 0.25}] 1.0 [expr {$y1 + 0.65}]
+stack 1 3 -0.9 [expr {$y1 - 0.15}] 0.9 [expr {$y1 + 0.46}]
+rect metal3 -0.96 [expr {$y1 + 0.4}] 0.96 [expr {$cy - 2.2}]
+
+# Place the hold follower XMhold_ref east of the dump side in its own ring
+# Its gate contact is at the south end only, and the generator draws no vias
+# on it, so the stripes and the gate run on metal1 to pads that hold four
+# cuts a level. A tap strip joins the ring to the dump side's hold ring.
+puts "lna_step: placing the hold level"
+set ref_x 13.2
+set ref_y 27.9
+place_corner XMhold_ref sg13_lv_nmos $ref_x $ref_y w 0.5 l 0.13 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+ring p 12.2 [expr {$ref_y - 1.35}] 15.0 [expr {$ref_y + 2.15}]
+tap p [expr {$hold_x + $hold_ring_half}] 26.9 12.2 27.5
+
+# join the gate to vcas, brought from the axis on metal3
+set gate_x [expr {$ref_x + 0.405}]
+set vcas_low [expr {$ref_y - 0.75}]
+set vcas_high [expr {$ref_y - 0.02}]
+rect metal1 [expr {$ref_x + 0.19}] [expr {$vcas_high - 0.1}] [expr {$ref_x + 0.62}] [expr {$ref_y + 0.255}]
+stack 1 3 [expr {$gate_x - 0.305}] [expr {$vcas_low + 0.06}] [expr {$gate_x + 0.305}] [expr {$vcas_high - 0.06}]
+rect metal3 -0.71 $vcas_low [expr {$gate_x + 0.365}] $vcas_high
+rect via3 -0.65 [expr {$vcas_low + 0.06}] 0.65 [expr {$vcas_high - 0.06}]
+
+# run the source stripe north to hold and the drain stripe north to vdd
+set pad_low [expr {$ref_y + 0.95}]
+set pad_high [expr {$ref_y + 1.56}]
+foreach dx {0 0.51} {
+    rect metal1 [expr {$ref_x + $dx}] [expr {$ref_y + 0.44}] [expr {$ref_x + $dx + 0.3}] [expr {$pad_low + 0.05}]
+}
+rect metal1 [expr {$ref_x - 0.51}] [expr {$pad_low - 0.06}] [expr {$ref_x + 0.3}] [expr {$pad_high + 0.06}]
+stack 1 3 [expr {$ref_x - 0.45}] $pad_low [expr {$ref_x + 0.16}] $pad_high
+stack 1 4 [expr {$ref_x + 0.64}] $pad_low [expr {$ref_x + 1.25}] $pad_high
+set riser [expr {$hold_riser_x - $hold_riser_half}]
+rect metal3 $riser [expr {$pad_low - 0.06}] [expr {$ref_x + 0.22}] [expr {$pad_high + 0.06}]
+rect via3 [expr {$hold_riser_x - 0.65}] $pad_low [expr {$hold_riser_x + 0.65}] $pad_high
+probe hold metal4 $riser 30.0 [expr {$hold_riser_x + $hold_riser_half}] 31.0
+
+# Place XRhold west of the drain side, from the vss rail up to the hold riser
+set res_x -13.5
+set res_bottom 1.0
+place_corner XRhold rppd [expr {$res_x - 0.25}] $res_bottom w 0.5 l 28 bar 0 guard 0 vias 0
+set res_top [expr {$res_bottom + 28.86}]
+rect metal1 [expr {$res_x - 0.23}] [expr {$edge_south + 0.04}] [expr {$res_x + 0.23}] [expr {$res_bottom + 0.23}]
+stack 1 3 [expr {$res_x - 0.8}] [expr {$edge_south + 0.1}] [expr {$res_x + 0.8}] [expr {$edge_south + 0.5}]
+set riser [expr {-$hold_riser_x}]
+rect metal1 [expr {$res_x - 0.23}] [expr {$res_top - 0.23}] [expr {$riser + 0.36}] [expr {$res_top + 0.71}]
+stack 1 4 [expr {$riser - 0.31}] [expr {$res_top + 0.04}] [expr {$riser + 0.3}] [expr {$res_top + 0.65}]
+
+# Place Chold over the block with its bottom plate on the vss rail
+# Its top plate is hold and meets the risers through the tabs.
+place_corner XChold cap_cmim $edge_west $edge_south w 30 l 30 wmax 75 lmax 75
+foreach x {-8.0 8.0} {
+    stack 3 5 [expr {$x - 1.0}] [expr {$edge_south + 0.1}] [expr {$x + 1.0}] [expr {$edge_south + 0.5}]
+}
 
 # Join the logic nets across the channels with metal4 risers
 # low_gain and pd run on to their pins on the south edge.
@@ -258,7 +325,8 @@ foreach channel {A B C} {
 
 # Tie vss from the rings to the rail on the south edge
 # Metal2 straps on both sides join the logic ring, the hold rings and the
-# rail. vdd joins the two ntap rings through straps beside the axis.
+# rail. vdd leaves the logic's ntap ring on metal3 for a riser east of the
+# dump side, which feeds XMhold_ref and ends in the pin.
 puts "lna_step: tying the supplies"
 lassign $n_ring n_west n_low n_east n_high
 foreach x [list $n_west $n_east] {
@@ -271,20 +339,14 @@ foreach x [list $n_west $n_east] {
 rect metal3 $edge_west $edge_south $edge_east [expr {$edge_south + 0.6}]
 pin vss metal3 -9.0 $edge_south -7.0 [expr {$edge_south + 0.6}]
 
-set vdd_low [lindex $p_ring 3]
-set vdd_high [lindex $pass_ring 1]
-foreach x {-3.3 3.3} {
-    rect metal2 [expr {$x - 0.3}] $vdd_low [expr {$x + 0.3}] $vdd_high
-    pad 1 $x $vdd_low
-    pad 1 $x $vdd_high
-}
-set vdd_y [lindex $pass_ring 3]
-lassign $pass_ring x1 y1 x2 y2
-rect metal3 [expr {$x1 - 0.3}] [expr {$vdd_y - 0.3}] [expr {$x2 + 0.3}] [expr {$vdd_y + 0.3}]
-foreach x [list $x1 -1.5 1.5 $x2] {
-    stack 1 3 [expr {$x - 0.15}] [expr {$vdd_y - 0.15}] [expr {$x + 0.15}] [expr {$vdd_y + 0.15}]
-}
-pin vdd metal3 [expr {$x1 - 0.3}] [expr {$vdd_y - 0.3}] [expr {$x1 + 1.7}] [expr {$vdd_y + 0.3}]
+# take vdd from the logic's ring to its riser and pin
+lassign $p_ring p_west p_low p_east p_high
+set vdd_x 14.1
+stack 1 3 [expr {$p_east - 0.19}] [expr {$p_low + 0.7}] [expr {$p_east + 0.19}] [expr {$p_low + 2.7}]
+rect metal3 [expr {$p_east - 0.25}] [expr {$p_low + 0.64}] [expr {$vdd_x + 0.5}] [expr {$p_low + 2.76}]
+rect via3 [expr {$vdd_x - 0.4}] [expr {$p_low + 0.7}] [expr {$vdd_x + 0.4}] [expr {$p_low + 2.7}]
+rect metal4 [expr {$vdd_x - 0.5}] [expr {$p_low + 0.64}] [expr {$vdd_x + 0.5}] $edge_north
+pin vdd metal4 [expr {$vdd_x - 0.5}] [expr {$edge_north - 1.0}] [expr {$vdd_x + 0.5}] $edge_north
 puts "lna_step: block [format %.1f [expr {$edge_east - $edge_west}]] um by [format %.1f [expr {$edge_north - $edge_south}]] um"
 
 } problem]} {

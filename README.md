@@ -41,7 +41,7 @@ Each drawn block has its own sign-off, with zero DRC errors in the kit's deck, a
 | lna_core | `signoff run signoff/velqa_core.toml` | 38,950 um2 (190 um by 205 um) | balance, 30 mismatch samples a corner: -27.5 dB worst (at most -20 dB) |
 | lna_bias | `signoff run signoff/velqa_bias.toml` | 9,333 um2 | current of one M0 finger in a copy of the core's mirror, 30 samples a corner: 62.4 to 103.8 uA (58 to 110 uA) |
 | lna_follower | `signoff run signoff/velqa_follower.toml` | 4,323 um2 (109.5 um by 39.5 um) | voltage gain into one mixer switch pair at 2.44 GHz: 0.707 worst, at slow_hot (at least 0.70) |
-| lna_step | `signoff run signoff/velqa_step.toml` | 617 um2 (21.26 um by 29.0 um) | settling of both segment nets after a low_gain edge: 0.73 ns worst, at slow_hot (at most 20 ns) |
+| lna_step | `signoff run signoff/velqa_step.toml` | 1,058 um2 (31.2 um by 33.9 um) | settling of both segment nets after a low_gain edge, the held one to the hold level: 1.35 ns worst, at slow_cold (at most 20 ns) |
 
 The project's own measurement of the blocks (`make rules`) puts every N+ area within 1.94 um (core), 10.8 um (bias), 3.75 um (follower) and 1.80 um (gain-step switch) of a substrate tie, against the 20 um of LU.b, and finds no space beside a wide line below its rule.
 

@@ -147,7 +147,7 @@ The bias, lna_bias, has an area of 9,333 um2 and the follower, lna_follower, 4,3
 
 ![drawn follower](img/follower.png)
 
-The gain-step switch, lna_step, has an area of 617 um2 (21.26 um by 29.0 um) from the LVS check of `signoff run signoff/velqa_step.toml`, passes the kit's DRC deck with zero errors and matches its schematic. It is meant to sit below the core on the axis, so vcas, seg_drain and seg_dump leave on its north edge near the axis, low_gain, pd and vss on its south edge and vdd on its north edge. No N+ area is more than 1.80 um from a substrate tie (`make rules`). The core's segmented cascodes are not drawn yet, so the whole-LNA figures in this datasheet do not include the drawn switch.
+The gain-step switch, lna_step, has an area of 1,058 um2 (31.2 um by 33.9 um) from the LVS check of `signoff run signoff/velqa_step.toml`, passes the kit's DRC deck with zero errors and matches its schematic. Its hold capacitor Chold lies over the whole block. It is meant to sit below the core on the axis, so vcas, seg_drain and seg_dump leave on its north edge near the axis, low_gain, pd and vss on its south edge and vdd on its north edge, 14.1 um east of the axis. Its hold level draws about 14 to 21 uA from vdd across the corners (the hold level of its testbench over the 15 kohm of XRhold). No N+ area is more than 1.80 um from a substrate tie (`make rules`). The core's segmented cascodes are not drawn yet, so the whole-LNA figures in this datasheet do not include the drawn switch.
 
 ![drawn gain-step switch](img/step.png)
 

@@ -226,44 +226,67 @@ In the whole LNA the drawn followers and bias cost little gain: the lowest gain 
 
 ## Drawn gain-step switch
 
-layout/lna_step.tcl draws lna_step from the kit's generators, and `make layout` builds it with the other blocks. It is 21.26 um by 29.0 um, 617 um2 (lna_step.area_um2 from the LVS check of `signoff run signoff/velqa_step.toml`). Its configuration judges DRC, LVS, the extraction and one row on the block alone at the five corners of the blocks' locked limits. The two pass devices have four fingers each, so `make extract` merges them with `scripts/merge_fingers.tcl -plain`, and the configuration simulates that netlist.
+layout/lna_step.tcl draws lna_step from the kit's generators, and `make layout` builds it with the other blocks. It is 31.2 um by 33.9 um, 1,058 um2 (lna_step.area_um2 from the LVS check of `signoff run signoff/velqa_step.toml`), and Chold sets both sides. Its configuration judges DRC, LVS, the extraction and one row on the block alone at the five corners of the blocks' locked limits. The two pass devices have four fingers each, so `make extract` merges them with `scripts/merge_fingers.tcl -plain`, and the configuration simulates that netlist.
 
-The switches sit along the north edge under the core's segment ports, the drain side west of the axis and the dump side as its mirror image. Each pass PMOS (four fingers of 5 um) carries its segment net on the three even stripes and vcas on the two odd ones, strapped by Metal3 bars over the upper and lower halves of the device as in the core's rows. The two vcas bars meet on the axis, where a Metal4 riser 1.6 um wide takes vcas to the north edge, and each segment bar climbs to a Metal4 riser 2.2 um wide over its pass device. Each hold NMOS (one finger of 4 um) sits outside its pass device in its own ptap ring, with the segment net on its inner stripe and vss on its outer one, and its gate pads join the pass device's gate rail on Metal2. Both pass devices share one nwell inside one ntap ring.
+The switches sit along the north edge under the core's segment ports, the drain side west of the axis and the dump side as its mirror image. Each pass PMOS (four fingers of 5 um) carries its segment net on the three even stripes and vcas on the two odd ones, strapped by Metal3 bars over the upper and lower halves of the device as in the core's rows. The two vcas bars meet on the axis, where a Metal4 riser 1.6 um wide takes vcas to the north edge, and each segment bar climbs to a Metal4 riser 2.2 um wide over its pass device. Each hold NMOS (one finger of 4 um) sits outside its pass device in its own ptap ring, with the segment net on its inner stripe and hold on its outer one, and its gate pads join the pass device's gate rail on Metal2.
 
-The logic is seven columns of one PMOS over one NMOS with a shared gate strap, in two rows inside an ntap ring and a ptap ring. The drain-side NAND is at the west end, the dump-side NAND at the east end as its mirror image, and the three inverters lie between them. PMOS stripes run north and NMOS stripes south on Metal2 to Metal3 tracks in the channels above and below the rows, and the gate straps land on tracks in the channel between the rows. vdd and vss stripes drop straight onto the ring strips. Metal4 risers join the tracks of a net, and those of low_gain and pd run on to their pins. Nets whose tracks do not overlap share one track line, and the script stops if two of them come within 0.3 um.
+The pass devices share an nwell of their own inside an ntap ring on vcas. The ring climbs to the vcas bars on the axis through 8 Via1 and 8 Via2. The well lies 3.1 um from the logic's nwell on vdd, against the 1.8 um that NW.b1 asks between wells on different nets.
+
+The hold level is made on both sides of the switches. XMhold_ref (0.5 um / 0.13 um) sits in its own ptap ring east of the dump side, with its gate on a Metal3 feed from the vcas riser, its source on hold and its drain on the vdd riser. Its gate contact is at one end, and its stripes and gate run out on Metal1 to pads of their own, because the generator's vias on a 0.5 um finger break the Metal2 and Via1 spacing. XRhold is one straight rppd of 28 um west of the drain side, from the vss rail on the south edge up to hold. Chold (cap_cmim, 30 um by 30 um) lies over the whole block with its bottom plate on vss, which shields the logic and the switches from hold. A Metal4 riser 1.6 um wide on each side takes hold from the outer stripe of the hold NMOS up past the north edge of Chold, where a Metal5 island and a TopMetal1 tab join it to the top plate, so the two sides meet through the plate. XMhold_ref joins the east riser and XRhold the west one. hold is labelled on the east riser for the testbench.
+
+The logic is seven columns of one PMOS over one NMOS with a shared gate strap, in two rows inside an ntap ring and a ptap ring. The drain-side NAND is at the west end, the dump-side NAND at the east end as its mirror image, and the three inverters lie between them. PMOS stripes run north and NMOS stripes south on Metal2 to Metal3 tracks in the channels above and below the rows, and the gate straps land on tracks in the channel between the rows. vdd and vss stripes drop straight onto the ring strips. Metal4 risers join the tracks of a net, and those of low_gain and pd run on to their pins. Nets whose tracks do not overlap share one track line, and the script stops if two of them come within 0.3 um. vdd leaves the logic's ntap ring on Metal3 for a Metal4 riser east of the dump side, which feeds XMhold_ref and ends in the vdd pin.
 
 | pin | place | metal |
 |---|---|---|
 | vcas | north edge, on the axis | Metal4, 1.6 um |
 | seg_drain, seg_dump | north edge, 3 um west and east of the axis | Metal4, 2.2 um |
 | low_gain, pd | south edge, 1.1 um west and east of the axis | Metal4 |
-| vdd | north edge, on a strap over the pass devices' ring | Metal3 |
+| vdd | north edge, 14.1 um east of the axis | Metal4, 1.0 um |
 | vss | south edge, on a rail along the edge | Metal3 |
 
-Every via level of the vcas and segment paths has at least nine cuts, counted in the CIF that `make layout` writes. On each side the segment net has 16 Via3, 15 Via2 and 33 Via1 on the pass device and 9 Via2 and 9 Via1 on the hold device, and vcas has 10 Via3 on the axis and 10 Via2 and 22 Via1 on each pass device. The logic nets use single cuts. `make rules` puts every N+ area within 1.80 um of a substrate tie and finds the smallest space beside a wide line to be 0.425 um on Metal1 and 0.31 um on Metal2 to Metal4.
+Every via level of the vcas, segment and hold paths has at least four cuts, counted by region in the GDS that `make layout` writes.
 
-The DC current of the block is its leakage, at most 9.4 nA out of the vcas pin at fast_hot, so every metal holds 1 mA per um by orders of magnitude. Charge flows only while low_gain changes. The peaks below come from the bench at fast_cold, the highest corner, and last less than a nanosecond.
+| path | cuts a level |
+|---|---|
+| segment net, on each pass device | 16 Via3, 15 Via2, 33 Via1 |
+| segment net, on each hold NMOS | 9 Via2, 9 Via1 |
+| vcas, on the axis and on each pass device | 10 Via3, and 10 Via2 and 22 Via1 a device |
+| vcas, the well ring's tie | 8 Via1, 8 Via2 |
+| vcas, the feed to XMhold_ref | 6 Via3 on the axis, 4 Via2 and 4 Via1 at the gate |
+| hold, each hold NMOS to its riser | 9 Via1, 9 Via2, 27 Via3 |
+| hold, each riser to Chold | 9 Via4, 4 TopVia1 |
+| hold, XMhold_ref's source | 4 Via1, 4 Via2, 6 Via3 |
+| hold, XRhold's upper end | 4 Via1, 4 Via2, 4 Via3 |
+
+The logic nets use single cuts. `make rules` puts every N+ area within 1.80 um of a substrate tie and finds the smallest space beside a wide line to be 0.425 um on Metal1, 0.31 um on Metal2 to Metal4 and 0.70 um on Metal5, between Chold's bottom plate and the islands.
+
+The DC current of the block is the hold level over XRhold, about 14 uA at slow_cold to 21 uA at fast_hot from vdd, and leakage, at most 1.2 nA out of the vcas pin at fast_hot. Every metal holds 1 mA per um by far at DC. Charge flows mainly while low_gain changes. The peaks below come from the testbench at fast_cold, the highest corner, and last less than a nanosecond. A held net discharges into hold, so the hold path carries at most the peak of its segment pin.
 
 | metal | width | peak at a low_gain edge | peak density |
 |---|---|---|---|
-| vcas riser, Metal4 | 1.6 um | 1.40 mA | 0.87 mA per um |
-| vcas bar, Metal3 | 2.165 um | 1.40 mA | 0.65 mA per um |
-| segment riser, Metal4 | 2.2 um | 1.57 mA | 0.71 mA per um |
-| segment bar, Metal3 | 2.165 um | 1.57 mA | 0.73 mA per um |
-| segment plate on the hold device, Metal3 | 1.95 um | 1.57 mA | 0.81 mA per um |
-| vdd straps between the rings, Metal2 | 2 x 0.6 um | 0.83 mA into the vdd pin | 0.69 mA per um, shared equally |
+| vcas riser, Metal4 | 1.6 um | 1.39 mA | 0.87 mA per um |
+| vcas bar, Metal3 | 2.165 um | 1.39 mA | 0.64 mA per um |
+| segment riser, Metal4 | 2.2 um | 1.19 mA | 0.54 mA per um |
+| segment bar, Metal3 | 2.165 um | 1.19 mA | 0.55 mA per um |
+| segment plate on the hold NMOS, Metal3 | 1.95 um | 1.19 mA | 0.61 mA per um |
+| hold plate on the hold NMOS, Metal3 | 3.73 um | 1.19 mA | 0.32 mA per um |
+| hold riser, Metal4 | 1.6 um | 1.19 mA | 0.74 mA per um |
+| vdd link from the logic's ring, Metal3 | 2.12 um | 0.89 mA into the vdd pin | 0.42 mA per um |
+| vdd riser, Metal4 | 1.0 um | 0.89 mA into the vdd pin | 0.89 mA per um |
 
-The held net discharges through the hold device, its ring (Metal1, 0.5 um) and one vss strap (Metal2, 0.6 um), so those carry peaks of up to about 1.6 mA, above 1 mA per um, for a fraction of a nanosecond. The logic stubs (Metal2, 0.2 um) carry only the gate charge of the switches, and their peaks were not measured one by one.
+The logic stubs (Metal2, 0.2 um) carry only the gate charge of the switches, and their peaks were not measured one by one.
 
-benches/step_settle.sp drives low_gain through 500 ohm with 200 ps edges, high at 20 ns and low at 520 ns, with pd low. Each segment net carries two rows of 26 fingers of 3 um / 0.13 um with drain and source at 1.1 V and 0.3 V, and vcas comes from 0.97 V through 15 kohm with a 45 um by 45 um cap_cmim for Cvcas. The rows use the plain MOS model (see 'Gain-step switch failures'). For each edge the bench takes the time from the low_gain edge at the pin until the released net stays within 10 mV of vcas and the other within 10 mV of vss, and prints a time only if both nets are inside their bands over the last 100 ns before the next edge or the end of the run.
+benches/step_settle.sp drives low_gain through 500 ohm with 200 ps edges, high at 20 ns and low at 520 ns, with pd low. Each segment net carries two rows of 26 fingers of 3 um / 0.13 um with the kit's RF model (rfmode=1) and with drain and source at 1.1 V and 0.3 V, and vcas comes from 0.97 V through 15 kohm with a 45 um by 45 um cap_cmim for Cvcas. For each edge the testbench takes the time from the low_gain edge at the pin until the released net stays within 10 mV of vcas and the held one within 10 mV of hold (v(xdut.hold)), and prints a time only if both nets are inside their bands over the last 100 ns before the next edge or the end of the run. It also prints the hold level before the rising edge and the largest excursion of hold from its level before each edge until the next edge or the end of the run.
 
-| corner | after the rising edge | after the falling edge | vcas dip |
-|---|---|---|---|
-| tt | 0.48 ns | 0.48 ns | 54 mV |
-| slow_cold | 0.64 ns | 0.70 ns | 47 mV |
-| slow_hot | 0.66 ns | 0.73 ns | 47 mV |
-| fast_hot | 0.39 ns | 0.36 ns | 62 mV |
-| fast_cold | 0.38 ns | 0.35 ns | 62 mV |
+| corner | after the rising edge | after the falling edge | vcas dip | hold level | hold excursion |
+|---|---|---|---|---|---|
+| tt | 0.72 ns | 0.77 ns | 45 mV | 266 mV | 91 mV |
+| slow_cold | 1.29 ns | 1.35 ns | 41 mV | 214 mV | 83 mV |
+| slow_hot | 1.27 ns | 1.34 ns | 40 mV | 247 mV | 79 mV |
+| fast_hot | 0.51 ns | 0.53 ns | 48 mV | 318 mV | 98 mV |
+| fast_cold | 0.47 ns | 0.49 ns | 51 mV | 282 mV | 104 mV |
+
+The excursion is the lift of hold as a released net falls into Chold, and it decays through XRhold. The testbench holds vcas at 0.97 V at every corner, while the LNA's vcas is 0.924 V at fast_hot and 0.884 V at fast_cold (`make record-op`, runs/op_point.txt), so in the LNA hold sits lower than in this table at those corners. The schematic block gives the same hold levels at slow_cold and fast_hot, and its worst settling is 1.15 ns at slow_cold.
 
 The row's limit is 20 ns, a tenth of the 200 ns that a mode change may take, so the rest of that budget is left to vcas as it recovers on Cvcas behind the bias block.
 
@@ -408,9 +431,11 @@ The two blocks reached zero DRC errors and an LVS match after these fixes.
 
 ### Gain-step switch failures
 
-The gain-step switch passed the kit's DRC deck at its first run. These failures were met on the way to its LVS match and its bench.
+The first gain-step switch passed the kit's DRC deck at its first run. These failures were met on the way to its LVS match, its bench and the hold level. The layout with the hold level matched in LVS at its first extraction.
 - The first extraction found 45 nets against 14 in the schematic. Every single-cut pad had been painted 0.19 um square, and Magic writes a cut only 5 nm inside a painted via, so no Via1, Via2 or Via3 was written and every stub, tie and riser was open. The pads are painted 0.2 um square.
-- The bench first loaded the segment nets with rfmode=1 rows, as the core draws them. At slow_cold the rows that are off (gates held at vss) drove the time step down to about 40 fs with no edge near (50,609 accepted points in the first 2 ns), and the run was stopped after 10 minutes. reltol=1e-3 took the same 2 ns to 577 points. The rows now use the plain model, which gives the gate charge at the block's pins, and the figure at tt on the schematic moved from 0.450 ns to 0.424 ns. The segmented core's off rows keep rfmode=1, so a transient of the whole LNA at slow_cold can meet the same stall.
+- The bench first loaded the segment nets with rfmode=1 rows, as the core draws them. At slow_cold the rows that are off (gates held at vss) drove the time step down to about 40 fs with no edge near (50,609 accepted points in the first 2 ns), and the run was stopped after 10 minutes. reltol=1e-3 took the same 2 ns to 577 points. The rows then used the plain model, which gives the gate charge at the block's pins, and the figure at tt on the schematic moved from 0.450 ns to 0.424 ns. Now that a released group is held at hold, about 0.1 V or less below its source, the rfmode=1 rows run at every corner (10 s at slow_cold on the extracted block), so the bench uses the RF model again.
+- With the hold level, the first drawing of XMhold_ref used the generator's vias on its 0.5 um finger with the gate contacted at one end. The generator's Metal2 pads on the stripes came within 0.12 um of its gate pad (M2.b, 4 places), and the added gate stack's Via1 came 0.14 um from the generator's gate Via1 (V1.b, 4 places). XMhold_ref is drawn with viasrc, viadrn and viagate at 0, and its stripes and gate run on Metal1 to pads of their own.
+- The vcas feed to XMhold_ref first ran 0.235 um above the segment drain bar, a wide line, where Mn.e asks 0.24 um. The kit's deck passed it and `make rules` failed it. XMhold_ref and its feed moved 0.1 um north, which leaves 0.335 um.
 
 ### Sign-off time with the drawn followers
 
