@@ -235,8 +235,8 @@ rect metal3 -0.96 [expr {$y1 + 0.4}] 0.96 [expr {$cy - 2.2}]
 puts "lna_step: placing the hold level"
 set ref_x 13.2
 set ref_y 27.9
-place_corner XMhold_ref sg13_lv_nmos $ref_x $ref_y w 0.5 l 0.13 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
-ring p 12.2 [expr {$ref_y - 1.35}] 15.0 [expr {$ref_y + 2.15}]
+place_corner XMhold_ref sg13_lv_nmos $ref_x $ref_y w 1 l 0.13 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+ring p 12.2 [expr {$ref_y - 1.35}] 15.0 [expr {$ref_y + 2.65}]
 tap p [expr {$hold_x + $hold_ring_half}] 26.9 12.2 27.5
 
 # join the gate to vcas, brought from the axis on metal3
@@ -249,8 +249,8 @@ rect metal3 -0.71 $vcas_low [expr {$gate_x + 0.365}] $vcas_high
 rect via3 -0.65 [expr {$vcas_low + 0.06}] 0.65 [expr {$vcas_high - 0.06}]
 
 # run the source stripe north to hold and the drain stripe north to vdd
-set pad_low [expr {$ref_y + 0.95}]
-set pad_high [expr {$ref_y + 1.56}]
+set pad_low [expr {$ref_y + 1.45}]
+set pad_high [expr {$ref_y + 2.06}]
 foreach dx {0 0.51} {
     rect metal1 [expr {$ref_x + $dx}] [expr {$ref_y + 0.44}] [expr {$ref_x + $dx + 0.3}] [expr {$pad_low + 0.05}]
 }
