@@ -433,7 +433,7 @@ The two blocks reached zero DRC errors and an LVS match after these fixes.
 
 The first gain-step switch passed the kit's DRC deck at its first run. These failures were met on the way to its LVS match, its bench and the hold level. The layout with the hold level matched in LVS at its first extraction.
 - The first extraction found 45 nets against 14 in the schematic. Every single-cut pad had been painted 0.19 um square, and Magic writes a cut only 5 nm inside a painted via, so no Via1, Via2 or Via3 was written and every stub, tie and riser was open. The pads are painted 0.2 um square.
-- The bench first loaded the segment nets with rfmode=1 rows, as the core draws them. At slow_cold the rows that are off (gates held at vss) drove the time step down to about 40 fs with no edge near (50,609 accepted points in the first 2 ns), and the run was stopped after 10 minutes. reltol=1e-3 took the same 2 ns to 577 points. The rows then used the plain model, which gives the gate charge at the block's pins, and the figure at tt on the schematic moved from 0.450 ns to 0.424 ns. Now that a released group is held at hold, about 0.1 V or less below its source, the rfmode=1 rows run at every corner (10 s at slow_cold on the extracted block), so the bench uses the RF model again.
+- The bench first loaded the segment nets with rfmode=1 rows, as the core draws them. At slow_cold the rows that are off (gates held at vss) drove the time step down to about 40 fs with no edge near (50,609 accepted points in the first 2 ns), and the run was stopped after 10 minutes. reltol=1e-3 took the same 2 ns to 577 points. The rows then used the plain model, which gives the gate charge at the block's pins, and the figure at tt on the schematic moved from 0.450 ns to 0.424 ns. Now that a released group is held at hold, about 0.1 V or less below its source, the rfmode=1 rows run at every corner (10 s at slow_cold on the extracted block), so the bench uses the RF model again. The whole LNA still meets the stall: the mode bench at slow_cold (`signoff sim signoff/velqa.toml mode --corner slow_cold`) did not end within its 20 minutes. Its run from the low-gain to the high-gain mode, cut at 80 ns, took 306 s with 50,793 accepted and 29,391 rejected points, and 17 s with the held dump groups of the core on the plain model, while the run the other way ended in 79 s. With the segment nets held at vss, neither run ended within the 20 minutes.
 - With the hold level, the first drawing of XMhold_ref used the generator's vias on its 0.5 um finger with the gate contacted at one end. The generator's Metal2 pads on the stripes came within 0.12 um of its gate pad (M2.b, 4 places), and the added gate stack's Via1 came 0.14 um from the generator's gate Via1 (V1.b, 4 places). XMhold_ref is drawn with viasrc, viadrn and viagate at 0, and its stripes and gate run on Metal1 to pads of their own.
 - The vcas feed to XMhold_ref first ran 0.235 um above the segment drain bar, a wide line, where Mn.e asks 0.24 um. The kit's deck passed it and `make rules` failed it. XMhold_ref and its feed moved 0.1 um north, which leaves 0.335 um.
 
