@@ -14,7 +14,11 @@ set queued {}
 set sweep_hz 2.44e9
 set sweep_settle 8e-9
 set sweep_cycles 49
-set sweep_step 1e-12
+
+# Tone step
+# 2 ps gives the cubic within 0.003 dB of intercept of a 1 ps step at tt,
+# slow_cold and fast_hot, in half the time that the faults check reruns.
+set sweep_step 2e-12
 set tone_dbm -30
 
 # Output of the card fitted here
