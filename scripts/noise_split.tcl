@@ -146,15 +146,15 @@ proc split::read_netlist {path} {
     lappend files $path
     set scope ""
     foreach statement [statements $path] {
-        if {[lindex $statement 0] eq ".include"} {
-            set included [file join [file dirname $path] [lindex $statement 1]]
+        set words [words $statement]
+        if {[lindex $words 0] eq ".include"} {
+            set included [file join [file dirname $path] [lindex $words 1]]
             if {![in_kit $included]} {
                 if {$scope ne ""} { give_up "$path includes $included inside subcircuit $scope" }
                 read_netlist $included
             }
             continue
         }
-        set words [words $statement]
         set first [lindex $words 0]
         if {$first eq ".subckt"} {
             if {$scope ne ""} { give_up "$path nests subcircuit [lindex $words 1] in $scope" }
