@@ -55,7 +55,7 @@ namespace eval split {
     }
 
     variable groups {m0 m1 m2 m3 rd0_rd1 rdump rb0 rb1 cin core_other lg lg1 ls0 ls1 ld0 ld1
-        followers bias rest}
+        followers bias step rest}
     variable m0_parts {channel induced_gate gate_resistance substrate other}
 
     # Groups that must be found in the netlist and must make noise
@@ -321,6 +321,8 @@ proc split::classify {} {
             dict set member $path followers
         } elseif {[find_level $ancestors lna_bias] ne ""} {
             dict set member $path bias
+        } elseif {[find_level $ancestors lna_step] ne ""} {
+            dict set member $path step
         } else {
             dict set member $path rest
         }

@@ -36,7 +36,7 @@ proc plot {name title ylabel xlabel columns {scale 1e-9}} {
     exec gnuplot $script
 }
 
-set run "extracted core, bias and followers, make plots"
+set run "extracted blocks, high-gain mode, make plots"
 plot gain "Differential gain and balance ($run)" "dB" "frequency (GHz)" {ac 2 "gain" ac 3 "balance"}
 plot match "Input reflection ($run)" "S11 (dB)" "frequency (GHz)" {ac 4 "S11"}
 plot noise "Noise figure ($run)" "NF (dB)" "frequency (GHz)" {noise 2 "NF"}

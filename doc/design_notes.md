@@ -4,42 +4,85 @@ These notes record the sizing of each block and every design failure met on the 
 
 ## Core sizing
 
-M0 to M3 are 96 um / 0.13 um with 32 fingers of 3 um and the kit's RF model (rfmode=1). At tt M0 carries 2.59 mA at a gm/Id of 9.3 per V, and gm2 lies within 1.5% of gm1 (`make record-op`, runs/op_point.txt). MB is one 3 um finger, drawn between two dummy fingers in a row like the RF rows, so the mirror ratio is 32 rather than the 25 that the width ratio of the plan suggests (see the notes below). M0 sits at a drain-source voltage of 0.32 V at tt against a saturation voltage of 0.21 V, and at 0.25 V against 0.18 V at slow_cold, its tightest corner.
+M0 and M1 are 96 um / 0.13 um with 32 fingers of 3 um and the kit's RF model (rfmode=1). Each cascode is three RF instances of the same fingers, 6 kept, 26 switched into the drain and 26 switched into the dump load, with 32 conducting in either mode (see 'Gain-step mode'). At tt M0 carries 2.59 mA at a gm/Id of 9.3 per V, and gm2 lies within 1.5% of gm1 (`make record-op`, runs/op_point.txt). MB is one 3 um finger, drawn between two dummy fingers in a row like the RF rows, so the mirror ratio is 32 rather than the 25 that the width ratio of the plan suggests (see the notes below). M0 sits at a drain-source voltage of 0.32 V at tt against a saturation voltage of 0.21 V, and at 0.25 V against 0.18 V at slow_cold, its tightest corner.
 
 The input network has Cex0 at 0.29 pF, Lg at 8 nH and Ls0 at 1.1 nH, which puts the input Q near 1.3. Cin (4.1 pF) adds about 16 ohm of reactance, which Lg absorbs. Lg was 9 nH on the schematic and was retuned for the 50 fF of wiring that the drawn core puts on g0 (see 'Noise figure after extraction').
 
 Every capacitor above the 5,625 um2 that one MIM device may hold (MIM.g) is split into equal devices in the schematic and the layout alike: Cvb1 is four devices of 50 um by 50 um and Cdec two of 58 um by 58 um.
 
-The drain loads are set by the 212 ohm rsil de-Q resistors (59.5 um of 0.5 um rsil, raised from 161 ohm for the noise figure, see 'Stretch noise figure'). Ld0 and Ld1 are 15 nH with Q of 10, the largest value that a spiral of that Q gives in the band. They no longer resonate the 0.14 pF on each drain node but leave about 450 ohm of inductive reactance in parallel with the resistor, so the gain stays flat over the band and across corners. On the schematic core at 15 nH (commit 71266d7, the last before the core was drawn, run with the rshunt option of the present configurations) the ac and noise benches at all five corners give a lowest gain of 18.6 dB at tt and 16.5 dB at fast_cold, an NF of 4.46 dB at slow_hot, and a worst balance of -26.1 dB at slow_cold over 30 mismatch samples a corner. With 27 nH the sign-off run of commit 7a50927 gave 19.2 dB, 16.8 dB, 4.38 dB and -26.6 dB. A 0.14 pF tuning capacitor on each drain (cap_cmim of 9.5 um square), which brings the tank back to resonance in the band, recovered only 0.3 dB of gain and 0.03 dB of NF at 15 nH and was not kept. On the repaired extracted core, with the 212 ohm loads and the 240 um followers, the lowest gain is 21.4 dB at tt and 19.1 dB at fast_cold (ac bench of the sign-off run).
+The drain loads are set by the 212 ohm rsil de-Q resistors (59.5 um of 0.5 um rsil, raised from 161 ohm for the noise figure, see 'Stretch noise figure'). Ld0 and Ld1 are 15 nH with Q of 10, the largest value that a spiral of that Q gives in the band. They no longer resonate the 0.14 pF on each drain node but leave about 450 ohm of inductive reactance in parallel with the resistor, so the gain stays flat over the band and across corners. On the schematic core at 15 nH (commit 71266d7, the last before the core was drawn, run with the rshunt option of the present configurations) the ac and noise benches at all five corners give a lowest gain of 18.6 dB at tt and 16.5 dB at fast_cold, an NF of 4.46 dB at slow_hot, and a worst balance of -26.1 dB at slow_cold over 30 mismatch samples a corner. With 27 nH the sign-off run of commit 7a50927 gave 19.2 dB, 16.8 dB, 4.38 dB and -26.6 dB. A 0.14 pF tuning capacitor on each drain (cap_cmim of 9.5 um square), which brings the tank back to resonance in the band, recovered only 0.3 dB of gain and 0.03 dB of NF at 15 nH and was not kept. On the segmented extracted core, with the 212 ohm loads and the 240 um followers, the lowest gain is 21.2 dB at tt and 18.9 dB at fast_cold (ac bench of the sign-off run).
 
 ### Balance network
 
-Balance needs gm1 vgs1 = -gm0 vgs0. Because x0 is about -vgs0 gm0/gm2, the drive from x0 through Cx to g1 must give vg1/x0 of about gm2/gm1, which is 0.92 after the Cex1 divider, with a lead of about 40 degrees to cancel the lag of Ls1 and of the x0 and x1 poles. With the g1 branch (Cex1, Cgs1 and Ls1) at about 50 - j77 ohm, the hand sizing gave Cx = 0.55 pF and Lg1 = 6.2 nH, with Lg1 well away from the g1 resonance. The cells carry Cx = 0.60 pF and Cex1 = 0.49 pF. Lg1 was 6.2 nH on the schematic and is 5.9 nH on the extracted core (see 'Balance after extraction'). The vb1 bypass is 15 pF, which is 4.3 ohm at 2.44 GHz and is absorbed in Lg1.
+Balance needs gm1 vgs1 = -gm0 vgs0. Because x0 is about -vgs0 gm0/gm2, the drive from x0 through Cx to g1 must give vg1/x0 of about gm2/gm1, which is 0.92 after the Cex1 divider, with a lead of about 40 degrees to cancel the lag of Ls1 and of the x0 and x1 poles. With the g1 branch (Cex1, Cgs1 and Ls1) at about 50 - j77 ohm, the hand sizing gave Cx = 0.55 pF and Lg1 = 6.2 nH, with Lg1 well away from the g1 resonance. The cells carry Cx = 0.60 pF and Cex1 = 0.49 pF. Lg1 was 6.2 nH on the schematic, 5.9 nH on the first extracted core (see 'Balance after extraction') and is 5.5 nH on the segmented core, set for both gain modes (see 'Gain-step mode'). The vb1 bypass is 15 pF, which is 4.3 ohm at 2.44 GHz and is absorbed in Lg1.
 
-The sensitivity run steps one element at a time from the nominal on the whole LNA at tt, with no mismatch and the extracted core (`make sensitivity`, recorded in runs/sensitivity.txt). Core steps are extra capacitors between the core's labelled nets and ports (a negative one for a decrease), Lg1 and Ls1 are altered with their series loss so that Q stays 15 and 10, and vcas is moved by a current forced into its net.
+The sensitivity run steps one element at a time from the nominal on the whole LNA at tt in the high-gain mode, with no mismatch and the extracted blocks (`make sensitivity`, recorded in runs/sensitivity.txt). Core steps are extra capacitors between the core's labelled nets and ports (a negative one for a decrease), Lg1 and Ls1 are altered with their series loss so that Q stays 15 and 10, and vcas is moved by a current forced into its net.
 
 | step | balance (dB) | lowest gain (dB) |
 |---|---|---|
-| nominal | -38.9 | 21.4 |
-| Cx -5% / +5% | -35.9 / -35.7 | 21.4 / 21.4 |
-| Cex1 -5.5% | -34.4 | 21.5 |
-| Lg1 -1.6% / -3.2% | -36.1 / -33.4 | 21.4 / 21.4 |
-| Ls1 -0.1 nH / +0.1 nH | -39.1 / -38.0 | 21.5 / 21.3 |
-| vcas 0.87 V / 1.06 V, from 0.97 V | -32.8 / -35.4 | 21.0 / 21.6 |
-| 20 fF / 40 fF more on x1 | -37.2 / -35.8 | 21.4 / 21.4 |
-| 40 fF more on x0 | -38.9 | 21.3 |
+| nominal | -35.8 | 21.2 |
+| Cx -5% / +5% | -35.5 / -33.1 | 21.1 / 21.2 |
+| Cex1 -5.5% | -32.1 | 21.2 |
+| Lg1 -1.6% / -3.2% | -33.9 / -32.2 | 21.2 / 21.2 |
+| Ls1 -0.1 nH / +0.1 nH | -35.3 / -35.7 | 21.3 / 21.0 |
+| vcas 0.87 V / 1.07 V, from 0.97 V | -34.4 / -33.1 | 20.8 / 21.4 |
+| 20 fF / 40 fF more on x1 | -34.8 / -33.9 | 21.1 / 21.1 |
+| 40 fF more on x0 | -35.8 | 21.1 |
 
-Cx and Lg1 sit at the minimum, and Ls1 within 0.1 nH of it. A 5.5% step of Cex1 costs 4.5 dB at tt, the most of any passive step, because the repaired core sits deeper in the null than the first drawn core (-35.5 dB nominal), so any step shows larger. vcas moves it most of all, because 0.1 V less brings M0 and M1 close to the edge of saturation, where their output conductance rises.
+Cx, Lg1 and Ls1 sit near the minimum at tt. Lg1 is set for the worst corners of both modes rather than for tt, so a step of Lg1 either way costs balance here, 1.9 dB for 1.6% and 3.6 dB for 3.2%. A 5.5% step of Cex1 costs 3.7 dB, the most of any passive step.
 
-Balance depends only on the transfer from x0 onwards, because x0 drives both d0 (through M2) and d1 (through Cx, M1 and M3), and 40 fF more on x0 leaves it unchanged. The repaired extraction puts 66.3 fF on x0 and 68.9 fF on x1, so x1 carries 2.6 fF more than x0, against the 20 fF step on x1 that costs 1.6 dB at tt. The steps reach the core only through x0, x1 and its ports, so the run needs no change between schematic and extraction. A net missing from the extraction leaves its step element with no DC path, and the run then fails at the operating point.
+Balance depends only on the transfer from x0 onwards, because x0 drives both d0 (through the cascodes) and d1 (through Cx, M1 and its cascodes), and 40 fF more on x0 leaves it unchanged. The segmented extraction puts 100.6 fF on x0 and 103.6 fF on x1, so x1 carries 3.0 fF more than x0, against the 20 fF step on x1 that costs 1.0 dB at tt. The steps reach the core only through x0, x1 and its ports, so the run needs no change between schematic and extraction. A net missing from the extraction leaves its step element with no DC path, and the run then fails at the operating point.
 
-The crossings of transistors against MIM are in the crossed-corners run on the repaired core (`make crossings`, runs/crossings.txt). On the drawn blocks balance is -35.1 dB with ss transistors and bcs MIM at -40 C and 1.08 V, and -34.0 dB with ff transistors and wcs MIM at 85 C and 1.32 V, before mismatch. Every row's bench passes at all five crossed corners (gain 18.4 dB, NF 4.17 dB and S11 -13.5 dB at their worst).
+The crossings of transistors against MIM are in the crossed-corners run on the segmented core (`make crossings`, runs/crossings.txt). Balance is -33.1 dB with ss transistors and bcs MIM at -40 C and 1.08 V, and -31.1 dB with ff transistors and wcs MIM at 85 C and 1.32 V, before mismatch. Every row's bench passes at all five crossed corners (gain 18.3 dB, NF 4.21 dB and S11 -13.7 dB at their worst).
+
+## Gain-step mode
+
+low_gain selects a gain about 13 dB lower, so that a strong signal does not overdrive the mixer and the baseband after the LNA. Each cascode is three RF instances on x0 (x1): XM2 (six fingers of 3 um, gate on vcas) always conducts into d0, XM2s (26 fingers, gate on seg_drain) conducts into d0 in the high-gain mode, and XM2d (26 fingers, gate on seg_dump) conducts into dump0 in the low-gain mode. x0 therefore sees 32 conducting fingers in either mode, and the input match, the noise figure and the M1 drive change little between modes. The two segment nets are each one net, shared by both branches and joined on the axis inside the core as vcas is, so the signal that the two branches put on a segment gate cancels at the joint. lna_step sits below the core at that joint.
+
+Each dump node returns to the decoupled vdd through Rdump0 (Rdump1), 150 ohm of rsil on its own metal to the decoupling plate. A resistive dump keeps the cascode's drain much as in the high-gain mode, which an AC ground at the dump would not. The value sets the gain step, because the six kept fingers sit at a higher drain voltage in the low-gain mode and take more than 6/32 of the branch current. On the schematic core with ideal wiring (ac bench, no mismatch) the step at its lowest corner was:
+
+| dump load | lowest step | corner | low-gain balance, worst corner |
+|---|---|---|---|
+| 212 ohm (l = 59.5 um, as RD0) | 11.8 dB | slow_hot | -24.8 dB |
+| 150 ohm (l = 42 um) | 13.0 dB | slow_hot | -24.3 dB |
+| 100 ohm (l = 28 um) | 13.8 dB | slow_hot | -23.6 dB |
+
+150 ohm leaves the step a margin of 1 dB over the 12 dB row, and on the extracted core the dump load between 100 and 285 ohm moves the low-gain balance at slow_cold by less than 0.4 dB.
+
+lna_step buffers low_gain and pd, and two NAND gates select the groups: seg_drain is released only in the high-gain mode and seg_dump only in the low-gain mode, both only while powered. A released net is passed to vcas through a PMOS of 20 um, whose nwell is tied to vcas so that it has no body effect; an NMOS would have about 0.13 V of drive over vcas at slow_cold. A held net is pulled by an NMOS of 4 um to hold, a level made by XMhold_ref, a 1 um follower from vcas at about the cascodes' current density, with 15 kohm of rppd and 1.35 pF to vss. hold sits near x0 at every corner (`make record-op`, runs/op_point.txt), so a held group is just off rather than 0.3 V below its source (see 'Time step stalls of the RF model at -40 C'). In power-down vcas is at vss, so hold and every segment gate fall to vss. Switching a net from hold to vcas draws its gate charge from Cvcas, a dip of 40 to 50 mV that recovers through the bias block.
+
+Lg1 sets the drive of M1 in both modes, and the two modes want different values at the slow and the fast corners. The sweep below ran the ac bench on the extracted core, bias and followers with the schematic switch block, with no mismatch, at each value (worst corner of each mode). Lower values trade the fast corners against the slow ones in the high-gain mode, and higher values the slow corners in the low-gain mode.
+
+| Lg1 | high-gain balance | low-gain balance |
+|---|---|---|
+| 5.1 nH | -23.3 dB (fast_hot) | -22.7 dB (fast_hot) |
+| 5.3 nH | -25.7 dB (fast_hot) | -24.9 dB (slow_cold) |
+| 5.5 nH | -28.5 dB (fast_hot) | -23.2 dB (slow_cold) |
+
+At 5.5 nH the high-gain balance holds 4.5 dB of margin over the -24 dB of balance_margin and the low-gain balance 3.2 dB over its -20 dB row, before mismatch.
+
+The sign-off run (`make signoff`) gives, on the extracted core, bias, followers and switch block:
+
+| figure | tt | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| high-gain gain, lowest in band (dB) | 21.15 | 20.53 | 21.83 | 20.62 | 18.91 |
+| low-gain gain, lowest in band (dB) | 7.92 | 6.98 | 9.05 | 7.45 | 5.12 |
+| gain step, lowest in band (dB) | 13.23 | 13.55 | 12.78 | 13.14 | 13.78 |
+| S11 in the low-gain mode (dB) | -17.9 | -17.8 | -19.1 | -14.2 | -14.7 |
+| low-gain balance, worst of 30 samples (dB) | -27.5 | -22.4 | -23.1 | -28.8 | -28.5 |
+| high-gain balance, worst of 30 samples (dB) | -33.3 | -28.5 | -30.0 | -27.7 | -29.1 |
+| gain within 1 dB after a low_gain edge (ns) | 2.0 | 14.4 | 2.3 | 1.9 | 2.7 |
+| output common mode within 10 mV after a low_gain edge (ns) | 44.4 | 17.7 | 43.1 | 64.0 | 21.8 |
+| supply power, high-gain / low-gain mode (mW) | 9.297 / 9.260 | 7.388 / 7.366 | 7.680 / 7.630 | 11.217 / 11.166 | 10.717 / 10.693 |
+| power-down current with low_gain high (uA) | 0.022 | 0.0004 | 0.026 | 0.67 | 0.017 |
+
+The gain settles within a few nanoseconds of the edge, once the released group conducts. The output common mode takes longer, because the DC level of d0 and d1 moves by the drop of RD0 and RD1 when the switched fingers leave the drain, and the step couples through Cc onto the follower gates and into vfg. The low-gain mode draws 0.4 to 0.7% less power, because x0 sits a little lower with the dump fingers at their drain voltage. The input-referred compression is set by M0 and its cascode node, which carry the same current in both modes, so it does not improve in the low-gain mode: only the output swing for a given input is 13 dB smaller.
 
 ## Drawn core
 
-layout/lna_core.tcl draws the core in Magic from the kit's generators and builds it into build/layout (`make layout`). It is 190 um by 205 um, 38,950 um2 (lna_core.area_um2 from the LVS check of `signoff run signoff/velqa_core.toml`), and the MIM capacitors take most of it.
+layout/lna_core.tcl draws the core in Magic from the kit's generators and builds it into build/layout (`make layout`). It is 199 um by 217.6 um, 43,302 um2 (lna_core.area_um2 from the LVS check of `signoff run signoff/velqa_core.toml`), and the MIM capacitors take most of it.
 
-The RF devices sit in two rows about the vertical axis. M0 with M2 above it is on the left, M1 with M3 on the right as its mirror image, and MB is on the axis. Cx and Cxd are mirror images in the same plate orientation, each reached from its cascode node by a short link on the inner side of its branch, so x0 and x1 carry the same wiring. Cex0 and Cex1, MF0 and MF1, RD0 and RD1, and RB0 and RB1 sit in mirrored places. Cdeca and Cdecb sit under the vdd bus at the top, and Cin, Cvb1a to Cvb1d and Cvcas in two bands below the RF devices. Every MOS has a ptap guard ring, and each 3 um gate finger is contacted at both ends. The drain and source vias cover only the half of each stripe that meets its bar, which lowers the capacitance between the stripes. Every port is at the core's edge, and x0, x1 and g0 are labelled for the benches. 'Layout repairs' below gives the wiring of the branch currents and the RF gates.
+The RF devices sit in three rows about the vertical axis. On the left M0 is at the bottom, the main row above it holds XM2s (26 fingers, inner part) and XM2 (6 fingers, outer end) in one ring column each, and the dump row XM2d above the 26-finger part, so every drain bar carries one net. M1, XM3s, XM3 and XM3d on the right are their mirror image, and MB is on the axis. vcas, seg_drain and seg_dump each run on TopMetal1 arms over their rows to a pad on the axis, which is the joint of the two sides, and from there down a TopMetal2 trunk to a port on the south edge, where nbias and fc leave too. Everything outward of the axis sits 4.5 um further out than in the core before the segmentation, so the three trunks fit between Cx and Cxd. The dump bars leave at both ends to a return that runs to Rdump0 (Rdump1) beside RD0 (RD1), and the top of each dump resistor ties straight into its decoupling plate. Cx and Cxd are mirror images in the same plate orientation, each reached from its cascode node by a short link on the inner side of its branch, so x0 and x1 carry the same wiring. Cex0 and Cex1, MF0 and MF1, RD0 and RD1, and RB0 and RB1 sit in mirrored places. Cdeca and Cdecb sit under the vdd bus at the top, and Cin, Cvb1a to Cvb1d and Cvcas in two bands below the RF devices. Every MOS has a ptap guard ring, and each 3 um gate finger is contacted at both ends. The drain and source vias cover only the half of each stripe that meets its bar, which lowers the capacitance between the stripes. Every port is at the core's edge, and x0, x1 and g0 are labelled for the benches. 'Layout repairs' below gives the wiring of the branch currents and the RF gates.
 
 MB is the middle finger of a row of three 3 um fingers at the pitch of the RF rows, in the orientation of M0, so it has poly at the finger pitch on both sides as an interior finger of M0 has. The outer fingers are dummies with drain and source shorted (XMBD0 on vss, XMBD1 on nbias). Their gates share MB's contact bar, because the generator's gate pads sit closer than the Metal1 space, so both gates are on nbias. LVS keeps a shorted device whose gate is on another net, so both dummies are in the schematic.
 
@@ -49,20 +92,24 @@ RB1 is drawn as ten straight rsil segments in series and RB0 as two straight rpp
 
 Magic extracts each finger of a multi-finger transistor as its own device, and signoff carries rfmode=1 over to each. The kit's RF model computes the gate resistance of an instance as a whole (its RGO term of 40 ohm belongs to the instance), so 32 single-finger instances in parallel show far less gate resistance than one instance of 32 fingers. On that netlist the noise figure at slow_hot read 3.88 dB, and the noise split gave M0's gate resistance as 0.012 of noise factor against 0.18 on the schematic. `make extract` therefore runs Magic's extraction and then scripts/merge_fingers.tcl, which writes each group of fingers back as the schematic's device (its name, terminal order, total width and ng=32, with rfmode=1). The junction areas and perimeters of the fingers are summed onto the drain and source by net, because the generator puts drains at both ends of the row where the kit's formulas for even ng put sources. Both configurations simulate this netlist through their extracted key, and signoff's pex check holds it against Magic's capacitance.
 
-The table sums every capacitance that the merged netlist of `make extract` puts on each net, on the repaired core (616.6 fF of wiring in all, lna_core.wiring_fF of the pex check).
+The table sums every capacitance that the merged netlist of `make extract` puts on each net, on the segmented core (943.8 fF of wiring in all, lna_core.wiring_fF of the pex check) and on the repaired core before the segmentation.
 
-| net | extracted wiring (fF) | schematic estimate (fF) |
-|---|---|---|
-| x0 | 66.3 | 8 |
-| x1 | 68.9 | 8 |
-| g0 | 65.6 | 8 |
-| g1 | 64.8 | 5 |
-| s0 | 50.7 | |
-| s1 | 59.6 | |
-| d0 | 42.7 | |
-| d1 | 43.5 | |
+| net | segmented core (fF) | repaired core (fF) | schematic estimate (fF) |
+|---|---|---|---|
+| x0 | 100.6 | 66.3 | 8 |
+| x1 | 103.6 | 68.9 | 8 |
+| g0 | 68.1 | 65.6 | 8 |
+| g1 | 70.4 | 64.8 | 5 |
+| s0 | 51.9 | 50.7 | |
+| s1 | 60.6 | 59.6 | |
+| d0 | 56.9 | 42.7 | |
+| d1 | 57.4 | 43.5 | |
+| dump0, dump1 | 41.3 each | | |
+| seg_drain, seg_dump, vcas | 104.1, 99.4, 104.0 | | |
 
-About 43 fF of x0 and of x1 is coupling to the source and drain of the same branch (21.5 fF to s0 and 21.2 fF to d0 on x0), mostly between the stripes inside the transistors and between the doubled bars, which the estimates left out. Of the 65.6 fF on g0, 27.4 fF is to vss and 15.3 fF to s0, from the 32-finger device, the gate straps and the plate fringes.
+Of the 34 fF that x0 gained, 17.6 fF is the dump row's own stripes to dump0, and the rest the coupling to the three gate nets (15.5 fF against 5.2 fF to vcas alone) and the longer links. x1 still carries 3.0 fF more than x0.
+
+On the repaired core about 43 fF of x0 and of x1 was coupling to the source and drain of the same branch (21.5 fF to s0 and 21.2 fF to d0 on x0), mostly between the stripes inside the transistors and between the doubled bars, which the estimates left out. Of the 65.6 fF on g0 there, 27.4 fF was to vss and 15.3 fF to s0, from the 32-finger device, the gate straps and the plate fringes.
 
 ### Layout repairs
 
@@ -74,20 +121,38 @@ Every drain and source bar that carries a branch is doubled on Metal4 with a Via
 
 `make record-rc` extracts the core with parasitics = "rc" through `signoff extract` and keeps the merged capacitance-only netlist of `make extract`, adding in series with the drain, gate and source of each merged RF device the path resistance of that net in the rc extraction (scripts/path_resistance.tcl, tests in tests/path_resistance.tcl). The path resistance is the mean finger-node voltage with 1 A shared equally by the fingers and the net's label grounded, which is power-equivalent and gives R/3 for a uniform line. The RF model's own gate resistance stays on the merged devices. The record then runs nf at slow_hot and balance at tt, with no mismatch samples, on both netlists (runs/rc_extraction.txt).
 
-| path | budget | rc record |
-|---|---|---|
-| g0 to the gates of M0 | at most 1 ohm | 0.90 ohm |
-| g1 to the gates of M1 | at most 1 ohm | 1.07 ohm, missed |
-| s0 to the sources of M0 | at most 0.5 ohm | 1.44 ohm, missed |
-| s1 to the sources of M1 | at most 0.5 ohm | 1.41 ohm, missed |
-| vcas to the gates of M2 and of M3 | at most 3 ohm, equal within 10% | 2.48 ohm and 2.48 ohm |
-| x0 to M0 drains and M2 sources | | 0.96 ohm and 1.01 ohm |
-| d0 to the drains of M2 | | 2.57 ohm |
+The record of the segmented core (`make record-rc`, runs/rc_extraction.txt) gives these paths, each from its port label. vcas, seg_drain and seg_dump are measured from their ports on the south edge, about 0.45 ohm of TopMetal2 trunk below the joint on the axis where the two sides meet. With the labels moved onto the joint pads in a scratch copy of the drawing, the same solve gave 2.84 and 2.83 ohm for vcas, 1.64 ohm for seg_drain on both sides and 1.70 and 1.72 ohm for seg_dump, which still count part of the TopVia2 under the pad. The six kept fingers have two gate pads each of 15 ohm of contact and 9 ohm of Via1 in Magic's model, 2.0 ohm for the six in parallel, which sets a floor under the vcas figure.
+
+| path | budget | from the port | from the joint |
+|---|---|---|---|
+| g0 to the gates of M0 | at most 1 ohm | 0.90 ohm | |
+| g1 to the gates of M1 | at most 1 ohm | 1.07 ohm, missed | |
+| s0 to the sources of M0 | at most 0.5 ohm | 1.44 ohm, missed | |
+| s1 to the sources of M1 | at most 0.5 ohm | 1.41 ohm, missed | |
+| vcas to the gates of XM2 and XM3 | at most 3 ohm from the joint, equal within 10% | 3.29 and 3.28 ohm | 2.84 and 2.83 ohm |
+| seg_drain to the gates of XM2s and XM3s | as vcas | 2.04 and 2.04 ohm | 1.64 and 1.64 ohm |
+| seg_dump to the gates of XM2d and XM3d | as vcas | 2.13 and 2.15 ohm | 1.70 and 1.72 ohm |
+| x0 to M0 drains, XM2s and XM2d sources | | 0.95, 1.10 and 1.34 ohm | |
+| d0 to the drains of XM2s, dump0 to those of XM2d | | 2.60 and 1.34 ohm | |
 
 | figure | capacitance only | with wiring resistance | difference | budget |
 |---|---|---|---|---|
-| nf at slow_hot | 4.23 dB | 4.34 dB | 0.11 dB | at most 0.05 dB, missed |
-| balance at tt | -38.9 dB | -37.7 dB | 1.2 dB | at most 1 dB, missed |
+| nf at slow_hot | 4.24 dB | 4.36 dB | 0.12 dB | at most 0.05 dB, missed |
+| balance at tt | -35.8 dB | -35.3 dB | 0.5 dB | at most 1 dB |
+
+On the core before the segmentation the same record gave 4.23 and 4.34 dB, and -38.9 and -37.7 dB.
+
+A hand estimate of the s0 path from the drawn geometry uses the sheet and cut resistances of Magic's extraction style: 110 mohm a square on Metal1, 88 on Metal2 to Metal5 and 18 on TopMetal1, 17 ohm a diffusion contact, 9 ohm a cut of Via1 to Via4 and 2.2 ohm a TopVia1 cut. The cut counts were taken from the flattened core that `make layout` writes.
+
+| part | geometry | estimate |
+|---|---|---|
+| each of the 16 source stripes of M0 | 8 diffusion contacts, 3 Via1 and 2 Via2 cuts in series | 2.1 + 3.0 + 4.5 = 9.6 ohm, 0.60 ohm for the 16 in parallel |
+| source bar along the row | 16.3 um by 1.165 um on Metal3 and on Metal4, fed evenly by the stripes and out at both ends | 0.05 ohm with both metals, 0.10 ohm on Metal3 alone |
+| drops and exits at both ends | Via3 rows and stacks of at least four cuts a level | about 0.05 ohm |
+| route from the pin | about 32 um of Metal5, 9.5 um wide, under TopMetal1 3 um wide | 0.12 ohm with both metals, 0.30 ohm on Metal5 alone |
+| whole path | | 0.82 ohm with every doubled metal counted, 1.05 ohm on single metal |
+
+The estimate on single metal comes within 0.4 ohm of Magic's 1.44 ohm, which also counts the spreading in the stripes' own Metal1 and Metal2. Even with every doubled metal counted the path misses the 0.5 ohm budget, because the contacts and vias of the source stripes alone take 0.6 ohm, so the miss stands in signoff/pending whichever figure is taken.
 
 Setting single groups of series resistors to zero on the rc netlist shows that the sources carry almost all of the difference (0.10 dB of 0.13 dB on the first repaired core, against 0.016 dB for x0 and x1 and 0.013 dB for the gates). About 0.33 ohm of each source path is the route from the pin to Cex0. In the solved network each of the 16 source stripes hangs on at least 9.8 ohm of diffusion contacts, Via1 and Via2 (Magic gives a diffusion contact 17 ohm and a via cut 9 ohm), about 0.6 ohm in all.
 
@@ -103,26 +168,28 @@ Three attempts were recorded on the source and difference budgets, each with `ma
 
 The misses stand in signoff/pending.
 
-The branch current is 2.84 mA at fast_hot (`make record-op`, runs/op_point.txt). The kit's current-density table is in its process specification, which no tool here reads as text, so 1 mA per um of width stands in as the usual figure for thin aluminium at 125 C. Every bar below carries at most half its branch, except the d0 route to RD0 and the RD0 pad, which carry the whole branch.
+The branch current is 2.84 mA at fast_hot (`make record-op`, runs/op_point.txt), and a dump bar carries up to 26/32 of it (2.31 mA) in the low-gain mode. The kit's current-density table is in its process specification, which no tool here reads as text, so 1 mA per um of width stands in as the usual figure for thin aluminium at 125 C. Every bar below carries at most half its current, because it leaves at both ends, except the routes to RD0 and Rdump0 and their pads, which carry the whole branch or dump current. The widths are those of the layout script.
 
-| metal carrying a branch | width | current at fast_hot | density |
+| metal carrying a branch or dump current | width | current at fast_hot | density |
 |---|---|---|---|
-| drain and source bars of M0 to M3, Metal3 and Metal4 | 2 x 1.165 um | 1.42 mA | 0.61 mA per um |
-| outer x0 link, Metal4 | 1.5 um | 1.42 mA | 0.95 mA per um |
-| inner s0 exit, Metal3 and Metal4 | 2 x 1.1 um | 1.42 mA | 0.65 mA per um |
-| s0 return, TopMetal1 | 3.8 um | 1.42 mA | 0.37 mA per um |
-| inner d0 exit and return, Metal4 | 1.6 um | 1.42 mA | 0.89 mA per um |
-| outer d0 drop, Metal4 | 1.5 um | 1.42 mA | 0.95 mA per um |
+| drain and source bars of M0, M1 and the main rows, Metal3 and Metal4 | 2 x 1.165 um | 1.42 mA | 0.61 mA per um |
+| x0 and dump bars of the dump rows, Metal3 and Metal4 | 2 x 1.165 um | 1.15 mA | 0.50 mA per um |
+| inner x0 link, Metal3 and Metal4 | 2 x 1.5 um | 1.42 mA | 0.47 mA per um |
+| outer x0 link, Metal4, and its Metal5 jumper over d0 | 1.48 um | 1.42 and 1.15 mA | 0.96 and 0.78 mA per um |
+| inner d0 column, Metal3 and Metal4 | 2 x 1.0 um | 1.42 mA | 0.71 mA per um |
+| d0 return, Metal3 and Metal4 | 2 x 1.49 um | 1.42 mA | 0.48 mA per um |
 | d0 route to RD0, Metal3 and Metal4 | 2 x 2 um | 2.84 mA | 0.71 mA per um |
 | RD0 pad, Metal3 | 3 um | 2.84 mA | 0.95 mA per um |
-| RD0 feed from the vdd bus, TopMetal2 | 4.2 um | 2.84 mA | 0.68 mA per um |
-| vdd bus from RD0 to the pin, TopMetal2 | 4 um | 2.84 mA | 0.71 mA per um |
+| inner and outer dump columns, Metal3 and Metal4 | 2 x 1.0 and 2 x 1.5 um | 1.15 mA | 0.58 and 0.38 mA per um |
+| dump return to Rdump0, Metal3 and Metal4 | 2 x 2.4 um | 2.31 mA | 0.48 mA per um |
+| Rdump0 pad, Metal3, and its TopMetal1 tab to Cdeca | 3.0 and 3.2 um | 2.31 mA | 0.77 and 0.72 mA per um |
+| RD0 feed and vdd bus, TopMetal2 | 4.2 and 4.0 um | 2.84 mA | 0.68 and 0.71 mA per um |
 
-The d1 side is the mirror image.
+The d1 side is the mirror image. The vdd bus reaches the decoupling plates only through a stub below the pin, so the dump current, which enters the plates from Rdump0 and Rdump1, shares no metal with RD0 and RD1 but the pin.
 
 ### Layout rules measured by the project
 
-scripts/layout_rules.tcl reads the flattened core that the layout script writes as CIF and measures two of the kit's rules (`make rules`, run in CI before the sign-off). On the present core every N+ area lies within 1.94 um of a substrate tie (LU.b allows 20 um). The smallest space beside a wide line is 0.30 um on Metal1 (0.22 um needed), 0.30 um on Metal2 to Metal5 (0.24 um), and 2.4 um beside lines wider than 10 um (0.6 um). TopMetal2 has no line wider than 5 um, so its rule does not apply. The kit's DRC deck stays the judge of every rule.
+scripts/layout_rules.tcl reads the flattened core that the layout script writes as CIF and measures two of the kit's rules (`make rules`, run in CI before the sign-off). On the present core every N+ area lies within 1.94 um of a substrate tie (LU.b allows 20 um). The smallest space beside a wide line is 0.30 um on Metal1 (0.22 um needed), 0.24 um on Metal2 to Metal5 (0.24 um, met exactly), and 2.4 um beside lines wider than 10 um (0.6 um). TopMetal2 has no line wider than 5 um, so its rule does not apply. The kit's DRC deck stays the judge of every rule.
 
 ## Model
 
@@ -149,37 +216,37 @@ About 0.11 dB comes from the 51 ohm output, which drives the switch pairs whose 
 
 Run one after the other at tt on a shared machine, the model bench took 144 s and the fidelity bench 332 s. The model bench before the split, which also ran the second load, the wake-up and the strong tones, took 390 s, and the fidelity bench of that time, which ran that whole bench in a folder of its own before its blockers, 528 s. The fidelity bench gives the same card and the same figures at tt as that model bench and fidelity bench did.
 
-Model bench of the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), on the extracted blocks:
+Model bench of the sign-off run `signoff run signoff/velqa.toml` (`make signoff`), on the extracted blocks with the segmented core (gain at fc into the bench's own switch pairs):
 
 | corner | gain at fc (dB) | fc (GHz) | q | gain error (dB) | model IIP3 (dBm) | sweep IIP3 (dBm) | fit residual (%) | cubic phase (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 21.32 | 2.258 | 1.96 | 0.0012 | -4.49 | -4.42 | 0.82 | -162.9 |
-| slow_cold | 20.67 | 2.209 | 2.05 | 0.0019 | -6.38 | -6.28 | 0.79 | -165.9 |
-| slow_hot | 21.93 | 2.264 | 2.19 | 0.0032 | -5.85 | -5.76 | 0.45 | -172.4 |
-| fast_hot | 21.00 | 2.318 | 1.91 | 0.0008 | -3.60 | -3.56 | 0.38 | -163.3 |
-| fast_cold | 19.18 | 2.254 | 1.82 | 0.0006 | -4.56 | -4.50 | 0.45 | -166.6 |
+| tt | 20.79 | 2.413 | 1.48 | 0.029 | -4.31 | -4.20 | 0.83 | -163.7 |
+| slow_cold | 19.94 | 2.374 | 1.40 | 0.024 | -6.24 | -6.08 | 0.82 | -166.3 |
+| slow_hot | 21.33 | 2.396 | 1.83 | 0.011 | -5.70 | -5.55 | 0.44 | -172.7 |
+| fast_hot | 20.67 | 2.454 | 1.46 | 0.028 | -3.41 | -3.33 | 0.38 | -165.2 |
+| fast_cold | 18.74 | 2.424 | 1.12 | 0.041 | -4.37 | -4.28 | 0.46 | -169.0 |
 
-The resonance of the transducer gain lies below the band at every corner, with q near 2, because the input match and the de-Q'd drain load are both broad. Over a band 3.4% wide a second-order shape describes the gain to within 0.0032 dB. The fit residual is the RMS miss of the cubic over the six sweep points as a share of the gain change at -20 dBm. The model's intercept lies 0.04 to 0.11 dB below the sweep's, because its resonance shapes the products at 2.38 and 2.44 GHz a little differently from the tones.
+The fitted resonance now sits in or near the band, because the input network carries the broad match and the output resonance is fitted to the gain divided by it. The fit residual is the RMS miss of the cubic over the six sweep points as a share of the gain change at -20 dBm. The model's intercept lies 0.08 to 0.16 dB below the sweep's, because its resonance shapes the products at 2.38 and 2.44 GHz a little differently from the tones.
 
-The model's intercept at tt is -4.49 dBm and the transistor two-tone run on the extracted blocks gives -4.31 dBm (`make record-two-tone`, runs/two_tone.txt). At slow_cold they are -6.38 dBm and -6.25 dBm. The model sits 0.18 and 0.13 dB below the transistors, on the cautious side. On the model at tt (`make iip3`, runs/iip3.txt) the four tone pairs of the band differ by at most 0.03 dB at each tone power. The intercept is -4.46 dBm at -40 dBm tones and falls to -4.84 dBm at -20 dBm and -5.60 dBm at -15 dBm tones, where the clipped cubic adds products. The input P1dB of the tt card is -14.1 dBm at every frequency (`make compression`, runs/compression.txt), about 9.6 dB below the intercept, as a cubic gives.
+The model bench's intercept at tt is -4.31 dBm and the transistor two-tone run on the extracted blocks gives -4.08 dBm (`make record-two-tone`, runs/two_tone.txt). At slow_cold they are -6.24 dBm and -6.03 dBm. The model sits 0.23 and 0.21 dB below the transistors, on the cautious side. On the library's tt card (`make iip3`, runs/iip3.txt) the intercept is -4.18 dBm at -40 dBm tones at 2.44 GHz and falls to -4.94 dBm at -20 dBm and -5.06 dBm at -15 dBm tones, where the saturation adds products. The input P1dB of the tt card is -14.3 to -14.0 dBm across the band (`make compression`, runs/compression.txt), about 10 dB below the intercept.
 
 ### Headroom of M0 at the top of the sweep
 
-The bench takes v(x0) - v(s0) over the -20 dBm run, since extracted devices could be renumbered. The saturation voltage of M0 comes from the schematic operating point (`make record-op`, runs/op_point_schematic.txt), which is within 0.01 mV of the extracted one.
+The bench takes v(x0) - v(s0) over the -20 dBm run, since extracted devices could be renumbered. The quiescent figures come from the operating point on the extracted blocks (`make record-op`, runs/op_point.txt), the lowest vds from the model bench of the sign-off run.
 
-| corner | lowest vds of M0 at -20 dBm (V) | quiescent vds (V) | vdsat (V) | gain at -20 dBm against -35 dBm (dB) |
-|---|---|---|---|---|
-| tt | 0.258 | 0.321 | 0.207 | -0.18 |
-| slow_cold | 0.187 | 0.245 | 0.184 | -0.29 |
-| slow_hot | 0.231 | 0.291 | 0.211 | -0.27 |
-| fast_hot | 0.287 | 0.350 | 0.228 | -0.15 |
-| fast_cold | 0.207 | 0.267 | 0.201 | -0.21 |
+| corner | lowest vds of M0 at -20 dBm (V) | quiescent vds (V) | vdsat (V) |
+|---|---|---|---|
+| tt | 0.262 | 0.323 | 0.207 |
+| slow_cold | 0.188 | 0.246 | 0.184 |
+| slow_hot | 0.233 | 0.292 | 0.211 |
+| fast_hot | 0.293 | 0.354 | 0.228 |
+| fast_cold | 0.211 | 0.269 | 0.201 |
 
 At slow_cold and fast_cold M0 touches its saturation voltage at the peaks of a -20 dBm input, so the sweep stops where the fit is still cubic (residual below 1%). Higher levels would start to fit the triode region (case R8).
 
 ### Planted fault on the model
 
-The circuit fault that moves the model is tests/faults/vbf_diode_drawn_wide.patch: the diode that sets vbf is drawn 10 um wide instead of 1 um, so the follower sinks carry about 0.12 mA instead of 1.2 mA. At tt the model bench then fits 14.3 dB of gain, an NF of 5.46 dB and an intercept of -15.7 dBm, with a fit residual of 7%, and row iip3 catches it at every corner (-15.7 to -13.6 dBm in the release run). With the model bench as it is now, a patched copy gave -15.06 dBm at tt and -15.45 dBm at slow_cold (`signoff sim signoff/velqa.toml model --corner tt,slow_cold`), with 17.9 and 17.2 dB of gain.
+The circuit fault that moves the model is tests/faults/vbf_diode_drawn_wide.patch: the diode that sets vbf is drawn 10 um wide instead of 1 um, so the follower sinks carry about 0.12 mA instead of 1.2 mA. Row iip3 catches it at every corner, at -15.0 dBm at tt, -15.4 dBm at slow_cold, -13.6 dBm at slow_hot, -14.1 dBm at fast_hot and -14.4 dBm at fast_cold (faults check of the sign-off run on the segmented core).
 
 The vcas drop resistor was tried first, drawn 5 um wide instead of 0.5 um, which leaves a tenth of its 0.29 V drop. The lowest vds of M0 over the sweep fell to 0.08 V at slow_cold and fast_cold, but the intercept stayed at -7.5 dBm at slow_cold and -6.6 dBm at fast_cold (model bench, one corner each), because the gain falls with the linearity (15.0 dB and 13.4 dB at fc). Row iip3 does not catch that slip, and it was not run against the other rows.
 
@@ -232,7 +299,7 @@ The switches sit along the north edge under the core's segment ports, the drain 
 
 The pass devices share an nwell of their own inside an ntap ring on vcas. The ring climbs to the vcas bars on the axis through 8 Via1 and 8 Via2. The well lies 3.1 um from the logic's nwell on vdd, against the 1.8 um that NW.b1 asks between wells on different nets.
 
-The hold level is made on both sides of the switches. XMhold_ref (0.5 um / 0.13 um) sits in its own ptap ring east of the dump side, with its gate on a Metal3 feed from the vcas riser, its source on hold and its drain on the vdd riser. Its gate contact is at one end, and its stripes and gate run out on Metal1 to pads of their own, because the generator's vias on a 0.5 um finger break the Metal2 and Via1 spacing. XRhold is one straight rppd of 28 um west of the drain side, from the vss rail on the south edge up to hold. Chold (cap_cmim, 30 um by 30 um) lies over the whole block with its bottom plate on vss, which shields the logic and the switches from hold. A Metal4 riser 1.6 um wide on each side takes hold from the outer stripe of the hold NMOS up past the north edge of Chold, where a Metal5 island and a TopMetal1 tab join it to the top plate, so the two sides meet through the plate. XMhold_ref joins the east riser and XRhold the west one. hold is labelled on the east riser for the testbench.
+The hold level is made on both sides of the switches. XMhold_ref (1 um / 0.13 um) sits in its own ptap ring east of the dump side, with its gate on a Metal3 feed from the vcas riser, its source on hold and its drain on the vdd riser. Its gate contact is at one end, and its stripes and gate run out on Metal1 to pads of their own, because the generator's vias on so short a finger break the Metal2 and Via1 spacing. XRhold is one straight rppd of 28 um west of the drain side, from the vss rail on the south edge up to hold. Chold (cap_cmim, 30 um by 30 um) lies over the whole block with its bottom plate on vss, which shields the logic and the switches from hold. A Metal4 riser 1.6 um wide on each side takes hold from the outer stripe of the hold NMOS up past the north edge of Chold, where a Metal5 island and a TopMetal1 tab join it to the top plate, so the two sides meet through the plate. XMhold_ref joins the east riser and XRhold the west one. hold is labelled on the east riser for the testbench.
 
 The logic is seven columns of one PMOS over one NMOS with a shared gate strap, in two rows inside an ntap ring and a ptap ring. The drain-side NAND is at the west end, the dump-side NAND at the east end as its mirror image, and the three inverters lie between them. PMOS stripes run north and NMOS stripes south on Metal2 to Metal3 tracks in the channels above and below the rows, and the gate straps land on tracks in the channel between the rows. vdd and vss stripes drop straight onto the ring strips. Metal4 risers join the tracks of a net, and those of low_gain and pd run on to their pins. Nets whose tracks do not overlap share one track line, and the script stops if two of them come within 0.3 um. vdd leaves the logic's ntap ring on Metal3 for a Metal4 riser east of the dump side, which feeds XMhold_ref and ends in the vdd pin.
 
@@ -278,15 +345,17 @@ The logic stubs (Metal2, 0.2 um) carry only the gate charge of the switches, and
 
 benches/step_settle.sp drives low_gain through 500 ohm with 200 ps edges, high at 20 ns and low at 520 ns, with pd low. Each segment net carries two rows of 26 fingers of 3 um / 0.13 um with the kit's RF model (rfmode=1) and with drain and source at 1.1 V and 0.3 V, and vcas comes from 0.97 V through 15 kohm with a 45 um by 45 um cap_cmim for Cvcas. For each edge the testbench takes the time from the low_gain edge at the pin until the released net stays within 10 mV of vcas and the held one within 10 mV of hold (v(xdut.hold)), and prints a time only if both nets are inside their bands over the last 100 ns before the next edge or the end of the run. It also prints the hold level before the rising edge and the largest excursion of hold from its level before each edge until the next edge or the end of the run.
 
+The figures below come from the sign-off run of signoff/velqa_step.toml on the extracted block.
+
 | corner | after the rising edge | after the falling edge | vcas dip | hold level | hold excursion |
 |---|---|---|---|---|---|
-| tt | 0.72 ns | 0.77 ns | 45 mV | 266 mV | 91 mV |
-| slow_cold | 1.29 ns | 1.35 ns | 41 mV | 214 mV | 83 mV |
-| slow_hot | 1.27 ns | 1.34 ns | 40 mV | 247 mV | 79 mV |
-| fast_hot | 0.51 ns | 0.53 ns | 48 mV | 318 mV | 98 mV |
-| fast_cold | 0.47 ns | 0.49 ns | 51 mV | 282 mV | 104 mV |
+| tt | 0.85 ns | 0.89 ns | 41 mV | 326 mV | 82 mV |
+| slow_cold | 1.67 ns | 1.73 ns | 39 mV | 267 mV | 73 mV |
+| slow_hot | 1.65 ns | 1.71 ns | 37 mV | 309 mV | 69 mV |
+| fast_hot | 0.56 ns | 0.59 ns | 45 mV | 384 mV | 88 mV |
+| fast_cold | 0.52 ns | 0.54 ns | 48 mV | 338 mV | 95 mV |
 
-The excursion is the lift of hold as a released net falls into Chold, and it decays through XRhold. The testbench holds vcas at 0.97 V at every corner, while the LNA's vcas is 0.924 V at fast_hot and 0.884 V at fast_cold (`make record-op`, runs/op_point.txt), so in the LNA hold sits lower than in this table at those corners. The schematic block gives the same hold levels at slow_cold and fast_hot, and its worst settling is 1.15 ns at slow_cold.
+The excursion is the lift of hold as a released net falls into Chold, and it decays through XRhold. The testbench holds vcas at 0.97 V at every corner, while the LNA's vcas is 0.924 V at fast_hot and 0.884 V at fast_cold (`make record-op`, runs/op_point.txt), so in the LNA hold sits lower than in this table at those corners.
 
 The row's limit is 20 ns, a tenth of the 200 ns that a mode change may take, so the rest of that budget is left to vcas as it recovers on Cvcas behind the bias block.
 
@@ -294,28 +363,29 @@ The planted fault tests/faults/step_nand_gate_on_lgb.patch types the gate net of
 
 ## Noise at slow_hot
 
-The noise figure at slow_hot is 4.24 dB at its worst band point, the band's upper edge (sign-off run on the drawn blocks; 4.23 dB on the repaired core with the schematic bias and followers, `make record-rc`, runs/rc_extraction.txt, capacitance-only column). The split below comes from `make noise-split` (runs/noise_split.txt), which runs one noise point at 2.44 GHz, finds every device by its nets in the netlist that signoff assembled, and refers each contribution to the source as noise factor. On the drawn blocks its groups add up to 1.60, which is 4.16 dB at 2.44 GHz. The first drawn core (the same target on commit ddcd7b1) gave 1.91 (4.64 dB), and the schematic core (commit 71266d7, with Lg at 9 nH and Lg1 at 6.2 nH) 1.74 (4.37 dB), against the 2.2 of the plan's budget less one.
+The noise figure at slow_hot is 4.24 dB at its worst band point, the band's upper edge, in the high-gain mode (sign-off run on the extracted blocks with the segmented core, and the capacitance-only column of `make record-rc`, runs/rc_extraction.txt). The split below comes from `make noise-split` (runs/noise_split.txt), which runs one noise point at 2.44 GHz, finds every device by its nets in the netlist that signoff assembled, and refers each contribution to the source as noise factor. The cascode groups count with M2 and M3 whichever way they conduct, and the devices of lna_step form a group of their own. On the segmented core its groups add up to 1.61, which is 4.16 dB at 2.44 GHz, the same as the drawn blocks before the segmentation (1.60). The first drawn core (the same target on commit ddcd7b1) gave 1.91 (4.64 dB), and the schematic core (commit 71266d7, with Lg at 9 nH and Lg1 at 6.2 nH) 1.74 (4.37 dB), against the 2.2 of the plan's budget less one.
 
-| source | drawn blocks | first drawn core | schematic |
-|---|---|---|---|
-| M0 | 0.61 | 0.64 | 0.55 |
-| of which channel | 0.23 | 0.24 | 0.21 |
-| of which gate resistance | 0.20 | 0.22 | 0.18 |
-| of which substrate | 0.14 | 0.14 | 0.12 |
-| of which induced gate noise | 0.04 | 0.04 | 0.03 |
-| Lg loss | 0.25 | 0.25 | 0.28 |
-| M1 | 0.21 | 0.22 | 0.21 |
-| RD0 and RD1 | 0.16 | 0.21 | 0.19 |
-| M2 | 0.11 | 0.13 | 0.12 |
-| followers and their sinks | 0.11 | 0.23 | 0.22 |
-| Lg1 loss | 0.05 | 0.05 | 0.05 |
-| Ls0 loss | 0.03 | 0.03 | 0.03 |
-| Ld0, Ld1 and Ls1 loss | 0.03 | 0.04 | 0.03 |
-| M3 | 0.02 | 0.02 | 0.02 |
-| RB0 | 0.02 | 0.08 | 0.04 |
-| the rest | 0.01 | 0.01 | 0.01 |
+| source | segmented core | drawn blocks before | first drawn core | schematic |
+|---|---|---|---|---|
+| M0 | 0.61 | 0.61 | 0.64 | 0.55 |
+| of which channel | 0.23 | 0.23 | 0.24 | 0.21 |
+| of which gate resistance | 0.20 | 0.20 | 0.22 | 0.18 |
+| of which substrate | 0.14 | 0.14 | 0.14 | 0.12 |
+| of which induced gate noise | 0.04 | 0.04 | 0.04 | 0.03 |
+| Lg loss | 0.25 | 0.25 | 0.25 | 0.28 |
+| M1 | 0.14 | 0.21 | 0.22 | 0.21 |
+| RD0 and RD1 | 0.16 | 0.16 | 0.21 | 0.19 |
+| M2 (all three groups) | 0.10 | 0.11 | 0.13 | 0.12 |
+| followers and their sinks | 0.11 | 0.11 | 0.23 | 0.22 |
+| gain-step switch lna_step | 0.07 | | | |
+| Lg1 loss | 0.05 | 0.05 | 0.05 | 0.05 |
+| Ls0 loss | 0.03 | 0.03 | 0.03 | 0.03 |
+| Ld0, Ld1 and Ls1 loss | 0.04 | 0.03 | 0.04 | 0.03 |
+| M3 (all three groups) | 0.03 | 0.02 | 0.02 | 0.02 |
+| RB0 | 0.02 | 0.02 | 0.08 | 0.04 |
+| the rest | 0.01 | 0.01 | 0.01 | 0.01 |
 
-The drawn blocks gain on the followers (240 um against 60 um), on the de-Q resistors (212 ohm against 161 ohm, with more gain ahead of everything after them) and on RB0 (rppd, see 'RB0 noise on the drawn core'). M0, whose gate sees the drawn g0 wiring, still loses most against the schematic.
+The drawn blocks gain on the followers (240 um against 60 um), on the de-Q resistors (212 ohm against 161 ohm, with more gain ahead of everything after them) and on RB0 (rppd, see 'RB0 noise on the drawn core'). M0, whose gate sees the drawn g0 wiring, still loses most against the schematic. The segmented core trades 0.07 of M1's share, with Lg1 at 5.5 nH, for the 0.07 that lna_step puts on the shared segment gates. That noise reaches the outputs mostly as common mode, and how it divides among the pass devices, the hold follower and XRhold was not split further. The dump loads add 0.001.
 
 ## Design failures
 
@@ -389,6 +459,8 @@ The first repaired core read 4.82 dB at slow_hot against 4.72 dB before the repa
 
 On the repaired core the planted slip that gives Lg1 the 8 nH of Lg moved balance only to -22.2 dB at tt and -20.1 dB at slow_cold over 30 samples, inside the -20 dB row, so the faults check of the sign-off run failed on it. The repairs and the new loads left the balance network less sensitive to Lg1 than the first core. The slip stays as a listed miss in signoff/pending, and a second slip in the same file, Lg1 returned to vss instead of vb1, gives -6.1 dB at tt and at fast_hot (ac bench, one corner each), so balance_all_corners catches it.
 
+The plan's worst-corner budget of -24 dB is now a row of its own, balance_margin, with 30 samples at every corner. On the segmented core the slip gives -21.0 to -22.7 dB before mismatch at every corner (ac bench with Lg1 at 8 nH), so balance_margin catches it and it is no longer a listed miss.
+
 ### Operating point with the segmented resistors
 
 Without rshunt, 5 of the 150 mismatch runs of the ac bench on the extracted core stop at the operating point, with a singular matrix reported at a node between two RB0 segments, and the schematic core of commit 71266d7 loses one run at fast_hot the same way. The configurations now set rshunt=1e12, which puts 1 Tohm from every node to ground. The 30 samples at tt give the same balance range (-38.27 to -33.32 dB) with and without it.
@@ -413,6 +485,10 @@ The layout reached zero DRC errors and an LVS match after these fixes.
 - With MB between two dummies whose gates share its contact bar, LVS dropped the dummy on nbias but kept the one with drain and source on vss and its gate on nbias. Both dummies are now in the schematic.
 - Once the bars of M3 were doubled and linked at both ends, the planted layout fault that cut the x1 bar short left x1 joined through Metal4, so LVS would no longer catch it. The fault now draws the bar of M3's sources as a drain bar, which leaves the sources open, and LVS fails on it.
 
+- In the segmented core the seg_drain joint pad first stood 1.64 um under the seg_dump pad's TopMetal2, enough for TopMetal1 but not for TopMetal2 (TM2.b, one place). The pad sits 2.0 um below it.
+- The seg_drain trunk, widened below the corridor on the axis, came 1.6 um from the vcas and seg_dump jogs (TM2.b, two places). It widens 2 um lower.
+- The planted layout fault of velqa_core hit the bar of M3's sources alone. The bars of each row are now drawn in one loop over both sides, so the same one-word slip draws the source bars of XM2s and XM3s as drain bars, and LVS still fails on it.
+
 ### Bias and follower layout failures
 
 The two blocks reached zero DRC errors and an LVS match after these fixes.
@@ -433,9 +509,31 @@ The two blocks reached zero DRC errors and an LVS match after these fixes.
 
 The first gain-step switch passed the kit's DRC deck at its first run. These failures were met on the way to its LVS match, its bench and the hold level. The layout with the hold level matched in LVS at its first extraction.
 - The first extraction found 45 nets against 14 in the schematic. Every single-cut pad had been painted 0.19 um square, and Magic writes a cut only 5 nm inside a painted via, so no Via1, Via2 or Via3 was written and every stub, tie and riser was open. The pads are painted 0.2 um square.
-- The bench first loaded the segment nets with rfmode=1 rows, as the core draws them. At slow_cold the rows that are off (gates held at vss) drove the time step down to about 40 fs with no edge near (50,609 accepted points in the first 2 ns), and the run was stopped after 10 minutes. reltol=1e-3 took the same 2 ns to 577 points. The rows then used the plain model, which gives the gate charge at the block's pins, and the figure at tt on the schematic moved from 0.450 ns to 0.424 ns. Now that a released group is held at hold, about 0.1 V or less below its source, the rfmode=1 rows run at every corner (10 s at slow_cold on the extracted block), so the bench uses the RF model again. The whole LNA still meets the stall: the mode bench at slow_cold (`signoff sim signoff/velqa.toml mode --corner slow_cold`) did not end within its 20 minutes. Its run from the low-gain to the high-gain mode, cut at 80 ns, took 306 s with 50,793 accepted and 29,391 rejected points, and 17 s with the held dump groups of the core on the plain model, while the run the other way ended in 79 s. With the segment nets held at vss, neither run ended within the 20 minutes.
+- The bench first loaded the segment nets with rfmode=1 rows, as the core draws them. At slow_cold the rows that are off (gates held at vss) drove the time step down to about 40 fs with no edge near (50,609 accepted points in the first 2 ns), and the run was stopped after 10 minutes. The rows then used the plain model for a while. With the hold level the rfmode=1 rows run at every corner (10 s at slow_cold on the extracted block), so the bench uses the RF model again. 'Time step stalls of the RF model at -40 C' gives the same stall in the whole LNA.
 - With the hold level, the first drawing of XMhold_ref used the generator's vias on its 0.5 um finger with the gate contacted at one end. The generator's Metal2 pads on the stripes came within 0.12 um of its gate pad (M2.b, 4 places), and the added gate stack's Via1 came 0.14 um from the generator's gate Via1 (V1.b, 4 places). XMhold_ref is drawn with viasrc, viadrn and viagate at 0, and its stripes and gate run on Metal1 to pads of their own.
 - The vcas feed to XMhold_ref first ran 0.235 um above the segment drain bar, a wide line, where Mn.e asks 0.24 um. The kit's deck passed it and `make rules` failed it. XMhold_ref and its feed moved 0.1 um north, which leaves 0.335 um.
+
+### Gain step with a 212 ohm dump load
+
+The first segmented core returned each dump node through 212 ohm, the value of RD0. On the schematic core the step was 11.8 dB at slow_hot against the 12 dB row, because the six kept fingers sit at a higher drain voltage in the low-gain mode and carry 22% of the branch current rather than 6/32 (0.57 mA against 0.49 mA in the high-gain mode at tt). A lower dump load raises the dump fingers' drain voltage and their share. The dump load is now 150 ohm, and the step is 12.8 dB at its worst on the extracted core (sign-off run).
+
+### Low-gain balance with the plain model on the dump groups
+
+While the time step stalls below were open, the dump groups were tried with the plain model (rfmode=0), since they carry signal only into the dump load. On the extracted core the low-gain balance at slow_cold then read -21.9 dB against -24.9 dB with the RF model (Lg1 at 5.3 nH, ac bench, no mismatch), and the step read 0.6 dB larger. The two models give the groups different charge, so x0 sees another cascode in the low-gain mode and the drive of M1 changes. Every segment group keeps the RF model.
+
+### Time step stalls of the RF model at -40 C
+
+The kit's RF model (rfmode=1) switches on the non-quasi-static charge of PSP. A cascode group that is off, with its gate at vss 0.3 V below its source x0, drove ngspice's time step down to about 1e-22 s at slow_cold and fast_cold. A run of 19 ns in the high-gain mode took 6 minutes against 11 s with the dump groups on the plain model, the mode bench stopped with 'timestep too small' a few nanoseconds after a low_gain edge, and the wakeup bench at slow_cold did not end within 30 minutes. Trapezoidal integration, itl4 of 50 and 100, abstol, vntol and gmin of 1e-10 each moved the stop elsewhere, and slower hold devices passed one corner and failed another. gmin of 1e-9 ran through but puts 1 nA on every junction, against a power-down row of 2 uA.
+
+Two changes together run every bench at every corner. The held net sits at hold, near x0, rather than at vss, so a held group is just off: with hold at 0.25 V the stopped run at fast_cold ended in 19 s, and at 0.15 V and 0.1 V it took 53 s and 80 s. The pass devices' nwell is tied to vcas, which also cleared a stop at the edge at slow_cold. The charge tolerance chgtol is raised from 1e-14 C to 1e-12 C in signoff/velqa.toml, which takes the wakeup bench at slow_cold to 26 s. At tt the whole, stability and wakeup figures agree to five digits with and without it (21.281 dB, 0.004085 and 9.2671 mW). The follower that makes hold is 1 um wide: at 0.5 um hold sat 43 to 70 mV below x0 and the run from the low-gain mode at slow_cold took 1.7 times as long.
+
+### Hold resistor without its bulk terminal
+
+XRhold was first written with two nodes, and ngspice read the model name as a third node and reported an unknown subcircuit rppd. The kit's resistors have a bulk terminal, which goes on vss as it does for RB0.
+
+### Sign-off time with the gain-step mode
+
+The model bench ran its second load, wake-up and strong tones at every corner, and the planted fault on the model reruns it at every corner, so the faults check took 838 s of a CI run of 28 min 45 s. The bench now keeps only the transistor AC, S11, noise, power-down current and the cubic sweep, the fidelity bench holds the rest, and its tones take a 2 ps step, which moves the intercept by at most 0.003 dB against 1 ps at tt, slow_cold and fast_hot. In the first sign-off run of the gain-step mode the faults check took 392 s at a 1 ps step.
 
 ### Sign-off time with the drawn followers
 
@@ -467,4 +565,4 @@ The first sign-off run on the drawn bias and followers took 1,231 s for its rows
 
 ## Crossed corners
 
-Every row's bench ran once at the crossed corners on the repaired core (`make crossings`, runs/crossings.txt): fast transistors hot at 1.08 V, slow transistors with fast passives at -40 C and 85 C, and fast transistors with slow passives at -40 C and 85 C. Every figure stayed within its row there, the 4.5 dB stretch row of the noise figure included. The lowest gain was 18.5 dB and the worst balance -29.9 dB (nominal), the highest NF 4.16 dB, the slowest supply-current settling 462 ns and common-mode settling 484 ns, and the largest power-down current 0.63 uA. S11 stayed at -13.4 dB or lower.
+Every row's bench ran once at the crossed corners on the segmented core (`make crossings`, runs/crossings.txt): fast transistors hot at 1.08 V, slow transistors with fast passives at -40 C and 85 C, and fast transistors with slow passives at -40 C and 85 C. Every figure stayed within its row there, the 4.5 dB stretch row of the noise figure included. The lowest gain was 18.3 dB and the worst balance -29.9 dB (nominal), the highest NF 4.21 dB, the slowest supply-current settling 471 ns and common-mode settling 496 ns, and the largest power-down current 0.67 uA. S11 stayed at -13.4 dB or lower in both modes. The ac bench there also gives the low-gain mode: the smallest step was 12.4 dB (fast transistors with slow passives at 85 C) and the worst low-gain balance -24.3 dB (the same at -40 C), before mismatch. The mode-change bench was not run at the crossed corners.
