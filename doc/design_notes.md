@@ -562,6 +562,8 @@ The first sign-off run on the drawn bias and followers took 1,231 s for its rows
 - The noise split first read the noise vectors by name. The kit's PSP model names two flicker sources the same, so one was dropped and a device's sources no longer added up to its total. It reads by index and sums repeated names.
 - The noise split found no M0 on the extraction at first, because signoff's cells file only includes the extracted netlist. It follows includes.
 - With RB0 in rppd the noise split found no RB0, because it joined only rsil pieces into chains. It joins rppd pieces too.
+- With the low_gain driver in the harness the noise split stopped at its first statement, because it read each statement as a Tcl list and a value in braces before a parenthesis ({vdd*(1 - lg_first)}) is no list. It splits statements into words first, and a test case holds such a source.
+- The operating point took gm2 from XM2 alone, which is now the six kept fingers. It sums XM2 and XM2s, the cascode of the high-gain mode.
 
 ## Crossed corners
 
