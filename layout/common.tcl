@@ -165,6 +165,15 @@ proc mos_bar {cx cy fingers width which x_from x_to {reach 0}} {
     }
 }
 
+# Draw a tap strip: ptap on vss or ntap in an nwell
+proc tap {kind x1 y1 x2 y2} {
+    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $contact [expr {min($x1, $x2) + 0.15}] [expr {min($y1, $y2) + 0.15}] [expr {max($x1, $x2) - 0.15}] [expr {max($y1, $y2) - 0.15}]
+    rect metal1 [expr {min($x1, $x2) + 0.05}] [expr {min($y1, $y2) + 0.05}] [expr {max($x1, $x2) - 0.05}] [expr {max($y1, $y2) - 0.05}]
+}
+
 # Write the cell and a flattened copy for the rule measurement
 proc write_cell {cell} {
     puts "$cell: writing $cell.gds and $cell.cif"

@@ -355,14 +355,6 @@ foreach one $stubs {
     }
 }
 
-# Draw a tap strip: ptap on vss or ntap in the nwell on vdd
-proc tap {kind x1 y1 x2 y2} {
-    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect $contact [expr {min($x1, $x2) + 0.15}] [expr {min($y1, $y2) + 0.15}] [expr {max($x1, $x2) - 0.15}] [expr {max($y1, $y2) - 0.15}]
-    rect metal1 [expr {min($x1, $x2) + 0.05}] [expr {min($y1, $y2) + 0.05}] [expr {max($x1, $x2) - 0.05}] [expr {max($y1, $y2) - 0.05}]
-}
 
 # Put the rings around the NMOS and PMOS rows
 # Tap strips cross every channel under its tracks, so no N+ or P+ area

@@ -11,14 +11,6 @@ set pad_half 0.16
 set track_half 0.16
 set riser_half 0.16
 
-# Draw a tap strip: ptap on vss or ntap on vdd
-proc tap {kind x1 y1 x2 y2} {
-    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect $contact [expr {min($x1, $x2) + 0.15}] [expr {min($y1, $y2) + 0.15}] [expr {max($x1, $x2) - 0.15}] [expr {max($y1, $y2) - 0.15}]
-    rect metal1 [expr {min($x1, $x2) + 0.05}] [expr {min($y1, $y2) + 0.05}] [expr {max($x1, $x2) - 0.05}] [expr {max($y1, $y2) - 0.05}]
-}
 
 # Draw a ring of tap strips on the centre lines x1, y1, x2, y2
 proc ring {kind x1 y1 x2 y2} {

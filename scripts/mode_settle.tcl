@@ -3,24 +3,9 @@
 namespace eval settle {}
 
 # Mean of a uniformly sampled signal over windows of whole cycles
-# The windows match those of fit::envelope, so tone ripple averages out.
+# The windows are those of fit::envelope, so tone ripple averages out.
 proc settle::window_means {rows hz cycles} {
-    if {[llength $rows] < 2} {
-        error "window means need a sampled waveform, got [llength $rows] samples"
-    }
-    set start [lindex $rows 0 0]
-    set step [expr {[lindex $rows 1 0] - $start}]
-    if {$step <= 0} {
-        error "waveform time does not rise"
-    }
-    set per_cycle [expr {round(1.0/($hz*$step))}]
-    if {$per_cycle < 4 || abs($per_cycle*$hz*$step - 1) > 1e-3} {
-        error "sample step $step s does not divide the $hz Hz cycle into whole samples"
-    }
-    set length [expr {$per_cycle*$cycles}]
-    if {[llength $rows] < 2*$length} {
-        error "waveform of [llength $rows] samples is too short for windows of $length"
-    }
+    lassign [fit::windows $rows $hz $cycles] start step length
     set result {}
     for {set first 0} {$first + $length <= [llength $rows]} {incr first $length} {
         set sum 0.0

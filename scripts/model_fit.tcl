@@ -259,13 +259,11 @@ proc fit::output_impedance {rout lout cout f} {
     cdiv {1.0 0.0} [cadd $branch [list 0.0 [expr {$w*$cout}]]]
 }
 
-# Envelope of a uniformly sampled tone, one value per window of whole cycles
-# Each window holds the same whole number of samples a cycle, so the slow
-# common-mode drift after release falls out of the fundamental.
-proc fit::envelope {rows hz cycles} {
-    variable pi
+# Start, step and samples a window of a uniformly sampled tone
+# A window holds a whole number of cycles, and the waveform at least two.
+proc fit::windows {rows hz cycles} {
     if {[llength $rows] < 2} {
-        error "envelope needs a sampled waveform, got [llength $rows] samples"
+        error "windows need a sampled waveform, got [llength $rows] samples"
     }
     set start [lindex $rows 0 0]
     set step [expr {[lindex $rows 1 0] - $start}]
@@ -280,6 +278,15 @@ proc fit::envelope {rows hz cycles} {
     if {[llength $rows] < 2*$length} {
         error "waveform of [llength $rows] samples is too short for windows of $length"
     }
+    list $start $step $length
+}
+
+# Envelope of a uniformly sampled tone, one value per window of whole cycles
+# Each window holds the same whole number of samples a cycle, so the slow
+# common-mode drift after release falls out of the fundamental.
+proc fit::envelope {rows hz cycles} {
+    variable pi
+    lassign [windows $rows $hz $cycles] start step length
     set result {}
     for {set first 0} {$first + $length <= [llength $rows]} {incr first $length} {
         set sum_cos 0.0

@@ -5,22 +5,8 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
 source [file join $here tally.tcl]
+source [file join $root scripts model_fit.tcl]
 source [file join $root scripts mode_settle.tcl]
-
-proc near {name got want tolerance} {
-    if {abs($got - $want) > $tolerance} {
-        return [list "$name is $got, not $want within $tolerance"]
-    }
-    return {}
-}
-
-proc must_fail {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        puts "    failed as wanted: $message"
-        return {}
-    }
-    return [list "gave '$message' where a failure was wanted"]
-}
 
 # Series that jumps at the edge from before to start, then decays to final
 proc decay {before start final edge tau stop step} {

@@ -8,22 +8,6 @@ set cases [file join $here cases model_fit]
 source [file join $here tally.tcl]
 source [file join $root scripts model_fit.tcl]
 
-# Compare two numbers within a relative or absolute tolerance
-proc near {name got want tolerance} {
-    if {abs($got - $want) > $tolerance} {
-        return [list "$name is $got, not $want within $tolerance"]
-    }
-    return {}
-}
-
-# Run a call that must fail, and name the case a problem if it does not
-proc must_fail {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        puts "    failed as wanted: $message"
-        return {}
-    }
-    return [list "gave '$message' where a failure was wanted"]
-}
 
 # Complex gains of a1 v - a3 v^3 at half-EMF amplitudes of each input power
 proc cubic_sweep {a1 a3_magnitude a3_deg powers} {

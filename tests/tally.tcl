@@ -73,3 +73,20 @@ proc tally::finish {} {
     puts "$passed passed, $failed failed"
     exit [expr {$failed > 0}]
 }
+
+# Compare two numbers within an absolute tolerance, giving a problem or none
+proc near {name got want tolerance} {
+    if {abs($got - $want) > $tolerance} {
+        return [list "$name is $got, not $want within $tolerance"]
+    }
+    return {}
+}
+
+# Run a call that must fail, and name the case a problem if it does not
+proc must_fail {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        puts "    failed as wanted: $message"
+        return {}
+    }
+    return [list "gave '$message' where a failure was wanted"]
+}
