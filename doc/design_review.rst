@@ -528,4 +528,9 @@ extracted wiring. Each case below has the run that covers it now.
      - One RF instance a switching group, each with its own nets.
      - ``make extract`` (the merge finds XM2, XM2s, XM2d and their mirrors)
        and tests/merge_fingers.tcl.
-
+   * - S1
+     - 0.2 nH in each of the vdd and vss connections resonates with the
+       core's 10 pF of decoupling in the band and costs noise figure.
+     - medium
+     - The datasheet states the supply and ground its figures assume.
+     - No run.

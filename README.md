@@ -85,7 +85,7 @@ While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt`
 | pd | power-down, high is off, CMOS levels |
 | low_gain | gain step, high selects the low-gain mode, CMOS levels |
 | iref | 50 uA reference current into the pin |
-| vdd | 1.08 to 1.32 V |
+| vdd | 1.08 to 1.32 V, decoupled at the pin as the datasheet's operating conditions describe |
 | vss | ground and substrate |
 
 ## Layout of the repository
