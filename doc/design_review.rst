@@ -529,8 +529,8 @@ extracted wiring. Each case below has the run that covers it now.
      - ``make extract`` (the merge finds XM2, XM2s, XM2d and their mirrors)
        and tests/merge_fingers.tcl.
    * - S1
-     - 0.2 nH in each of the vdd and vss connections resonates with the
-       core's 10 pF of decoupling in the band and costs noise figure.
+     - 0.2 nH in each vdd and vss connection resonates with the core's
+       10 pF of decoupling near the band, costing noise figure.
      - medium
      - The datasheet states the supply and ground its figures assume.
-     - No run.
+     - The datasheet ('Operating conditions').

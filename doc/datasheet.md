@@ -14,11 +14,11 @@ Each figure names its source and the run that made it. Most come from the extrac
 | source | 50 ohm |
 | load | one sg13_lv passive-mixer switch pair on each output (W = 20 um, L = 0.13 um, 8 fingers) |
 | reference current | 50 uA into iref |
-| supply and ground | vdd and vss held at the pins with negligible impedance up to several GHz (the testbenches feed vdd through 1 ohm and hold vss ideal) |
+| supply and ground | vdd and vss held at the pins with negligible impedance up to several GHz (the LNA's testbenches feed vdd through 1 ohm and hold vss ideal) |
 
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C), fast_hot (ff, 1.32 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). The slow corners take the passives' wcs models and the fast corners their bcs models.
 
-The core holds 10 pF of decoupling between vdd and vss. With the inductance of the vdd and vss connections it resonates at 1/(2 pi sqrt(L x 10 pF)), near 2.5 GHz for 0.4 nH in the loop, and a resonance in or near the band lifts the core's ground and costs noise figure and gain. Keep the connections short, or decouple them further, to hold this resonance well away from the band.
+The core holds 10 pF of decoupling between vdd and vss (Cdeca and Cdecb). With the inductance of the vdd and vss connections it resonates at 1/(2 pi sqrt(L x 10 pF)), near 2.5 GHz for 0.4 nH in the loop, and a resonance in or near the band lifts the core's ground and costs noise figure and gain. Keep the connections short, or decouple them further, to hold this resonance well away from the band.
 
 ## Pins
 
